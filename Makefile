@@ -1,0 +1,39 @@
+# pocalis build and test entry points
+
+SIGNOFF ?= signoff
+CONFIG := signoff/pocalis.toml
+TYPICAL := ac_a ac_b tran_a tran_b power
+
+.PHONY: all typical test unit signoff clean
+
+all: typical
+
+# the channel at typical in both ranges, schematic
+typical:
+	@for bench in $(TYPICAL); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 | grep -E "^$$bench tt:" || exit 1; \
+	done
+
+unit:
+	tclsh tests/meas.test
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# unit tests, the whole sign-off run and the pending list, then one summary line
+test:
+	@passed=0; failed=0; \
+	unit_log=$$(mktemp); \
+	tclsh tests/meas.test 2>&1 | tee $$unit_log; \
+	unit_passed=$$(sed -n 's/.*Total[[:space:]]*[0-9]*[[:space:]]*Passed[[:space:]]*\([0-9]*\).*/\1/p' $$unit_log | tail -1); \
+	unit_failed=$$(sed -n 's/.*Failed[[:space:]]*\([0-9]*\).*/\1/p' $$unit_log | tail -1); \
+	rm -f $$unit_log; \
+	if [ -z "$$unit_passed" ] || [ -z "$$unit_failed" ]; then echo "unit tests printed no summary"; failed=$$((failed+1)); \
+	else passed=$$((passed+unit_passed)); failed=$$((failed+unit_failed)); fi; \
+	if $(SIGNOFF) run $(CONFIG); then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	echo "$$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+clean:
+	rm -rf build spec

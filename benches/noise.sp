@@ -1,0 +1,79 @@
+pocalis_ch range A output noise current
+.include $ROOT/cells/pocalis_ch.spice
+
+.param load_length=13.59
+
+* supplies and references
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+rmid mid vcm 10k
+cmid vcm 0 10p
+iref vdd iref 50n
+rref vdd iref 1g
+vrng rngdrive 0 0
+rrng rngdrive rng 1k
+
+* input current source, 100 Mohm and 1 pF
+isig 0 src dc 0 ac 1
+rsrc src vcm 100meg
+csrc src vcm 1p
+vin src iin 0
+
+xdut vdd 0 vcm iref iin iout rng pocalis_ch
+
+* load, 100 kohm res_xhigh_po and 1 pF to vcm
+* the kit's res_xhigh_po is silent in .noise, so the load adds nothing here; a real
+* 100 kohm load would add 0.41 pA/rtHz, 36 pA rms over the band at the output
+vout iout load 0
+xload load vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l={load_length*xhigh_tcf}
+cload load vcm 1p
+
+* thermal noise of r1 and r2
+* the res_xhigh_po body is an expression resistor, which ngspice treats as noiseless;
+* each plain resistor below is shorted by its sense source and set to the value of the
+* drawn resistor, and its noise current is injected across r1 (p to vcm) and r2 (x2 to q)
+rnoise1 noise1 0 2meg
+vnoise1 noise1 0 0
+fnoise1 xdut.p vcm vnoise1 1
+rnoise2 noise2 0 2meg
+vnoise2 noise2 0 0
+fnoise2 xdut.x2 xdut.q vnoise2 1
+
+* drawn resistors, measured on their own copy
+vr1 rp 0 {vdd/2+1m}
+vr2 rx2 0 {vdd/2+1m}
+xrnet mid rp rx2 mid 0 rnet
+
+.control
+set num_threads=1
+
+op
+let r1 = 1m/(-vr1#branch)
+let r2 = 1m/(-vr2#branch)
+if r1 le 0 or r2 le 0
+  echo "error: drawn resistors measured zero or negative"
+  quit 1
+end
+alter rnoise1 $&r1
+alter rnoise2 $&r2
+
+* passband gain and load impedance on the noise grid
+ac dec 50 300 8k
+let gain = vecmax(mag(vout#branch/vin#branch))
+let zload = mag(v(load) - v(vcm))/mag(vout#branch)
+
+* noise current in the load, integrated over the band
+noise v(load,vcm) isig dec 50 300 8k
+setplot noise1
+let density = (onoise_spectrum/ac1.zload)^2
+let total = integ(density)
+let n = length(total)
+let in_rms = sqrt(total[n-1])
+if in_rms le 0
+  echo "error: no output noise"
+  quit 1
+end
+let in_rms_na = in_rms/ac1.gain*1e9
+print in_rms_na
+.endc
+.end

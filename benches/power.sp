@@ -1,0 +1,51 @@
+pocalis_ch idle power in both ranges
+.include $ROOT/cells/pocalis_ch.spice
+
+.param load_length=13.59
+.param range_level=0
+
+* supplies and references
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+rmid mid vcm 10k
+cmid vcm 0 10p
+iref vdd iref 50n
+rref vdd iref 1g
+vrng rngdrive 0 {range_level*vdig}
+rrng rngdrive rng 1k
+
+* idle input, 100 Mohm and 1 pF
+isig 0 src dc 0
+rsrc src vcm 100meg
+csrc src vcm 1p
+vin src iin 0
+
+xdut vdd 0 vcm iref iin iout rng pocalis_ch
+
+* load, 100 kohm res_xhigh_po and 1 pF to vcm
+vout iout load 0
+xload load vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l={load_length*xhigh_tcf}
+cload load vcm 1p
+
+.control
+set num_threads=1
+save vdd vdd#branch mid vmid#branch
+
+* idle current comes from a transient, because a failed operating point
+* silently turns into a transient one and can leave the circuit unsettled
+foreach level 0 1
+  alterparam range_level=$level
+  reset
+  tran 10u 6m 0 10u
+  let supply = -v(vdd)*vdd#branch - v(mid)*vmid#branch
+  let p_idle = 0
+  meas tran p_idle avg supply from=4m to=6m
+  if p_idle <= 0
+    echo "error: no idle power"
+    quit 1
+  end
+  let uw = p_idle*1e6
+  print uw
+end
+.endc
+.end

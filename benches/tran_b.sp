@@ -1,0 +1,68 @@
+pocalis_ch range B sine at f0
+.include $ROOT/cells/pocalis_ch.spice
+
+.param load_length=13.59
+
+* supplies and references
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+rmid mid vcm 10k
+cmid vcm 0 10p
+iref vdd iref 50n
+rref vdd iref 1g
+vrng rngdrive 0 {vdig}
+rrng rngdrive rng 1k
+
+* input current source, 100 Mohm and 1 pF, 100 nA peak to peak
+isig 0 src dc 0 ac 1 sin(0 50n 1250)
+rsrc src vcm 100meg
+csrc src vcm 1p
+vin src iin 0
+
+xdut vdd 0 vcm iref iin iout rng pocalis_ch
+
+* load, 100 kohm res_xhigh_po and 1 pF to vcm
+vout iout load 0
+xload load vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l={load_length*xhigh_tcf}
+cload load vcm 1p
+
+.control
+set num_threads=1
+save vin#branch vout#branch
+
+* f0 from the two points 0.5 dB below the peak
+op
+ac dec 50 500 20k
+let hdb = db(vout#branch/vin#branch)
+let ac_peak = 0
+let f_low = 0
+let f_high = 0
+meas ac ac_peak max hdb
+let level = ac_peak - 0.5
+meas ac f_low when hdb=$&level rise=1
+meas ac f_high when hdb=$&level fall=1
+if ac_peak = 0 or f_low <= 0 or f_high <= f_low
+  echo "error: no f0 from the ac sweep"
+  quit 1
+end
+let freq = sqrt(f_low*f_high)
+
+* five periods to settle, then ten for the spectrum
+let period = 1/freq
+let settle = 5*period
+let tstep = period/400
+let tstop = 15*period
+let tmax = period/800
+print freq > stim.dat
+print settle >> stim.dat
+alter @isig[sin] = [ 0 50n $&freq ]
+tran $&tstep $&tstop 0 $&tmax
+
+linearize vin#branch vout#branch
+let iin = vin#branch
+let iout = vout#branch
+set wr_singlescale
+set wr_vecnames
+wrdata tran.dat iin iout
+.endc
+.end

@@ -1,0 +1,13 @@
+* pocalis_ch: one band-pass channel
+.subckt pocalis_ch vdd vss vcm iref iin iout rng
+xbias vdd vss iref vbn vbnc vbp vbpc bias_tree
+
+* input conveyor, x held at vcm by its own loop
+xcc1 vdd vss vcm iin iin p vbn vbp rg1 rg1 ccii
+
+* output conveyor follows p onto x2
+xcc2 vdd vss p x2 x2 iout vbn vbp rg2 rg2 ccii
+
+xres vcm p x2 q vss rnet
+xcap vdd vss p q rng capbank
+.ends pocalis_ch
