@@ -21,6 +21,10 @@ vin src iin 0
 
 xdut vdd 0 vcm iref iin iout rng pocalis_ch
 
+* the resistor body's expression can run away in the first Newton steps,
+* so the operating point starts from mid-rail on the signal nets
+.nodeset v(xdut.p)={vdd/2} v(xdut.x2)={vdd/2} v(xdut.q)={vdd/2} v(iin)={vdd/2}
+
 * load, 100 kohm res_xhigh_po and 1 pF to vcm
 vout iout load 0
 xload load vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l={load_length*xhigh_tcf}
@@ -30,13 +34,21 @@ cload load vcm 1p
 vr1 rp 0 {vdd/2} ac 1
 vr2 rx2 0 {vdd/2} ac 1
 xrnet mid rp rx2 mid 0 rnet
-vc1 cp 0 {vdd/2} ac 1
-vc2 cq 0 {vdd/2} ac 1
-xcapbank vdd 0 cp cq rng capbank
+
+* the bank is measured with its switches off and on, independent of the range pin's
+* polarity, so the formula holds the drawn c1 (range A) or c1 + c1b (range B)
+vc1off cpoff 0 {vdd/2} ac 1
+vc2off cqoff 0 {vdd/2} ac 1
+xcapoff vdd 0 cpoff cqoff rngoff capbank
+vrngoff rngoff 0 0
+vc1on cpon 0 {vdd/2} ac 1
+vc2on cqon 0 {vdd/2} ac 1
+xcapon vdd 0 cpon cqon rngon capbank
+vrngon rngon 0 {vdig}
 
 .control
 set num_threads=1
-save vin#branch vout#branch vr1#branch vr2#branch vc1#branch vc2#branch
+save vin#branch vout#branch vr1#branch vr2#branch vc1off#branch vc2off#branch vc1on#branch vc2on#branch
 op
 ac dec 50 500 20k
 
@@ -51,8 +63,12 @@ wrdata ac.dat hr hi
 let w = 2*pi*real(frequency[0])
 let r1 = 1/real(-vr1#branch[0])
 let r2 = 1/real(-vr2#branch[0])
-let c1 = imag(-vc1#branch[0])/w
-let c2 = imag(-vc2#branch[0])/w
+let c1off = imag(-vc1off#branch[0])/w
+let c2off = imag(-vc2off#branch[0])/w
+let c1on = imag(-vc1on#branch[0])/w
+let c2on = imag(-vc2on#branch[0])/w
+let c1 = (c1off lt c1on)*c1off + (c1off ge c1on)*c1on
+let c2 = (c2off lt c2on)*c2off + (c2off ge c2on)*c2on
 if r1 <= 0 or r2 <= 0 or c1 <= 0 or c2 <= 0
   echo "error: a drawn passive measured zero or negative"
   quit 1

@@ -1,7 +1,9 @@
 ccii operating point and small-signal figures with its output-conveyor loads
 * One ccii as the output conveyor of the channel: y driven at vcm + y_offset,
 * x into r2 and c2, z into the 100 kohm load. Each case prints rx_ohm,
-* ro_x_mohm, ro_z_mohm, iy_na, alpha and iq_na.
+* ro_x_mohm, ro_z_mohm, iy_na, cy_pf, alpha, iq_na and pair_vds_mv, the
+* smaller drain-source voltage of the two pair halves. y also drives the
+* second copy used for ro_x, so cy_pf counts two conveyors' y pins.
 
 .param load_length=13.59
 .param y_offset=0
@@ -20,10 +22,11 @@ vysense ydrive y 0 ac 0
 xbias vdd 0 iref vbn vbnc vbp vbpc bias_tree
 xdut vddc 0 y x x z vbn vbp rg rg ccii
 
-* a second copy with its x loop closed for dc only, for ro of the x stage
+* a second copy with its x loop closed for dc only, for ro of the x stage;
+* read at 1 Hz, since at higher frequencies the miller capacitor lets x move a
 xopen vdd 0 y xo xfo zo vbn vbp rgo rgo ccii
-lxfo xfo xo 1e9
-cxfo xfo 0 1
+lxfo xfo xo 1e13
+cxfo xfo 0 1e3
 vzo zo vcm 0
 ixo 0 xo dc 0 ac 0
 
@@ -31,6 +34,10 @@ ixo 0 xo dc 0 ac 0
 xres vcm yres x q 0 rnet
 rydummy yres vcm 1
 xcap vdd 0 yres q rng capbank
+
+* the resistor body's expression can run away in the first Newton steps,
+* so the operating point starts from mid-rail on the signal nets
+.nodeset v(x)={vdd/2} v(xo)={vdd/2} v(q)={vdd/2}
 vrng rng 0 0
 vzsense z load 0 ac 0
 xload load vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l={load_length*xhigh_tcf}
@@ -39,7 +46,7 @@ ix 0 x dc 0 ac 0
 
 .control
 set num_threads=1
-save x y z xo vysense#branch vzsense#branch vcc#branch
+save x y z xo xdut.a xdut.b xdut.vsn vysense#branch vzsense#branch vcc#branch
 
 foreach offset 0 0.105 -0.105
   alterparam y_offset=$offset
@@ -48,8 +55,11 @@ foreach offset 0 0.105 -0.105
   let iy_na = -vysense#branch*1e9
   let iq_na = -vcc#branch*1e9
   let vx_offset_mv = (v(x) - v(y))*1000
+  let pair_vds = v(xdut.b) - v(xdut.vsn)
+  let pair_vds_a = v(xdut.a) - v(xdut.vsn)
+  let pair_vds_mv = ((pair_vds lt pair_vds_a)*pair_vds + (pair_vds ge pair_vds_a)*pair_vds_a)*1000
   echo "case y_offset=$offset"
-  print iy_na iq_na vx_offset_mv
+  print iy_na iq_na vx_offset_mv pair_vds_mv
 
   * rx and current gain
   alter ix ac = 1
@@ -57,6 +67,14 @@ foreach offset 0 0.105 -0.105
   let rx_ohm = mag(v(x))
   let alpha = mag(vzsense#branch)
   print rx_ohm alpha
+
+  * y input capacitance
+  alter ix ac = 0
+  alter vysense ac = 1
+  ac lin 1 1k 1k
+  let cy_pf = imag(-vysense#branch)/(2*pi*1k)*1e12
+  print cy_pf
+  alter vysense ac = 0
 
   * z output resistance
   alter ix ac = 0
@@ -68,7 +86,7 @@ foreach offset 0 0.105 -0.105
   * x output resistance, loop open for ac and x unloaded
   alter vzsense ac = 0
   alter ixo ac = 1
-  ac lin 1 100 100
+  ac lin 1 1 1
   let ro_x_mohm = mag(v(xo))/1e6
   alter ixo ac = 0
   print ro_x_mohm

@@ -21,17 +21,21 @@ vin src iin 0
 
 xdut vdd 0 vcm iref iin iout rng pocalis_ch
 
+* the resistor body's expression can run away in the first Newton steps,
+* so the operating point starts from mid-rail on the signal nets
+.nodeset v(xdut.p)={vdd/2} v(xdut.x2)={vdd/2} v(xdut.q)={vdd/2} v(iin)={vdd/2}
+
 * load, 100 kohm res_xhigh_po and 1 pF to vcm
-* the kit's res_xhigh_po is silent in .noise, so the load adds nothing here; a real
-* 100 kohm load would add 0.41 pA/rtHz, 36 pA rms over the band at the output
+* the kit's res_xhigh_po is silent in .noise, so the load adds nothing here. A real
+* 100 kohm load would add 0.41 pA/rtHz, 36 pA rms at the output over the band.
 vout iout load 0
 xload load vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l={load_length*xhigh_tcf}
 cload load vcm 1p
 
 * thermal noise of r1 and r2
-* the res_xhigh_po body is an expression resistor, which ngspice treats as noiseless;
-* each plain resistor below is shorted by its sense source and set to the value of the
-* drawn resistor, and its noise current is injected across r1 (p to vcm) and r2 (x2 to q)
+* ngspice treats the res_xhigh_po body as a noiseless expression resistor. Each plain
+* resistor below takes the value of its drawn resistor and is shorted by a sense source,
+* and its noise current is injected across r1 (p to vcm) or r2 (x2 to q).
 rnoise1 noise1 0 2meg
 vnoise1 noise1 0 0
 fnoise1 xdut.p vcm vnoise1 1

@@ -58,12 +58,12 @@ foreach level 0 1
   if $level = 0
     let gate = v(xdut.xcap.sw)
     let gate_high = 0
-    meas tran gate_high max gate from=10u to=5m
+    meas tran gate_high max gate from=110u to=5m
     set gate_a = "$&gate_high"
   else
     let gate = v(vdd) - v(xdut.xcap.sw)
     let gate_low = 0
-    meas tran gate_low max gate from=10u to=5m
+    meas tran gate_low max gate from=110u to=5m
     set gate_b = "$&gate_low"
   end
 end

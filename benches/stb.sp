@@ -35,6 +35,10 @@ xcc2 vdd 0 p x2 xf2 iout vbn vbp rg2 rgf2 ccii
 xres vcm p x2 q 0 rnet
 xcap vdd 0 p q rng capbank
 
+* the resistor body's expression can run away in the first Newton steps,
+* so the operating point starts from mid-rail on the signal nets
+.nodeset v(p)={vdd/2} v(x2)={vdd/2} v(q)={vdd/2} v(iin)={vdd/2}
+
 * loop joints: vX from the sensing side to the driven side, iX into the driven side
 vx1 xf1 iin dc 0 ac 0
 ix1 0 iin dc 0 ac 0
@@ -124,47 +128,51 @@ foreach level 0 1
       if loop_mag[0] <= 1
         if $loop > 2
           echo "note: regulator $loop is out of regulation in this case, its loop gain is below 1 at 10 Hz"
-          destroy $vrun
-          destroy $curplot
-          continue
+        else
+          echo "error: x loop $loop has no gain at 10 Hz, the conveyor does not follow in this case"
+          set dead_x_loop = 1
         end
-        echo "error: loop $loop has no gain at 10 Hz"
-        quit 1
-      end
-      let fu = 0
-      let phase_u = 0
-      meas ac fu when loop_mag=1 fall=1
-      meas ac phase_u find loop_phase when loop_mag=1 fall=1
-      if fu <= 0
-        echo "error: loop $loop never falls through unity gain"
-        quit 1
-      end
-      let pm = 180 + phase_u
-      let ugf_khz = fu/1000
-      if $loop = 1
-        let pm1_deg = pm
-        let ugf1_khz = ugf_khz
-        print pm1_deg ugf1_khz
-      end
-      if $loop = 2
-        let pm2_deg = pm
-        let ugf2_khz = ugf_khz
-        print pm2_deg ugf2_khz
-      end
-      if $loop = 3
-        let pmr1_deg = pm
-        let ugfr1_khz = ugf_khz
-        print pmr1_deg ugfr1_khz
-      end
-      if $loop = 4
-        let pmr2_deg = pm
-        let ugfr2_khz = ugf_khz
-        print pmr2_deg ugfr2_khz
+      else
+        let fu = 0
+        let phase_u = 0
+        meas ac fu when loop_mag=1 fall=1
+        meas ac phase_u find loop_phase when loop_mag=1 fall=1
+        if fu <= 0
+          echo "error: loop $loop never falls through unity gain"
+          quit 1
+        end
+        let pm = 180 + phase_u
+        let ugf_khz = fu/1000
+        if $loop = 1
+          let pm1_deg = pm
+          let ugf1_khz = ugf_khz
+          print pm1_deg ugf1_khz
+        end
+        if $loop = 2
+          let pm2_deg = pm
+          let ugf2_khz = ugf_khz
+          print pm2_deg ugf2_khz
+        end
+        if $loop = 3
+          let pmr1_deg = pm
+          let ugfr1_khz = ugf_khz
+          print pmr1_deg ugfr1_khz
+        end
+        if $loop = 4
+          let pmr2_deg = pm
+          let ugfr2_khz = ugf_khz
+          print pmr2_deg ugfr2_khz
+        end
       end
       destroy $vrun
       destroy $curplot
     end
   end
+end
+
+* a dead x loop voids the run once every case has been printed
+if $?dead_x_loop
+  quit 1
 end
 .endc
 .end

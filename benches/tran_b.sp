@@ -21,6 +21,10 @@ vin src iin 0
 
 xdut vdd 0 vcm iref iin iout rng pocalis_ch
 
+* the resistor body's expression can run away in the first Newton steps,
+* so the operating point starts from mid-rail on the signal nets
+.nodeset v(xdut.p)={vdd/2} v(xdut.x2)={vdd/2} v(xdut.q)={vdd/2} v(iin)={vdd/2}
+
 * load, 100 kohm res_xhigh_po and 1 pF to vcm
 vout iout load 0
 xload load vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l={load_length*xhigh_tcf}

@@ -1,9 +1,10 @@
-* rnet: R1 (p to vcm) and R2 (x2 to q), 2 Mohm each in res_xhigh_po
+* rnet: the two 2 Mohm filter resistors
 .subckt rnet vcm p x2 q vss
 .param segment_length=67.825
 
 * four equal segments per resistor, alternating r1 and r2 for an interleaved layout
 * the simulated length carries xhigh_tcf because ngspice drops the body's temperature coefficient
+* ngspice also gives the body no thermal noise, so the noise testbench adds it
 xr1a p    r1_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l={segment_length*xhigh_tcf}
 xr2a x2   r2_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l={segment_length*xhigh_tcf}
 xr1b r1_1 r1_2 vss sky130_fd_pr__res_xhigh_po w=0.35 l={segment_length*xhigh_tcf}

@@ -15,7 +15,7 @@ The segment length was found by simulating four segments in series with the kit'
 term of the model make this differ from a count of squares. Every segment scales its simulated length
 by ``xhigh_tcf``, because ngspice drops the temperature coefficient of the resistor body.
 
-.. list-table:: R1 and R2 at the corners (terminals at vdd/2, 1 mV across)
+.. list-table:: R1 and R2 at the corners (terminals at vdd/2, 0.1 mV across)
    :header-rows: 1
 
    * - corner
@@ -95,8 +95,9 @@ Testbenches
        initial conditions, in each range.
      - ``settle_ms``, the later range's time after the ramp until the supply current stays within
        1% and ``p`` and ``q`` within 2 mV of their values at 5 ms. ``gate_a_mv`` is the highest
-       switch gate voltage in range A after the ramp, and ``gate_b_mv`` the largest drop of the
-       gate below ``vdd`` in range B after the ramp.
+       switch gate voltage in range A from 0.1 ms after the ramp on, and ``gate_b_mv`` the largest
+       drop of the gate below ``vdd`` in range B over the same window. The driver needs some
+       microseconds to follow the ramp at slow, so the window starts after it.
    * - ``range_step``
      - operating point in range A, ``rng`` to B at 0.2 ms and back to A at 4.2 ms, end at 8.2 ms.
      - ``step_settle_ms``, the longer of the two times until ``p`` and ``q`` stay within 2 mV of
@@ -116,7 +117,75 @@ The noise testbench measures R1 and R2 on a copy of ``rnet`` at the operating po
 resistors to those values and injects their short-circuit noise current across R1 and R2 through
 current-controlled current sources. The load's own thermal noise is left out, since the kit's model
 gives none. At 27 C a real 100 kOhm load would add 0.41 pA/rtHz, or 36 pA rms at the output
-over the band (72 pA referred to the input at a gain of one half).
+over the band (71 pA referred to the input at a gain of one half).
 
 Measured figures
 ----------------
+
+The figures below come from ``signoff sim signoff/pocalis.toml BENCH --corner CORNER --samples 0``
+on the schematics of the first complete set of cells. They record that set and move with every change
+of a cell. Runtimes are for one run at tt, including the 0.4 V point where a row asks for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - figure
+     - tt
+     - slow
+     - fast
+     - runtime at tt
+   * - ``ac_a``
+     - ``f0_hz``, ``peak_db``, ``f0_err_pct``
+     - 2560, -5.31, 2.8
+     - 1841, -5.35, 2.4
+     - 3749, -5.29, 2.5
+     - 1.7 s (two runs)
+   * - ``ac_b``
+     - ``f0_hz``, ``peak_db``, ``f0_err_pct``
+     - 1275, -5.62, 1.4
+     - 920, -5.64, 1.4
+     - 1851, -5.68, 0.2
+     - 1.6 s (two runs)
+   * - ``tran_a``
+     - ``thd_pct``, ``gain_db``
+     - 0.42, -5.30
+     - 12.9, -5.46
+     - 1.58, -5.30
+     - 9.6 s
+   * - ``tran_b``
+     - ``thd_pct``, ``gain_db``
+     - 0.12, -5.61
+     - 9.2, -5.69
+     - 1.13, -5.68
+     - 8.5 s
+   * - ``power``
+     - ``uw`` in range A, range B
+     - 0.248, 0.264
+     - 0.212, 0.213
+     - 0.286, 1.083
+     - 2.3 s
+   * - ``startup``
+     - ``settle_ms``, ``gate_a_mv``, ``gate_b_mv``
+     - 0.85, 0.007, 1.34
+     - 1.21, 4.1, 397
+     - 0.59, 0.08, 13.2
+     - 4.0 s
+   * - ``range_step``
+     - ``step_settle_ms``, ``gate_b_mv``, ``gate_a_mv``
+     - 0, 1.14, 0.002
+     - 0, 0.51, 0.001
+     - 0, 12.7, 0.08
+     - 3.9 s
+   * - ``noise``
+     - ``in_rms_na``
+     - 0.051
+     - 0.048
+     - 0.057
+     - 1.4 s
+
+In this set f0 at fast (3749 Hz in range A, 1851 Hz in range B) and the THD of both ranges at slow
+miss the specification's limits. The startup ``gate_b_mv`` at slow is the gate's lag just after the
+ramp. The gate is within 20 mV of ``vdd`` 12 us after the ramp ends and stays there. In
+``range_step`` neither step moves ``p`` or ``q`` by more than 0.1 mV, because the bottom plates of the
+switched capacitors sit within 0.1 mV of ground in range A (held by the off switches).
