@@ -167,9 +167,9 @@ of a cell. Runtimes are for one run at tt, including the 0.4 V point where a row
      - 2.3 s
    * - ``startup``
      - ``settle_ms``, ``gate_a_mv``, ``gate_b_mv``
-     - 0.85, 0.007, 1.34
-     - 1.21, 4.1, 397
-     - 0.59, 0.08, 13.2
+     - 0.85, 0.0021, 1.14
+     - 1.21, 0.00217, 0.508
+     - 0.59, 0.0821, 12.7
      - 4.0 s
    * - ``range_step``
      - ``step_settle_ms``, ``gate_b_mv``, ``gate_a_mv``
@@ -185,7 +185,7 @@ of a cell. Runtimes are for one run at tt, including the 0.4 V point where a row
      - 1.4 s
 
 In this set f0 at fast (3749 Hz in range A, 1851 Hz in range B) and the THD of both ranges at slow
-miss the specification's limits. The startup ``gate_b_mv`` at slow is the gate's lag just after the
-ramp. The gate is within 20 mV of ``vdd`` 12 us after the ramp ends and stays there. In
+miss the specification's limits. The startup gate figures start 0.1 ms after the ramp, because at slow the
+gate needs about 12 us after the ramp to come within 20 mV of ``vdd``. In
 ``range_step`` neither step moves ``p`` or ``q`` by more than 0.1 mV, because the bottom plates of the
 switched capacitors sit within 0.1 mV of ground in range A (held by the off switches).
