@@ -124,14 +124,18 @@ proc meas::check_sweep {freq args} {
     if {[lindex $freq 0] <= 0} {
         throw {MEAS ORDER} "the sweep starts at [lindex $freq 0] Hz, frequencies must be positive"
     }
-    set previous [lindex $freq 0]
+    check_increasing $freq frequency point Hz
+}
+
+proc meas::check_increasing {values quantity item unit} {
+    set previous [lindex $values 0]
     set index 0
-    foreach f [lrange $freq 1 end] {
+    foreach value [lrange $values 1 end] {
         incr index
-        if {$f <= $previous} {
-            throw {MEAS ORDER} "frequency not increasing at point $index ($f Hz after $previous Hz)"
+        if {$value <= $previous} {
+            throw {MEAS ORDER} "$quantity not increasing at $item $index ($value $unit after $previous $unit)"
         }
-        set previous $f
+        set previous $value
     }
 }
 
@@ -279,15 +283,7 @@ proc meas::error_pct {measured reference} {
 
 # Times are printed with nine digits, so a linearized record is uniform only to that resolution.
 proc meas::check_step {time} {
-    set previous [lindex $time 0]
-    set index 0
-    foreach t [lrange $time 1 end] {
-        incr index
-        if {$t <= $previous} {
-            throw {MEAS ORDER} "time not increasing at sample $index ($t s after $previous s)"
-        }
-        set previous $t
-    }
+    check_increasing $time time sample s
 
     set first [lindex $time 0]
     set last [lindex $time end]
@@ -402,4 +398,21 @@ proc meas::thd_pct {amplitudes} {
         set sum [expr {$sum + $amplitude*$amplitude}]
     }
     return [expr {100*sqrt($sum)/$fundamental}]
+}
+
+# post scripts
+
+# Run a post script's procedure on the run folder and print its lines, or fail
+# with nothing on stdout, so that signoff never reads half a result.
+proc meas::post {name procedure} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "$name: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {$procedure $env(SIGNOFF_DIR)} lines]} {
+        puts stderr "$name: $lines"
+        exit 1
+    }
+    puts [join $lines \n]
 }

@@ -22,12 +22,4 @@ proc run {folder} {
     return $lines
 }
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "post_ac: SIGNOFF_DIR is not set"
-    exit 1
-}
-if {[catch {run $env(SIGNOFF_DIR)} lines]} {
-    puts stderr "post_ac: $lines"
-    exit 1
-}
-puts [join $lines \n]
+meas::post post_ac run

@@ -17,12 +17,4 @@ proc run {folder} {
     return [list [format "thd_pct = %.6g" $thd] [format "gain_db = %.6g" $gain]]
 }
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "post_tran: SIGNOFF_DIR is not set"
-    exit 1
-}
-if {[catch {run $env(SIGNOFF_DIR)} lines]} {
-    puts stderr "post_tran: $lines"
-    exit 1
-}
-puts [join $lines \n]
+meas::post post_tran run
