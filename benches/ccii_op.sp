@@ -34,15 +34,15 @@ ixo 0 xo dc 0 ac 0
 xres vcm yres x q 0 rnet
 rydummy yres vcm 1
 xcap vdd 0 yres q rng capbank
-
-* the resistor body's expression can run away in the first Newton steps,
-* so the operating point starts from mid-rail on the signal nets
-.nodeset v(x)={vdd/2} v(xo)={vdd/2} v(q)={vdd/2}
 vrng rng 0 0
 vzsense z load 0 ac 0
 xload load vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l={load_length*xhigh_tcf}
 cload load vcm 1p
 ix 0 x dc 0 ac 0
+
+* the resistor body's expression can run away in the first Newton steps,
+* so the operating point starts from mid-rail on the signal nets
+.nodeset v(x)={vdd/2} v(xo)={vdd/2} v(q)={vdd/2}
 
 .control
 set num_threads=1
@@ -77,7 +77,6 @@ foreach offset 0 0.105 -0.105
   alter vysense ac = 0
 
   * z output resistance
-  alter ix ac = 0
   alter vzsense ac = 1
   ac lin 1 100 100
   let ro_z_mohm = 1/mag(vzsense#branch)/1e6
