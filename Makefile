@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/pocalis.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac_a ac_b tran_a tran_b power
 
 .PHONY: all typical test unit signoff clean
@@ -18,9 +19,9 @@ unit:
 	tclsh tests/meas.test
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-# unit tests, the whole sign-off run and the pending list, then one summary line
+# unit tests, a whole sign-off run of every configuration and the pending list, then one summary line
 test:
 	@passed=0; failed=0; \
 	unit_log=$$(mktemp); \
@@ -30,7 +31,9 @@ test:
 	rm -f $$unit_log; \
 	if [ -z "$$unit_passed" ] || [ -z "$$unit_failed" ]; then echo "unit tests printed no summary"; failed=$$((failed+1)); \
 	else passed=$$((passed+unit_passed)); failed=$$((failed+unit_failed)); fi; \
-	if $(SIGNOFF) run $(CONFIG); then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+	for config in $(CONFIGS); do \
+		if $(SIGNOFF) run $$config; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
