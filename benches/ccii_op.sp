@@ -2,8 +2,8 @@ ccii operating point and small-signal figures with its output-conveyor loads
 * One ccii as the output conveyor of the channel: y driven at vcm + y_offset,
 * x into r2 and c2, z into the 100 kohm load. Each case prints rx_ohm,
 * ro_x_mohm, ro_z_mohm, iy_na, cy_pf, alpha, iq_na and pair_vds_mv, the
-* smaller drain-source voltage of the two pair halves. y also drives the
-* second copy used for ro_x, so cy_pf counts two conveyors' y pins.
+* smallest drain-source voltage of the n and p pair halves. y also drives the
+* second copy used for ro_x, so cy_pf and iy_na count two conveyors' y pins.
 
 .param load_length=13.59
 .param y_offset=0
@@ -20,11 +20,11 @@ vy ydrive 0 {vdd/2 + y_offset}
 vysense ydrive y 0 ac 0
 
 xbias vdd 0 iref vbn vbnc vbp vbpc bias_tree
-xdut vddc 0 y x x z vbn vbp rg rg ccii
+xdut vddc 0 y x x z vbn vbp rgn rgn rgp rgp cq cq ccii
 
 * a second copy with its x loop closed for dc only, for ro of the x stage;
 * read at 1 Hz, since at higher frequencies the miller capacitor lets x move a
-xopen vdd 0 y xo xfo zo vbn vbp rgo rgo ccii
+xopen vdd 0 y xo xfo zo vbn vbp rgno rgno rgpo rgpo cqo cqo ccii
 lxfo xfo xo 1e13
 cxfo xfo 0 1e3
 vzo zo vcm 0
@@ -46,7 +46,7 @@ ix 0 x dc 0 ac 0
 
 .control
 set num_threads=1
-save x y z xo xdut.a xdut.b xdut.vsn vysense#branch vzsense#branch vcc#branch
+save x y z xo xdut.bn xdut.bnr xdut.vsn xdut.bp xdut.bpr xdut.vsp vysense#branch vzsense#branch vcc#branch
 
 foreach offset 0 0.105 -0.105
   alterparam y_offset=$offset
@@ -55,9 +55,9 @@ foreach offset 0 0.105 -0.105
   let iy_na = -vysense#branch*1e9
   let iq_na = -vcc#branch*1e9
   let vx_offset_mv = (v(x) - v(y))*1000
-  let pair_vds = v(xdut.b) - v(xdut.vsn)
-  let pair_vds_a = v(xdut.a) - v(xdut.vsn)
-  let pair_vds_mv = ((pair_vds lt pair_vds_a)*pair_vds + (pair_vds ge pair_vds_a)*pair_vds_a)*1000
+  let n_vds = min(v(xdut.bn), v(xdut.bnr)) - v(xdut.vsn)
+  let p_vsd = v(xdut.vsp) - max(v(xdut.bp), v(xdut.bpr))
+  let pair_vds_mv = min(n_vds, p_vsd)*1000
   echo "case y_offset=$offset"
   print iy_na iq_na vx_offset_mv pair_vds_mv
 

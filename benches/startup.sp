@@ -37,6 +37,9 @@ set worst = 0
 foreach level 0 1
   alterparam range_level=$level
   reset
+  * gear integration: trapezoidal rings on the supply current of the capacitors tied to vdd,
+  * which reads as an unsettled supply current to the end of the run
+  option method=gear
   tran 2u 5m 0 2u uic
 
   * settled once the supply current is within 1% and p, q within 2 mV of their end values

@@ -1,12 +1,14 @@
-pocalis_ch loop stability, x loops and rail regulators of both conveyors
-* The channel is built here from its leaf cells, because the top cell ties
-* each conveyor's x to xf and rg to rgf. Each of those four joints is opened
-* by a zero-volt source in series and a current source into the driven side
+pocalis_ch loop stability, x loops, rail regulators and class-ab bias loops of both conveyors
+* The channel is built here from its leaf cells, because the top cell joins the two ends of
+* each loop. Each loop is opened by a zero-volt source vl<loop> from its sensing side
+* sl<loop> to its driven side dl<loop>, and a current source il<loop> into the driven side
 * (Tian's double injection). Loop gain T = (tv*ti - 1)/(tv + ti + 2).
+* Loops: 1 and 2 the x loops, r the n rail regulators, p the p rail regulators, ab the
+* class-ab bias loops, each of the input (1) and output (2) conveyor.
 
 .param load_length=13.59
 .param range_level=0
-.param p_offset=0
+.param p_current=0
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -18,36 +20,44 @@ rref vdd iref 1g
 vrng rngdrive 0 {range_level*vdig}
 rrng rngdrive rng 1k
 
-* input current source, 100 Mohm and 1 pF
-isig 0 iin dc 0
-rsrc iin vcm 100meg
-csrc iin vcm 1p
+* input current source, 100 Mohm and 1 pF, on x of the input conveyor
+isig 0 dl1 dc 0
+rsrc dl1 vcm 100meg
+csrc dl1 vcm 1p
 
-* p moved by a dc current through r1 for the offset cases
-ioff 0 poff dc {p_offset/(2e6*xhigh_tcf)}
+* dc current into p for the offset cases, set from the measured r1
+ioff 0 poff dc {p_current}
 roff poff 0 1g
 voff poff p 0
 
 * channel from its leaf cells
 xbias vdd 0 iref vbn vbnc vbp vbpc bias_tree
-xcc1 vdd 0 vcm iin xf1 p vbn vbp rg1 rgf1 ccii
-xcc2 vdd 0 p x2 xf2 iout vbn vbp rg2 rgf2 ccii
-xres vcm p x2 q 0 rnet
+xcc1 vdd 0 vcm dl1 sl1 p vbn vbp dlr1 slr1 dlp1 slp1 dlab1 slab1 ccii
+xcc2 vdd 0 p dl2 sl2 iout vbn vbp dlr2 slr2 dlp2 slp2 dlab2 slab2 ccii
+xres vcm p dl2 q 0 rnet
 xcap vdd 0 p q rng capbank
 
 * the resistor body's expression can run away in the first Newton steps,
 * so the operating point starts from mid-rail on the signal nets
-.nodeset v(p)={vdd/2} v(x2)={vdd/2} v(q)={vdd/2} v(iin)={vdd/2}
+.nodeset v(p)={vdd/2} v(dl2)={vdd/2} v(q)={vdd/2} v(dl1)={vdd/2}
 
-* loop joints: vX from the sensing side to the driven side, iX into the driven side
-vx1 xf1 iin dc 0 ac 0
-ix1 0 iin dc 0 ac 0
-vx2 xf2 x2 dc 0 ac 0
-ix2 0 x2 dc 0 ac 0
-vr1 rgf1 rg1 dc 0 ac 0
-ir1 0 rg1 dc 0 ac 0
-vr2 rgf2 rg2 dc 0 ac 0
-ir2 0 rg2 dc 0 ac 0
+* loop joints
+vl1 sl1 dl1 dc 0 ac 0
+il1 0 dl1 dc 0 ac 0
+vl2 sl2 dl2 dc 0 ac 0
+il2 0 dl2 dc 0 ac 0
+vlr1 slr1 dlr1 dc 0 ac 0
+ilr1 0 dlr1 dc 0 ac 0
+vlr2 slr2 dlr2 dc 0 ac 0
+ilr2 0 dlr2 dc 0 ac 0
+vlp1 slp1 dlp1 dc 0 ac 0
+ilp1 0 dlp1 dc 0 ac 0
+vlp2 slp2 dlp2 dc 0 ac 0
+ilp2 0 dlp2 dc 0 ac 0
+vlab1 slab1 dlab1 dc 0 ac 0
+ilab1 0 dlab1 dc 0 ac 0
+vlab2 slab2 dlab2 dc 0 ac 0
+ilab2 0 dlab2 dc 0 ac 0
 
 * load, 100 kohm res_xhigh_po and 1 pF to vcm
 vout iout load 0
@@ -56,81 +66,61 @@ cload load vcm 1p
 
 .control
 set num_threads=1
-save iin xf1 x2 xf2 rg1 rgf1 rg2 rgf2 p vx1#branch vx2#branch vr1#branch vr2#branch
+save p vcm sl1 dl1 sl2 dl2 slr1 dlr1 slr2 dlr2 slp1 dlp1 slp2 dlp2 slab1 dlab1 slab2 dlab2
++ vl1#branch vl2#branch vlr1#branch vlr2#branch vlp1#branch vlp2#branch vlab1#branch vlab2#branch
 
-* loops 1 to 4: x1, x2, regulator 1, regulator 2
-* each is a voltage injection run followed by a current injection run
 foreach level 0 1
   foreach offset 0 0.105 -0.105
     alterparam range_level=$level
-    alterparam p_offset=$offset
+
+    * p offset: r1 from two operating points, then the current that moves p by the offset
+    alterparam p_current=0
+    reset
+    op
+    let p_zero = v(p) - v(vcm)
+    set p_zero_value = "$&p_zero"
+    alterparam p_current=20n
+    reset
+    op
+    let r1_meas = (v(p) - v(vcm) - $p_zero_value)/20n
+    if r1_meas le 0
+      echo "error: r1 measured zero or negative"
+      quit 1
+    end
+    let p_set = ($offset - $p_zero_value)/r1_meas
+    set p_set_value = "$&p_set"
+    alterparam p_current=$p_set_value
     reset
     op
     let vp_mv = (v(p) - v(vcm))*1000
     echo "case range_level=$level p_offset=$offset"
     print vp_mv
 
-    foreach loop 1 2 3 4
-      if $loop = 1
-        alter vx1 ac = 1
-        ac dec 20 10 100meg
-        let sense = v(xf1)
-        let driven = v(iin)
-        set vrun = $curplot
-        alter vx1 ac = 0
-        alter ix1 ac = 1
-        ac dec 20 10 100meg
-        let branch = vx1#branch
-        alter ix1 ac = 0
-      end
-      if $loop = 2
-        alter vx2 ac = 1
-        ac dec 20 10 100meg
-        let sense = v(xf2)
-        let driven = v(x2)
-        set vrun = $curplot
-        alter vx2 ac = 0
-        alter ix2 ac = 1
-        ac dec 20 10 100meg
-        let branch = vx2#branch
-        alter ix2 ac = 0
-      end
-      if $loop = 3
-        alter vr1 ac = 1
-        ac dec 20 10 100meg
-        let sense = v(rgf1)
-        let driven = v(rg1)
-        set vrun = $curplot
-        alter vr1 ac = 0
-        alter ir1 ac = 1
-        ac dec 20 10 100meg
-        let branch = vr1#branch
-        alter ir1 ac = 0
-      end
-      if $loop = 4
-        alter vr2 ac = 1
-        ac dec 20 10 100meg
-        let sense = v(rgf2)
-        let driven = v(rg2)
-        set vrun = $curplot
-        alter vr2 ac = 0
-        alter ir2 ac = 1
-        ac dec 20 10 100meg
-        let branch = vr2#branch
-        alter ir2 ac = 0
-      end
+    foreach loop 1 2 r1 r2 p1 p2 ab1 ab2
+      alter vl{$loop} ac = 1
+      ac dec 20 10 100meg
+      let sense = v(sl{$loop})
+      let driven = v(dl{$loop})
+      set vrun = $curplot
+      alter vl{$loop} ac = 0
+      alter il{$loop} ac = 1
+      ac dec 20 10 100meg
+      let branch = vl{$loop}#branch
+      alter il{$loop} ac = 0
 
       let tv = -{$vrun}.driven/{$vrun}.sense
       let ti = (1 + branch)/(-branch)
       let loop_gain = (tv*ti - 1)/(tv + ti + 2)
       let loop_mag = mag(loop_gain)
       let loop_phase = 180/pi*cph(loop_gain)
+      strcmp loop_is_x1 $loop 1
+      strcmp loop_is_x2 $loop 2
       if loop_mag[0] <= 1
-        if $loop > 2
-          echo "note: regulator $loop is out of regulation in this case, its loop gain is below 1 at 10 Hz"
-        else
+        if $loop_is_x1 = 0 or $loop_is_x2 = 0
           echo "error: x loop $loop has no gain at 10 Hz, the conveyor does not follow in this case"
           set dead_x_loop = 1
+        else
+          echo "note: loop $loop is out of regulation in this case, its loop gain is below 1 at 10 Hz"
         end
       else
         let fu = 0
@@ -141,28 +131,9 @@ foreach level 0 1
           echo "error: loop $loop never falls through unity gain"
           quit 1
         end
-        let pm = 180 + phase_u
-        let ugf_khz = fu/1000
-        if $loop = 1
-          let pm1_deg = pm
-          let ugf1_khz = ugf_khz
-          print pm1_deg ugf1_khz
-        end
-        if $loop = 2
-          let pm2_deg = pm
-          let ugf2_khz = ugf_khz
-          print pm2_deg ugf2_khz
-        end
-        if $loop = 3
-          let pmr1_deg = pm
-          let ugfr1_khz = ugf_khz
-          print pmr1_deg ugfr1_khz
-        end
-        if $loop = 4
-          let pmr2_deg = pm
-          let ugfr2_khz = ugf_khz
-          print pmr2_deg ugfr2_khz
-        end
+        let pm{$loop}_deg = 180 + phase_u
+        let ugf{$loop}_khz = fu/1000
+        print pm{$loop}_deg ugf{$loop}_khz
       end
       destroy $vrun
       destroy $curplot

@@ -22,8 +22,10 @@ xref_cas iref vbnc ref_x vbnc sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2
 xref_well vbnc vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=73.91
 xref_main ref_x vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
-* vbn carries no dc current, so the link only separates the pin from the distributed gate line
-xlink iref vbn vss sky130_fd_pr__res_xhigh_po_1p41 l={1*xhigh_tcf}
+* vbn carries no dc current, so the link only separates the pin from the distributed gate line.
+* It is plain poly: a 1 um res_xhigh_po body turns negative with a few volts across it, which
+* let a power-up transient settle on a false state drawing milliamps.
+xlink iref vbn sky130_fd_pr__res_generic_po w=1.41 l=1
 
 * pmos reference leg
 xpleg_main pleg_p vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58

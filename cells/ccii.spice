@@ -1,87 +1,158 @@
-* ccii: eight-transistor dtmos current conveyor with its bias legs
-* m1 to m8 are the conveyor. The pair's source rail vsn is regulated by a
-* replica of one pair device whose gate sits on y, so the pair current follows
-* iref and not the common mode. rg and rgf are the two ends of that loop; the
-* top cell ties them, the stability bench opens them.
-.subckt ccii vdd vss y x xf z vbn vbp rg rgf
+* ccii: dtmos current conveyor with a complementary pseudo-differential input and a class-ab output
+* rgn/rgfn, rgp/rgfp and cq/cqf are the two ends of the n rail regulator, the p rail regulator and
+* the class-ab bias loop; the top cell ties each pair, the stability bench opens them.
+.subckt ccii vdd vss y x xf z vbn vbp rgn rgfn rgp rgfp cq cqf
 
-* input pair, nmos dtmos in isolated p-wells, abba order
-* l = 2 passes more current per square than shorter lvt devices at ss
-xm1a b xf vsn xf sky130_fd_pr__nfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58
-xm2a a y  vsn y  sky130_fd_pr__nfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58
-xm2b a y  vsn y  sky130_fd_pr__nfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58
-xm1b b xf vsn xf sky130_fd_pr__nfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58
+* n pair on rail vsn, dtmos in isolated p-wells
+* 50 um at about 8 nA a side keeps the pair alive down to vcm at ss, 0 C
+xm1n bn xf vsn xf sky130_fd_pr__nfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.6 pd=100.6
+xm2n bnr y vsn y sky130_fd_pr__nfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.6 pd=100.6
 
-* mirror load, pmos dtmos, diode on the x side so that a rises with x
-xm3 b b vdd b sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm4 a b vdd b sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* n rail regulator: fifth-size replica of m2n, pass device and its compensation
+* the long feed gives nearly the same current at all three corners
+xmrn rgn y vsn y sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xirn rgn vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=1.3 l=8 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xmpn vsn rgfn vss rgfn sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcrn rgfn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* x stage: m5 driven from a, m6 a sink of five strings of four unit devices (62 nA)
-* w/l = 36 reaches 100 nA at vsg = 0.33 V at slow, l = 8 for ro near 100 Mohm
-xm5 x a vdd a sky130_fd_pr__pfet_01v8_lvt w=288 l=8 as=83.52 ad=83.52 ps=576.58 pd=576.58
-xm6a1 x vbn m6a1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6a2 m6a1 vbn m6a2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6a3 m6a2 vbn m6a3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6a4 m6a3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6b1 x vbn m6b1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6b2 m6b1 vbn m6b2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6b3 m6b2 vbn m6b3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6b4 m6b3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6c1 x vbn m6c1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6c2 m6c1 vbn m6c2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6c3 m6c2 vbn m6c3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6c4 m6c3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6d1 x vbn m6d1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6d2 m6d1 vbn m6d2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6d3 m6d2 vbn m6d3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6d4 m6d3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6e1 x vbn m6e1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6e2 m6e1 vbn m6e2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6e3 m6e2 vbn m6e3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm6e4 m6e3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* p pair on rail vsp, dtmos in their own n-wells
+xm1p bp xf vsp xf sky130_fd_pr__pfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.6 pd=100.6
+xm2p bpr y vsp y sky130_fd_pr__pfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.6 pd=100.6
 
-* z stage, the same devices as the x stage
-xm7 z a vdd a sky130_fd_pr__pfet_01v8_lvt w=288 l=8 as=83.52 ad=83.52 ps=576.58 pd=576.58
-xm8a1 z vbn m8a1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8a2 m8a1 vbn m8a2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8a3 m8a2 vbn m8a3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8a4 m8a3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8b1 z vbn m8b1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8b2 m8b1 vbn m8b2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8b3 m8b2 vbn m8b3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8b4 m8b3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8c1 z vbn m8c1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8c2 m8c1 vbn m8c2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8c3 m8c2 vbn m8c3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8c4 m8c3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8d1 z vbn m8d1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8d2 m8d1 vbn m8d2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8d3 m8d2 vbn m8d3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8d4 m8d3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8e1 z vbn m8e1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8e2 m8e1 vbn m8e2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8e3 m8e2 vbn m8e3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm8e4 m8e3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* p rail regulator, fed through a 20 nA source
+* At ff, 70 C the pass gate cannot rise above vsp, so the pass device stays on and the
+* source caps the p half at 20 nA, where it works as a tailed pair.
+xmrp rgp y vsp y sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xirp rgp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpp vsp rgfp lim rgfp sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xlim lim vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 as=1.856 ad=1.856 ps=13.38 pd=13.38
+xcrp rgfp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* n pair loads, level-shifted pmos mirrors
+* The mirror gate is driven from the drain through an nmos follower, so the drain sits the
+* follower's vgs above a plain diode: about 0.17 V at ss, 0 C, where m1n needs the headroom
+* with y at vcm + 105 mV, and a few tens of mV at ff, 70 C.
+xm3n bn gbn vdd gbn sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xmdn vdd bn gbn bn sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xisn gbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm4n a gbn vdd gbn sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xm3nr bnr gbnr vdd gbnr sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xmdnr vdd bnr gbnr bnr sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xisnr gbnr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm4nr k gbnr vdd gbnr sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xmk k k vss k sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmkm a k vss k sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* p pair loads, nmos diodes and mirrors
+xm3p bp bp vss bp sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm4p a bp vss bp sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm3pr bpr bpr vss bpr sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm4pr h bpr vss bpr sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmh h h vdd h sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xmhm a h vdd h sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+
+* output stages, m6 and m8 on a, m5 and m7 on the battery node g5
+* m5 is small because at ff, 70 C its gate must stay more than 0.1 V below vdd at the
+* quiescent current. l = 2 keeps the gate load on a low: with the input conveyor's x left
+* open by its current source, the output pole is set by the capacitance of a and x.
+xm5 x g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xm6 x a vss a sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm7 z g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xm8 z a vss a sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* class-ab battery from a to g5
+* 20 Mohm carries the bias loop's current ip - in, and the same currents are returned at a
+* through mirrors, so the battery draws nothing from a. cs keeps g5 on a above 3 kHz.
+xrs a g5 vss sky130_fd_pr__res_xhigh_po w=0.35 l={2700*xhigh_tcf}
+xcs1 a g5 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcs2 a g5 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xipb g5 vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=12.8 l=4 as=3.712 ad=3.712 ps=26.18 pd=26.18
+xinb g5 cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xipa a nb vss nb sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xina a qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* class-ab bias: replica of one output stage with its own battery
+* The battery is a difference of two currents: a 1% error between the main and replica battery
+* currents moves the quiescent current by about 20%. Larger devices match better but put slow
+* poles on nb and qp, whose gate-drain capacitance couples a into the x loop.
+xm5r ar g5r vdd g5r sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xm6r ar ar vss ar sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xrsr ar g5r vss sky130_fd_pr__res_xhigh_po w=0.35 l={2700*xhigh_tcf}
+xipbr g5r vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=12.8 l=4 as=3.712 ad=3.712 ps=26.18 pd=26.18
+xinbr g5r cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xipar ar nb vss nb sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xinar ar qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* return mirrors of the battery currents
+xipc nb vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=12.8 l=4 as=3.712 ad=3.712 ps=26.18 pd=26.18
+xnb nb nb vss nb sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmq qp cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmqd qp qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* quiescent sense: a fifth of the replica against 5 nA from the tree, for about 26 nA
+* cq is held to vdd, so at power-up it starts high and the loop slews down on the replica's
+* large start current instead of charging up from 5 nA.
+xm6s cq ar vss ar sky130_fd_pr__nfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xiqs cq vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=4.9 l=8 as=1.421 ad=1.421 ps=10.38 pd=10.38
+xcq1 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq2 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq3 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq4 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq5 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq6 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq7 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq8 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * x loop miller compensation with nulling resistor
-xcc a cz sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xrz cz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={350*xhigh_tcf}
+xcm a cmz sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={200*xhigh_tcf}
 
-* rail regulator: replica of one pair half, eight unit sources in series
-* (about 6 nA), pass device with a grounded compensation capacitor
-xmr rg y vsn y sky130_fd_pr__nfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58
-xmrl1 mrl1 vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmrl2 mrl2 vbp mrl1 vbp sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmrl3 mrl3 vbp mrl2 vbp sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmrl4 mrl4 vbp mrl3 vbp sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmrl5 mrl5 vbp mrl4 vbp sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmrl6 mrl6 vbp mrl5 vbp sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmrl7 mrl7 vbp mrl6 vbp sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmrl8 rg vbp mrl7 vbp sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmp vsn rgf vss rgf sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcr rgf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* well junctions, one well a device, (w + 2) x (l + 3) um
+* As in bias_tree.spice the junctions are given as sidewall only, with the area folded into
+* the perimeter (p-well: a*0.3824/0.3743, n-well: a*0.09/0.5822).
+xw_m1n xf vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=379.6
+xw_m2n y vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=379.6
+xw_mrn y vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=95.3
+xw_irn vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=34.21
+xw_mpn rgfn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=32.35
+xw_m1p vss xf sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=154.2
+xw_m2p vss y sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=154.2
+xw_mrp vss y sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=43.28
+xw_mpp vss rgfp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=34.18
+xw_lim vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=33.29
+xw_m3n vss gbn sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
+xw_mdn bn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
+xw_m4n vss gbn sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
+xw_m3nr vss gbnr sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
+xw_mdnr bnr vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
+xw_m4nr vss gbnr sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
+xw_mk k vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
+xw_mkm k vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
+xw_m3p bp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
+xw_m4p bp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
+xw_m3pr bpr vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
+xw_m4pr bpr vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
+xw_mh vss h sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
+xw_mhm vss h sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
+xw_m5 vss g5 sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=37.73
+xw_m7 vss g5 sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=37.73
+xw_m6 a vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=166.4
+xw_m8 a vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=166.4
+xw_ipb vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=59.62
+xw_ipa nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=215.3
+xw_ina vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=81.81
+xw_m5r vss g5r sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=37.73
+xw_m6r ar vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=166.4
+xw_ipbr vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=59.62
+xw_ipar nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=215.3
+xw_inar vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=81.81
+xw_ipc vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=59.62
+xw_nb nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=215.3
+xw_mqd vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=81.81
+xw_m6s ar vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=105.5
+xw_iqs vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=47.53
 
 * estimated wire loads
 xwa a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwvsn vsn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwx x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends ccii
