@@ -52,13 +52,14 @@ xmh h h vdd h sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd
 xmhm a h vdd h sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
 * output stages, m6 and m8 on a, m5 and m7 on the battery node g5
-* m5 is small because at ff, 70 C its gate must stay more than 0.1 V below vdd at the
-* quiescent current. l = 2 keeps the gate load on a low: with the input conveyor's x left
-* open by its current source, the output pole is set by the capacitance of a and x.
-xm5 x g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xm6 x a vss a sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm7 z g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xm8 z a vss a sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* m5 keeps w/l = 4 because at ff, 70 C its gate must stay more than 0.1 V below vdd at the
+* quiescent current. The areas are a compromise between the z-to-x match and the load on a:
+* with the input conveyor's x left open by its current source, the output pole is set by the
+* capacitance of a and x. m5 loads a only through cs, so it can be the larger.
+xm5 x g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm6 x a vss a sky130_fd_pr__nfet_01v8_lvt w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xm7 z g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm8 z a vss a sky130_fd_pr__nfet_01v8_lvt w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58
 
 * class-ab battery from a to g5
 * 20 Mohm carries the bias loop's current ip - in, and the same currents are returned at a
@@ -66,33 +67,32 @@ xm8 z a vss a sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.
 xrs a g5 vss sky130_fd_pr__res_xhigh_po w=0.35 l={2700*xhigh_tcf}
 xcs1 a g5 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcs2 a g5 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xipb g5 vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=12.8 l=4 as=3.712 ad=3.712 ps=26.18 pd=26.18
-xinb g5 cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xipa a nb vss nb sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xina a qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xipb g5 vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=25.6 l=8 as=7.424 ad=7.424 ps=51.78 pd=51.78
+xinb g5 cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xipa a nb vss nb sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xina a qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * class-ab bias: replica of one output stage with its own battery
-* The battery is a difference of two currents: a 1% error between the main and replica battery
-* currents moves the quiescent current by about 20%. Larger devices match better but put slow
-* poles on nb and qp, whose gate-drain capacitance couples a into the x loop.
-xm5r ar g5r vdd g5r sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xm6r ar ar vss ar sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* The battery is a difference of two currents, so its devices are large and long: a 1% error
+* between the main and replica battery currents moves the quiescent current by about 20%.
+xm5r ar g5r vdd g5r sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm6r ar ar vss ar sky130_fd_pr__nfet_01v8_lvt w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xrsr ar g5r vss sky130_fd_pr__res_xhigh_po w=0.35 l={2700*xhigh_tcf}
-xipbr g5r vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=12.8 l=4 as=3.712 ad=3.712 ps=26.18 pd=26.18
-xinbr g5r cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xipar ar nb vss nb sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xinar ar qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xipbr g5r vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=25.6 l=8 as=7.424 ad=7.424 ps=51.78 pd=51.78
+xinbr g5r cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xipar ar nb vss nb sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xinar ar qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * return mirrors of the battery currents
-xipc nb vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=12.8 l=4 as=3.712 ad=3.712 ps=26.18 pd=26.18
-xnb nb nb vss nb sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmq qp cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmqd qp qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xipc nb vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=25.6 l=8 as=7.424 ad=7.424 ps=51.78 pd=51.78
+xnb nb nb vss nb sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmq qp cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmqd qp qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* quiescent sense: a fifth of the replica against 5 nA from the tree, for about 26 nA
+* quiescent sense: a fifth of the replica against 5 nA from the tree, for about 23 nA
 * cq is held to vdd, so at power-up it starts high and the loop slews down on the replica's
 * large start current instead of charging up from 5 nA.
-xm6s cq ar vss ar sky130_fd_pr__nfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xm6s cq ar vss ar sky130_fd_pr__nfet_01v8_lvt w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xiqs cq vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=4.9 l=8 as=1.421 ad=1.421 ps=10.38 pd=10.38
 xcq1 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq2 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
@@ -104,7 +104,7 @@ xcq7 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq8 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * x loop miller compensation with nulling resistor
-xcm a cmz sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcm a cmz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={200*xhigh_tcf}
 
 * well junctions, one well a device, (w + 2) x (l + 3) um
@@ -134,22 +134,22 @@ xw_m3pr bpr vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.7
 xw_m4pr bpr vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
 xw_mh vss h sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
 xw_mhm vss h sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
-xw_m5 vss g5 sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=37.73
-xw_m7 vss g5 sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=37.73
-xw_m6 a vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=166.4
-xw_m8 a vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=166.4
-xw_ipb vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=59.62
-xw_ipa nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=215.3
-xw_ina vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=81.81
-xw_m5r vss g5r sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=37.73
-xw_m6r ar vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=166.4
-xw_ipbr vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=59.62
-xw_ipar nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=215.3
-xw_inar vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=81.81
-xw_ipc vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=59.62
-xw_nb nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=215.3
-xw_mqd vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=81.81
-xw_m6s ar vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=105.5
+xw_m5 vss g5 sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=69.48
+xw_m7 vss g5 sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=69.48
+xw_m6 a vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=272.1
+xw_m8 a vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=272.1
+xw_ipb vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=124.1
+xw_ipa nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=578
+xw_ina vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=177.4
+xw_m5r vss g5r sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=69.48
+xw_m6r ar vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=272.1
+xw_ipbr vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=124.1
+xw_ipar nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=578
+xw_inar vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=177.4
+xw_ipc vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=124.1
+xw_nb nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=578
+xw_mqd vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=177.4
+xw_m6s ar vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=77.04
 xw_iqs vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=47.53
 
 * estimated wire loads
