@@ -91,13 +91,22 @@ xc2b_18 q bot2 sky130_fd_pr__cap_mim_m3_1 w=28.05 l=28.05
 xc2b_19 q bot2 sky130_fd_pr__cap_mim_m3_1 w=28.05 l=28.05
 
 * range switches, dtmos in their own p-wells inside the deep n-well on vdd
-* L = 0.8 um gives a lower on-resistance than the minimum length at slow, where the
-* halo raises the threshold of short lvt devices. The p-well junctions are given as sidewall
-* only, as in bias_tree.spice, because the kit's area form does not converge at these currents.
-xsw1 bot1 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.8 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xsw1_well sw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=34.07
-xsw2 bot2 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.8 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xsw2_well sw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=34.07
+* Each switch is five fingers of 0.42 um by 0.55 um, the lowest on-resistance per width at slow.
+* The inner source and drain strips are shared, so each counts half to the fingers on either side.
+* The p-well junctions are given as sidewall only, as in bias_tree.spice, because the kit's area
+* form does not converge at these currents.
+xsw1_0 bot1 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 as=0.1218 ad=0.0609 ps=1.42 pd=0.71
+xsw1_1 bot1 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 as=0.0609 ad=0.0609 ps=0.71 pd=0.71
+xsw1_2 bot1 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 as=0.0609 ad=0.0609 ps=0.71 pd=0.71
+xsw1_3 bot1 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 as=0.0609 ad=0.0609 ps=0.71 pd=0.71
+xsw1_4 bot1 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 as=0.0609 ad=0.1218 ps=0.71 pd=1.42
+xsw1_well sw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=35.74
+xsw2_0 bot2 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 as=0.1218 ad=0.0609 ps=1.42 pd=0.71
+xsw2_1 bot2 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 as=0.0609 ad=0.0609 ps=0.71 pd=0.71
+xsw2_2 bot2 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 as=0.0609 ad=0.0609 ps=0.71 pd=0.71
+xsw2_3 bot2 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 as=0.0609 ad=0.0609 ps=0.71 pd=0.71
+xsw2_4 bot2 sw vss sw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 as=0.0609 ad=0.1218 ps=0.71 pd=1.42
+xsw2_well sw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=35.74
 
 * range driver, rng high selects range b
 xinv1_p rngb rng vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
