@@ -40,3 +40,13 @@ test:
 
 clean:
 	rm -rf build spec
+
+.PHONY: f0-attempts crossings
+
+# the three recorded f0 attempts of doc/notes/rnet.rst on patched copies, about 4 minutes
+f0-attempts:
+	tclsh variants/f0_attempts.tcl
+
+# ac_a and ac_b with 40 mismatch samples at the crossed corners, about 3 minutes
+crossings:
+	$(SIGNOFF) sim crossings/crossings.toml ac_a ac_b --corner slow_rc_low,fast_hot_supply_low,fast_cold_rc_low --samples 40 -j 3 --out build/crossings

@@ -4,37 +4,11 @@ Resistor network and channel testbenches
 Resistor network
 ----------------
 
-``rnet`` holds R1 (``p`` to ``vcm``) and R2 (``x2`` to ``q``). Each resistor is four equal
-``sky130_fd_pr__res_xhigh_po`` segments, 0.35 um wide and 67.825 um drawn, with the body on ``vss``.
-The segments of R1 and R2 alternate in the netlist so that the layout can interleave them, and the two
-resistors are built from identical segments. Each of ``p``, ``x2`` and ``q`` carries an estimated wire
-load of one 2 um by 2 um MIM capacitor (about 9 fF).
-
-The segment length was found by simulating four segments in series with the kit's model at tt and
-``xhigh_tcf`` = 1, which gives 1.99998 MOhm. The heads, the effective width and the current-crowding
-term of the model make this differ from a count of squares. Every segment scales its simulated length
-by ``xhigh_tcf``, because ngspice drops the temperature coefficient of the resistor body.
-
-.. list-table:: R1 and R2 at the corners (terminals at vdd/2, 0.1 mV across)
-   :header-rows: 1
-
-   * - corner
-     - xhigh_tcf
-     - R1 = R2
-   * - tt
-     - 0.99507
-     - 1.9901 MOhm
-   * - slow
-     - 1.06719
-     - 2.4546 MOhm
-   * - fast
-     - 0.90107
-     - 1.5317 MOhm
-
-The body of ``res_xhigh_po`` is an expression resistor, and ngspice gives such a resistor no thermal
-noise. A 2 MOhm network in a ``.noise`` run shows only the heads' noise (about 2 nV/rtHz across the
-resistor, against 182 nV/rtHz for 2 MOhm). The noise testbench therefore adds the thermal noise of R1
-and R2 itself.
+``rnet`` holds R1 (``p`` to ``vcm``) and R2 (``x2`` to ``q``), each four ``res_xhigh_po``
+segments whose simulated length carries ``xhigh_tcf``. Its sizing, its spread over the corners, the
+recorded f0 attempts and the operating-point start of the testbenches are described in ``rnet.rst``.
+Because ngspice gives the body of ``res_xhigh_po`` no thermal noise, the noise testbench adds the
+thermal noise of R1 and R2 itself.
 
 Common fixture
 --------------
