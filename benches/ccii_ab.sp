@@ -24,8 +24,9 @@ vin src iin 0
 
 xdut vdd 0 vcm iref iin iout rng pocalis_ch
 
-* the resistor body's expression can run away in the first Newton steps,
-* so the operating point starts from mid-rail on the signal nets
+* The res_xhigh_po body's expression can run away in the first plain Newton steps, so the
+* operating point starts with gmin stepping, from mid-rail on the signal nets.
+.option noopiter
 .nodeset v(xdut.p)={vdd/2} v(xdut.x2)={vdd/2} v(xdut.q)={vdd/2} v(iin)={vdd/2}
 
 * load, 100 kohm res_xhigh_po and 1 pF to vcm
@@ -35,11 +36,28 @@ cload load vcm 1p
 
 .control
 set num_threads=1
-save @m.xdut.xcc1.xm5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcc1.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
+save vdd vcm iin iout xdut.p xdut.x2 xdut.q @m.xdut.xcc1.xm5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcc1.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xcc2.xm5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcc2.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * idle
 op
+* The body model also has false operating points with nets tens of volts outside the rails.
+* Such a point is solved once more in finer gmin steps, and the run stops if it stays outside.
+let half = v(vdd)/2
+let outside = (abs(v(vcm)-half) gt half) + (abs(v(iin)-half) gt half) + (abs(v(iout)-half) gt half)
+let outside = outside + (abs(v(xdut.p)-half) gt half) + (abs(v(xdut.x2)-half) gt half) + (abs(v(xdut.q)-half) gt half)
+if outside > 0
+  echo "note: operating point outside the rails, solved again with gminfactor = 3"
+  option gminfactor=3
+  op
+  let half = v(vdd)/2
+  let outside = (abs(v(vcm)-half) gt half) + (abs(v(iin)-half) gt half) + (abs(v(iout)-half) gt half)
+  let outside = outside + (abs(v(xdut.p)-half) gt half) + (abs(v(xdut.x2)-half) gt half) + (abs(v(xdut.q)-half) gt half)
+  if outside > 0
+    echo "error: no operating point inside the rails"
+    quit 1
+  end
+end
 let i5_1_idle_na = abs(@m.xdut.xcc1.xm5.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
 let i6_1_idle_na = abs(@m.xdut.xcc1.xm6.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
 let i5_2_idle_na = abs(@m.xdut.xcc2.xm5.msky130_fd_pr__pfet_01v8_lvt[id])*1e9

@@ -35,18 +35,36 @@ vz z load 0
 xload load vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l={load_length*xhigh_tcf}
 cload load vcm 1p
 
-* the resistor body's expression can run away in the first Newton steps,
-* so the operating point starts from mid-rail on the signal nets
+* The res_xhigh_po body's expression can run away in the first plain Newton steps, so the
+* operating point starts with gmin stepping, from mid-rail on the signal nets.
+.option noopiter
 .nodeset v(x)={vdd/2} v(q)={vdd/2} v(z)={vdd/2}
 
 .control
 set num_threads=1
-save x xf vl#branch
+save vdd x xf y z q vl#branch
 
 foreach offset 0 0.105 -0.105
   alterparam y_offset=$offset
   reset
   op
+  * The body model also has false operating points with nets tens of volts outside the rails.
+  * Such a point is solved once more in finer gmin steps, and the run stops if it stays outside.
+  let half = v(vdd)/2
+  let outside = (abs(v(x)-half) gt half) + (abs(v(xf)-half) gt half) + (abs(v(z)-half) gt half)
+  let outside = outside + (abs(v(y)-half) gt half) + (abs(v(q)-half) gt half)
+  if outside > 0
+    echo "note: operating point outside the rails, solved again with gminfactor = 3"
+    option gminfactor=3
+    op
+    let half = v(vdd)/2
+    let outside = (abs(v(x)-half) gt half) + (abs(v(xf)-half) gt half) + (abs(v(z)-half) gt half)
+    let outside = outside + (abs(v(y)-half) gt half) + (abs(v(q)-half) gt half)
+    if outside > 0
+      echo "error: no operating point inside the rails"
+      quit 1
+    end
+  end
   echo "case y_offset=$offset"
 
   alter vl ac = 1

@@ -21,8 +21,9 @@ vin src iin 0
 
 xdut vdd 0 vcm iref iin iout rng pocalis_ch
 
-* the resistor body's expression can run away in the first Newton steps,
-* so the operating point starts from mid-rail on the signal nets
+* The res_xhigh_po body's expression can run away in the first plain Newton steps, so the
+* operating point starts with gmin stepping, from mid-rail on the signal nets.
+.option noopiter
 .nodeset v(xdut.p)={vdd/2} v(xdut.x2)={vdd/2} v(xdut.q)={vdd/2} v(iin)={vdd/2}
 
 * load, 100 kohm res_xhigh_po and 1 pF to vcm

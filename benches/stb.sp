@@ -37,8 +37,9 @@ xcc2 vdd 0 p dl2 sl2 iout vbn vbp dlr2 slr2 dlp2 slp2 dlab2 slab2 ccii
 xres vcm p dl2 q 0 rnet
 xcap vdd 0 p q rng capbank
 
-* the resistor body's expression can run away in the first Newton steps,
-* so the operating point starts from mid-rail on the signal nets
+* The res_xhigh_po body's expression can run away in the first plain Newton steps, so the
+* operating point starts with gmin stepping, from mid-rail on the signal nets.
+.option noopiter
 .nodeset v(p)={vdd/2} v(dl2)={vdd/2} v(q)={vdd/2} v(dl1)={vdd/2}
 
 * loop joints
@@ -66,7 +67,7 @@ cload load vcm 1p
 
 .control
 set num_threads=1
-save p vcm sl1 dl1 sl2 dl2 slr1 dlr1 slr2 dlr2 slp1 dlp1 slp2 dlp2 slab1 dlab1 slab2 dlab2
+save vdd iout q p vcm sl1 dl1 sl2 dl2 slr1 dlr1 slr2 dlr2 slp1 dlp1 slp2 dlp2 slab1 dlab1 slab2 dlab2
 + vl1#branch vl2#branch vlr1#branch vlr2#branch vlp1#branch vlp2#branch vlab1#branch vlab2#branch
 
 foreach level 0 1
@@ -92,6 +93,23 @@ foreach level 0 1
     alterparam p_current=$p_set_value
     reset
     op
+    * The body model also has false operating points with nets tens of volts outside the rails.
+    * Such a point is solved once more in finer gmin steps, and the run stops if it stays outside.
+    let half = v(vdd)/2
+    let outside = (abs(v(vcm)-half) gt half) + (abs(v(dl1)-half) gt half) + (abs(v(iout)-half) gt half)
+    let outside = outside + (abs(v(p)-half) gt half) + (abs(v(dl2)-half) gt half) + (abs(v(q)-half) gt half)
+    if outside > 0
+      echo "note: operating point outside the rails, solved again with gminfactor = 3"
+      option gminfactor=3
+      op
+      let half = v(vdd)/2
+      let outside = (abs(v(vcm)-half) gt half) + (abs(v(dl1)-half) gt half) + (abs(v(iout)-half) gt half)
+      let outside = outside + (abs(v(p)-half) gt half) + (abs(v(dl2)-half) gt half) + (abs(v(q)-half) gt half)
+      if outside > 0
+        echo "error: no operating point inside the rails"
+        quit 1
+      end
+    end
     let vp_mv = (v(p) - v(vcm))*1000
     echo "case range_level=$level p_offset=$offset"
     print vp_mv

@@ -21,8 +21,9 @@ vin src iin 0
 
 xdut vdd 0 vcm iref iin iout rng pocalis_ch
 
-* the resistor body's expression can run away in the first Newton steps,
-* so the operating point starts from mid-rail on the signal nets
+* The res_xhigh_po body's expression can run away in the first plain Newton steps, so the
+* operating point starts with gmin stepping, from mid-rail on the signal nets.
+.option noopiter
 .nodeset v(xdut.p)={vdd/2} v(xdut.x2)={vdd/2} v(xdut.q)={vdd/2} v(iin)={vdd/2}
 
 * load, 100 kohm res_xhigh_po and 1 pF to vcm
@@ -32,10 +33,27 @@ cload load vcm 1p
 
 .control
 set num_threads=1
-save vin#branch vout#branch
+save vdd vcm iin iout xdut.p xdut.x2 xdut.q vin#branch vout#branch
 
 * f0 from the two points 0.5 dB below the peak
 op
+* The body model also has false operating points with nets tens of volts outside the rails.
+* Such a point is solved once more in finer gmin steps, and the run stops if it stays outside.
+let half = v(vdd)/2
+let outside = (abs(v(vcm)-half) gt half) + (abs(v(iin)-half) gt half) + (abs(v(iout)-half) gt half)
+let outside = outside + (abs(v(xdut.p)-half) gt half) + (abs(v(xdut.x2)-half) gt half) + (abs(v(xdut.q)-half) gt half)
+if outside > 0
+  echo "note: operating point outside the rails, solved again with gminfactor = 3"
+  option gminfactor=3
+  op
+  let half = v(vdd)/2
+  let outside = (abs(v(vcm)-half) gt half) + (abs(v(iin)-half) gt half) + (abs(v(iout)-half) gt half)
+  let outside = outside + (abs(v(xdut.p)-half) gt half) + (abs(v(xdut.x2)-half) gt half) + (abs(v(xdut.q)-half) gt half)
+  if outside > 0
+    echo "error: no operating point inside the rails"
+    quit 1
+  end
+end
 ac dec 50 500 20k
 let hdb = db(vout#branch/vin#branch)
 let ac_peak = 0
@@ -55,7 +73,8 @@ let freq = sqrt(f_low*f_high)
 let period = 1/freq
 let settle = 5*period
 let tstep = period/400
-let tstop = 15*period
+* a little over 15 periods, because tstep and tstop pass through six printed digits
+let tstop = 15.01*period
 let tmax = period/800
 print freq > stim.dat
 print settle >> stim.dat
