@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan of the channel was reviewed before design work by working concrete cases through it,
-and a second set of cases followed. The design has moved on since, so each case below is judged
-against the circuit as built. Cases found while designing are added at the end. Figures come
-from ``signoff run signoff/pocalis.toml`` on the schematic unless a scratch run is named.
+and a second set of cases followed. The first build was then reviewed from its netlists and runs
+(F1 to F6), and the conveyor that replaced its output and input stages was given, with the
+specification and this record, to a reviewer who took no part in it (V1 to V12). Each case below
+is judged against the circuit as built, and cases found while designing are added at the end.
+Figures come from ``signoff sim signoff/pocalis.toml BENCH`` on the schematic at the corner named,
+or from the configuration named, unless a scratch run is named.
 
 .. list-table::
    :header-rows: 1
@@ -40,33 +43,33 @@ from ``signoff run signoff/pocalis.toml`` on the schematic unless a scratch run 
      - A tail-less pair with its sources on a rail carries 1/250 of typical current at slow and 50
        times at fast.
      - blocks slow rows
-     - The rail ``vsn`` is regulated by a replica of one pair half whose gate is on ``y``. The pair
-       carries about 12 nA a side at every corner.
-     - ``stb`` at three corners, ``ccii_op``
+     - Each pair's rail is regulated by a fifth-size replica of its y-side device whose gate is on y.
+       The pairs carry about 8 nA a side wherever their rail can follow y, at every corner.
+     - ``stb`` at three corners (pm_reg1, pm_reg2, pm_regp1, pm_regp2); ``ccii_op``
    * - R5
      - The output conveyor's pair sees node P as common mode, so its current swings 15 times each
        way and Rx is modulated.
      - risks thd
-     - The replica's gate is on ``y``, so the pair current does not follow P. THD is 0.42% at tt
-       and 1.6% at fast. Rx at 1 kHz is 26 to 50 kohm at tt, over the 2 kohm budget (listed).
-     - ``tran_a``, ``tran_b``; ``ccii_op`` (ccii_rx)
+     - The replicas' gates are on y, so the pair current does not follow P. Rx at 1 kHz is 34 to 109
+       kohm over the corners against the 2 kohm budget, 2 to 5% of R2, which the f0 and gain rows
+       include (doc/notes/ccii.rst). THD is 3.2% (A) and 1.8% (B) at slow.
+     - ``tran_a``, ``tran_b``; ``ccii_op`` (ccii_rx, listed)
    * - R6
      - Finite ro of the x and z stages adds (vx - vz)/ro to Iz.
      - blocks f0, gain
-     - 8 um output devices and strings of unit sinks. ro of the z stage is 66 Mohm at tt, under
-       the 100 Mohm budget (listed).
+     - Output devices of 16 by 4 um (m5, m7) and 30 by 3 um (m6, m8). ro of the z stage is 80 to 107
+       Mohm, x stage 41 to 105 Mohm, under the 100 Mohm budget at slow (listed).
      - ``ccii_op`` (ccii_ro_x, ccii_ro_z)
    * - R7
      - At slow P swings about +-90 mV, beyond the plan's linear range.
      - risks thd at slow
-     - No centring goes into R. At slow the pair loses its headroom above vcm + 60 mV, so THD is
-       12.9% (range A) and 9.2% (range B). Open and listed.
-     - ``tran_a``, ``tran_b`` at slow
+     - No centring goes into R. The output conveyor's complementary input keeps 118 mV or more on
+       every pair device over P = vcm +- 105 mV at slow, and THD is 3.2% (A) and 1.8% (B) there.
+     - ``tran_a``, ``tran_b`` at slow; ``ccii_op`` (ccii_pair_vds)
    * - R8
      - DTMOS input junctions at fast conduct nA and lower Ry.
      - risks thd, f0 at fast
-     - Pair devices with short source edges. Two conveyors' y pins draw 0.40 to 0.90 nA at fast,
-       under 0.5 nA a pin.
+     - Pair devices with short source edges. Two conveyors' y pins draw 0.20 to 0.47 nA at fast.
      - ``ccii_op`` (ccii_iy); ``tran_a`` at fast
    * - R9
      - Squares times 2 kohm put f0 at 0.775 of the formula.
@@ -77,8 +80,8 @@ from ``signoff run signoff/pocalis.toml`` on the schematic unless a scratch run 
    * - R10
      - With the reference's sizes the gain reaches -7.4 dB at slow in 40 samples.
      - risks mc_gain
-     - Large pair and output devices. 40 samples at slow give -5.47 to -5.22 dB (range A) and
-       -5.76 to -5.50 dB (range B).
+     - Output devices sized for the z-to-x match and large battery devices. 40 samples at slow give
+       -6.09 to -4.74 dB (range A) and -6.41 to -5.07 dB (range B).
      - mc_gain_a, mc_gain_b
    * - R11
      - The MIM edge term widens the capacitor spread, so f0 at fast and slow moves further.
@@ -102,44 +105,50 @@ from ``signoff run signoff/pocalis.toml`` on the schematic unless a scratch run 
    * - S2
      - The regulated rail leaves the pair no headroom at fast.
      - blocks fast rows
-     - Does not hold for this circuit: the pair keeps 197 mV or more at fast. The mirror case does
-       hold at slow (R7, listed).
-     - ``ccii_op`` (ccii_pair_vds)
+     - Does not hold for this circuit: the n pair keeps 73 mV or more at tt and fast, and the p pair's
+       rail is capped by its 20 nA source at fast (see V9).
+     - ``ccii_op`` (ccii_pair_vds at slow)
    * - S3
      - Centring f0 with 34 pF makes every slow sample miss mc_f0.
      - blocks mc_f0
-     - The capacitors are drawn at 31.8 pF. 40 samples at slow give 1831 to 1852 Hz (range A) and
-       916 to 926 Hz (range B).
+     - The capacitors are drawn at 31.8 pF. 40 samples at slow give 1778 to 1863 Hz (range A) and 901
+       to 924 Hz (range B). The best centring is attempt (b) of doc/notes/rnet.rst.
      - mc_f0_a, mc_f0_b
    * - S4
      - The stability of the rail regulators is never shown.
      - risks every row
-     - ``rg`` and ``rgf`` are ports so that ``stb`` can open each regulator. Margins are 80 to
-       119 deg at tt and fast. The slow run is void (R7), its log shows 72.7 to 93.4 deg.
-     - pm_reg1, pm_reg2
+     - ``rgn``/``rgfn`` and ``rgp``/``rgfp`` are ports so that ``stb`` can open each regulator;
+       margins are 86 to 145 deg where the regulators regulate. The p regulator has no loop where its
+       pass device is fully on (slow for the input conveyor, fast for both), so its rows are limited
+       to the corners where it regulates.
+     - pm_reg1, pm_reg2, pm_regp1, pm_regp2
    * - D1
      - With current-source loads and the rail regulated through the ``y``-side device, the x loop
        is positive feedback.
      - blocks every row
-     - Mirror load with its diode on the ``xf`` side and a separate replica.
+     - The first build's mirror load. The present input stage takes each pair's difference through
+       mirrors into a, with the signs set so that both halves push a up when xf is above y.
      - ``stb`` (loop gain phase at 10 Hz)
    * - D2
      - With the x loop running through the regulator, the rail bottoms out below ``y`` of about
        0.15 V at tt and ``x`` collapses to ground.
      - blocks thd
-     - As D1; the mirror keeps the x loop closed when the rail bottoms out.
+     - As D1; the pairs' mirrors keep the x loop closed when a rail bottoms out.
      - ``ccii_op`` at vcm - 105 mV
    * - D3
      - The Miller capacitor's current at the output conveyor's x node is conveyed to ``iout``.
      - minor
-     - None yet. With the ro term it raises the gain by 0.71 dB (range A).
-     - gain_a, gain_b
+     - None possible with Miller compensation at x (doc/notes/ccii.rst). With 1.8 pF the gain is 0.7
+       dB above 1/2 in range A at tt; 40 samples at slow stay within the gain rows.
+     - gain_a, gain_b, mc_gain_a, mc_gain_b
    * - D4
      - The res_xhigh_po body expression runs away in early Newton steps in some mismatch samples
        and ngspice reports an error.
      - voids runs
-     - ``.nodeset`` at mid-rail on the signal nets in every bench.
-     - mc rows (40 of 40 samples run)
+     - Every bench starts its operating point with gmin stepping (``.option noopiter``), checks that
+       the signal nets lie between the rails, solves once more with gminfactor = 3 if not, and stops
+       with an error if the point stays outside.
+     - mc rows (40 of 40 samples run at slow and at the crossed corners)
    * - D5
      - The kit's pw2dn card divides its series resistance by the area, and the operating point
        hangs or goes false at nA levels.
@@ -152,3 +161,140 @@ from ``signoff run signoff/pocalis.toml`` on the schematic unless a scratch run 
      - The noise bench injects the thermal noise of R1 and R2 through plain resistors set to the
        measured values.
      - ``noise``
+   * - F1
+     - The output stage is class A (fixed 62 nA sinks), Rx 26 to 50 kohm at tt and 1.4 Mohm at slow,
+       ro 26 to 74 Mohm.
+     - missing part
+     - Class-AB stage: m6 and m8 on a, m5 and m7 through a floating battery from a, set by a replica
+       output stage fed from the tree; no output current flows in a pair's rail. The quiescent current
+       is 24.9 to 25.2 nA at the three corners, and over the 100 nA pp sine the input conveyor's m6
+       swings 4.7 to 64 nA.
+     - ``signoff sim records/records.toml ccii_ab --schematic``; pm_ab1,
+       pm_ab2
+   * - F2
+     - The output conveyor's input pair loses its drain headroom above vcm + 60 mV at slow, THD 12.9%
+       and 9.2%, the slow stb run void.
+     - blocks thd, pm at slow
+     - Complementary input: an NMOS pair with level-shifted PMOS mirror loads and a PMOS pair with
+       NMOS loads, each on a replica-regulated rail. Every pair device keeps 118 mV at slow over vcm
+       +- 105 mV; the summed x-side current stays 6.2 to 9.6 nA and x - y moves 3.8 mV across the
+       handover. THD at slow is 3.2% (A) and 1.8% (B).
+     - thd_a, thd_b; ``ccii_op`` (ccii_pair_vds); doc/notes/ccii.rst
+   * - F3
+     - The passives alone spread f0 by 2.04 between slow and fast against 1.857.
+     - blocks f0 at fast
+     - Three recorded attempts: 31.8 pF (kept), the best centring, and a res_high_po variant outside
+       the product. None meets both ends with the specified network; f0_a and f0_b at fast stay
+       listed.
+     - ``make f0-attempts``; doc/notes/rnet.rst; signoff/pending
+   * - F4
+     - Range B draws 1.45 uA of switch junction current at fast, and power is printed at tt only.
+     - risks battery life
+     - Switches of five 0.42 um fingers, 1.03 uA at fast; power printed at every corner by the stretch
+       row power_corners.
+     - power, power_corners; doc/notes/capbank.rst
+   * - F5
+     - stb sets P's offset from the nominal R1; 2 of 40 mismatch samples stop on the resistor body's
+       runaway.
+     - risks pm, voids runs
+     - stb measures R1 from two operating points and prints vp_mv (+-105 mV within 0.5 mV); every
+       bench starts with gmin stepping and checks its nets against the rails (D4).
+     - ``stb``; mc rows; ``make crossings``
+   * - F6
+     - The conveyor has no well junctions: about 0.58 pF of n-well on a, 0.39 pF of p-well on y.
+     - optimistic margins
+     - Every DTMOS device's well carries the kit's diode card with its well size in the schematic. The
+       drawn cell's extraction carries the wells as capacitance (doc/notes/ccii_layout.rst).
+     - ``ccii_op`` (ccii_cy); ``stb``
+   * - V1
+     - The input conveyor's x loop was only checked with the output conveyor's loads; with its own
+       load (100 Mohm and 1 pF on x) it had 24 deg at tt and 11 deg at ff, 0 C, 0.55 V, and oscillated
+       in transient.
+     - blocks pm_ccii1
+     - Held. Output devices shortened, 1.8 pF Miller capacitor and 200 um nulling resistor: 52 deg at
+       fast and 54 deg at ff, 0 C, 0.55 V for the input conveyor.
+     - pm_ccii1 in ``stb``; ``make crossings``
+   * - V2
+     - The output conveyor's x loop had 41 deg at ff, 0 C, 0.55 V.
+     - blocks pm at a crossing
+     - Held, fixed as V1: 81 deg there.
+     - pm_ccii2 in ``stb`` at the crossed corners
+   * - V3
+     - The battery is a difference of 25 nA currents through 20 Mohm, so a 1 nA error moves the
+       quiescent current from 18.7 to 14 or 24.6 nA; 40 samples gave 2.3 to 47 nA, f0 and gain outside
+       the mismatch rows.
+     - blocks mc rows
+     - Held. Battery devices of 100 to 320 um2 with l = 8, the sense device at m6r's length: 16 to 41
+       nA over 40 samples at slow, and every mismatch row holds.
+     - mc_f0_a, mc_f0_b, mc_gain_a, mc_gain_b
+   * - V4
+     - The bias loop node charged from 0.55 nA into 3.4 pF, so start-up took 2.7 ms at slow.
+     - blocks startup
+     - Held. The loop capacitor is tied to vdd, so cq starts high; start-up settles in 1.2 ms at slow.
+     - startup
+   * - V5
+     - The z offset current has sigma 2 nA at slow against 3 nA.
+     - budget
+     - Held in part; the larger battery devices reduce it. P stays within 8 mV of vcm over 40 samples
+       at slow.
+     - mc rows
+   * - V6
+     - THD under mismatch reached 10% in single samples.
+     - risks thd
+     - Not a row of the specification (THD is judged at the corners). Not rerun on the present cell;
+       listed.
+     - signoff/pending
+   * - V7
+     - Current gain at 2.5 kHz is 1.06 to 1.09.
+     - risks gain
+     - Held: the Miller current (D3). The gain rows and the mismatch rows hold.
+     - gain_a, gain_b, mc_gain_a, mc_gain_b
+   * - V8
+     - Cy is 0.9 to 1.6 pF with the wells, against 0.3 pF.
+     - risks f0 at slow
+     - Held in part: pairs of 50 um and replicas of 10 um give 0.36 to 0.63 pF a conveyor, still over
+       the budget (listed).
+     - ``ccii_op`` (ccii_cy)
+   * - V9
+     - The regulators are out of regulation at mid-rail at slow, and at fast the p half runs in its
+       limiter; the summed pair current is not constant.
+     - root of V1
+     - Held as a description; the compensation is set for the largest summed current (fast), where
+       both halves conduct.
+     - ``stb`` at three corners and the crossings
+   * - V10
+     - At fast the n mirrors keep 51 to 58 mV and the p pair 39 mV at vcm - 105 mV.
+     - minor
+     - Held. The budget of 4kT/q is set at slow, where the n mirrors keep 164 mV; at fast the p half
+       then carries its current in the linear region.
+     - ``ccii_op`` (ccii_pair_vds at slow)
+   * - V11
+     - The x-loop unity gain is 33 to 45 kHz at slow against the plan's 100 kHz.
+     - minor
+     - Held: 22 to 34 kHz at slow. The 100 kHz figure was set for the pair current swinging with P
+       (R5), which no longer happens.
+     - ``stb``
+   * - V12
+     - A scratch operating-point deck landed on a false point with z at -9.6 V.
+     - bench
+     - The scratch deck is not part of the project; every committed bench checks its operating point
+       against the rails (D4).
+     - every bench
+   * - D7
+     - A 1 um res_xhigh_po link in the bias tree turns negative with a few volts across it, and one
+       power-up transient settled on a false state drawing milliamps.
+     - voids runs
+     - The link is plain poly (res_generic_po).
+     - startup at every corner and crossing
+   * - D8
+     - Trapezoidal integration rings on the supply current of the capacitor from cq to vdd, so start-
+       up never reads settled.
+     - bench
+     - The start-up bench integrates with gear.
+     - startup
+   * - D9
+     - At fast the p pass device cannot be turned off, because the replica's drain cannot rise above
+       the rail; the p half drew 390 nA.
+     - blocks fast rows
+     - A 20 nA source from the tree in series caps the p half.
+     - ``ccii_op`` at fast; power_corners

@@ -4,107 +4,242 @@ Current conveyor
 Design
 ------
 
-``ccii`` is a second-generation current conveyor of eight transistors with its bias legs. The
-input pair (m1 on ``xf``, m2 on ``y``) is NMOS DTMOS in isolated p-wells, with its sources on a
-rail ``vsn``. Its load is a PMOS DTMOS mirror whose diode (m3) sits on the ``xf`` side, so the
-output node ``a`` rises with ``x`` and falls with ``y``. The x stage is m5, a PMOS DTMOS driven
-from ``a``, against m6, a sink biased from ``vbn``. The z stage (m7, m8) repeats the x stage, so
-the current out of ``z`` equals the current into ``x``. A Miller capacitor with a nulling
-resistor from ``a`` to ``x`` closes the x loop.
+``ccii`` is a second-generation current conveyor built from DTMOS devices. Its input stage is a
+pair of pseudo-differential pairs, one NMOS and one PMOS, whose currents are summed in current mode
+into one high-impedance node ``a``. Its output stage is class AB: m6 (NMOS) is driven from ``a``
+directly and m5 (PMOS) through a floating battery from ``a`` to ``g5``, so both devices move
+together in voltage and in antiphase in current. The z stage (m7, m8) repeats the x stage on the
+same two gates, so the current out of ``z`` equals the current into ``x``. A Miller capacitor with
+a nulling resistor from ``a`` to ``x`` closes the x loop, whose DC path runs through m6.
 
-+-------+---------------------------------------------------------------+
-| port  | function                                                      |
-+=======+===============================================================+
-| vdd   | supply                                                        |
-+-------+---------------------------------------------------------------+
-| vss   | ground                                                        |
-+-------+---------------------------------------------------------------+
-| y     | voltage input, high impedance                                 |
-+-------+---------------------------------------------------------------+
-| x     | current input, follows y                                     |
-+-------+---------------------------------------------------------------+
-| xf    | gate of the x-side pair device; tied to x in the channel      |
-+-------+---------------------------------------------------------------+
-| z     | current output                                                |
-+-------+---------------------------------------------------------------+
-| vbn   | gate of the tree's NMOS unit sink                             |
-+-------+---------------------------------------------------------------+
-| vbp   | gate of the tree's PMOS unit source                           |
-+-------+---------------------------------------------------------------+
-| rg    | drain of the regulator replica                                |
-+-------+---------------------------------------------------------------+
-| rgf   | gate of the regulator pass device; tied to rg in the channel  |
-+-------+---------------------------------------------------------------+
++-------+-----------------------------------------------------------------+
+| port  | function                                                        |
++=======+=================================================================+
+| vdd   | supply                                                          |
++-------+-----------------------------------------------------------------+
+| vss   | ground                                                          |
++-------+-----------------------------------------------------------------+
+| y     | voltage input, high impedance                                   |
++-------+-----------------------------------------------------------------+
+| x     | current input, follows y                                        |
++-------+-----------------------------------------------------------------+
+| xf    | gates of m1n and m1p, the x-side pair devices; tied to x        |
++-------+-----------------------------------------------------------------+
+| z     | current output                                                  |
++-------+-----------------------------------------------------------------+
+| vbn   | gate line of the tree's NMOS unit sink                          |
++-------+-----------------------------------------------------------------+
+| vbp   | gate line of the tree's PMOS unit source                        |
++-------+-----------------------------------------------------------------+
+| rgn   | drain of the n rail replica                                     |
++-------+-----------------------------------------------------------------+
+| rgfn  | gate of the n rail pass device; tied to rgn                     |
++-------+-----------------------------------------------------------------+
+| rgp   | drain of the p rail replica                                     |
++-------+-----------------------------------------------------------------+
+| rgfp  | gate of the p rail pass device; tied to rgp                     |
++-------+-----------------------------------------------------------------+
+| cq    | integrating node of the class-AB bias loop                      |
++-------+-----------------------------------------------------------------+
+| cqf   | gates of the battery sinks; tied to cq                          |
++-------+-----------------------------------------------------------------+
 
-The pair has no tail. Its source rail is regulated by a replica of one pair half (xmr) whose gate
-is on ``y`` and whose drain takes about 6 nA from eight PMOS unit sources in series. When the
-replica carries more than that, ``rg`` falls and the pass device xmp lets ``vsn`` rise. The rail
-therefore sits one pair gate-source voltage below ``y``, and each pair half carries about 12 nA
-at every corner and every common-mode level that the rail can reach. Because the replica gate is
-on ``y`` and not on ``vcm``, the pair current does not follow the signal of the output conveyor,
-whose ``y`` is node P.
+The paired pins exist so that the stability bench can open each loop. The top cell ties them.
 
-The cell draws 156 to 176 nA at tt, most of it in the two 62 nA sinks.
+Input stage
+-----------
 
-Sizing
-------
+Each pair (m1n and m2n, m1p and m2p) has no tail. Its source rail is regulated by a replica of
+the y-side device, a fifth of its width, whose gate is on ``y`` and whose current comes from the
+tree. When the replica carries more than its feed, its drain moves and the pass device corrects
+the rail, so each pair half carries five times the feed (about 8 nA) wherever the rail can follow
+``y``. The rail follows ``y``, so the pair current does not move with the output conveyor's
+signal at P.
 
-The pair devices are 50 um by 2 um, two a side. Lvt devices of 2 um length pass more current
-per square at ss than shorter ones, whose halo raises the threshold. The x and z PMOS devices
-are 288 um by 8 um, which gives 100 nA at a source-gate voltage of 0.33 V at slow and an output
-resistance near 100 Mohm. Each sink is five strings of four unit NMOS devices in series, about
-62 nA with a higher output resistance than single units. The stage is class A, and 62 nA
-covers the 50 nA peak of the input current.
+Neither half covers the whole swing of P at slow (ss, 0.45 V, 0 C). The NMOS half needs its
+gate about 0.2 V above ground and starves below vcm, and the PMOS half needs its rail one
+source-gate voltage above ``y`` and starves above vcm. Each half's two devices starve together,
+so a starved half adds no offset. The summed current of the two x-side devices, which sets the
+input transconductance, is shown below over the swing (operating points of one conveyor with the
+output conveyor's loads, scratch deck, not committed). At tt and fast both halves conduct at vcm.
 
-The Miller capacitor is 27 um by 27 um (1.5 pF) with 350 um of res_xhigh_po in series. This
-gives 55 deg at 55 kHz for the input conveyor at tt, the lowest margin of the four loops.
+.. list-table::
+   :header-rows: 1
+
+   * - y - vcm, mV
+     - -105
+     - -60
+     - -30
+     - 0
+     - +30
+     - +105
+   * - slow: m1n + m1p, nA
+     - 6.2
+     - 6.3
+     - 7.2
+     - 9.6
+     - 8.8
+     - 8.3
+   * - slow: x - y, mV
+     - 3.8
+     - 2.9
+     - 1.3
+     - 0.1
+     - -0.2
+     - -0.3
+   * - tt: m1n + m1p, nA
+     - 12.2
+     - 17.8
+     - 18.0
+     - 17.9
+     - 17.6
+     - 12.7
+   * - fast: m1n + m1p, nA
+     - 18.6
+     - 19.5
+     - 19.8
+     - 20.0
+     - 20.5
+     - 28.4
+
+The handover at slow lies between vcm - 60 mV and vcm, where neither half is fully on but their
+sum does not dip below the value at the ends, and x - y moves by 3.8 mV across it.
+
+The NMOS pair's drains must stay 4kT/q above its rail with ``y`` at vcm + 105 mV at slow, where a
+plain PMOS diode would leave them 85 mV. Its loads are therefore level-shifted mirrors: an NMOS
+follower from the drain drives the mirror gate, so the drain sits the follower's gate-source
+voltage above a plain diode. The shift is 0.17 V at slow, where it is needed, and a few tens of
+millivolts at fast, where the PMOS diode voltage is itself small.
+
+The four pair currents reach ``a`` through mirrors: m4n sources I(m1n), m4p sinks I(m1p), and
+the y-side currents return through two mirrors each (m4nr, mk, mkm and m4pr, mh, mhm). The
+x-side paths have one mirror each, so the x loop sees one mirror pole per half.
+
+At fast, the PMOS replica's drain cannot rise above its rail, so the pass device cannot be
+turned off. The PMOS rail is therefore fed through a 20 nA source from the tree, which caps the
+PMOS half where its regulator cannot act. There the PMOS half works as a tailed pair.
+
+Output stage and class-AB bias
+------------------------------
+
+The battery is a 20 Mohm res_xhigh_po from ``a`` to ``g5``, bypassed by 2.9 pF, with a current
+Ib = Ip - In through it. Ip comes from a PMOS source on ``vbp``, In from an NMOS sink whose gate
+is the bias loop's node ``cq``. The same two currents are returned at ``a`` through matched
+mirrors (``nb`` and ``qp``), so the battery draws no current from ``a``. The battery is a true
+level shift at every frequency, because the current sources' output resistance is far above
+20 Mohm.
+
+The battery voltage that gives the quiescent current changes sign over the corners: about
+-0.16 V at slow, where the PMOS needs more gate drive than the NMOS, and +0.26 V at fast. It is
+set by a replica output stage (m5r over the diode m6r) with its own battery. A fifth-size copy of
+m6r is compared at ``cq`` with 5 nA from the tree, and ``cq`` sets In of both batteries, so the
+quiescent current follows iref at every corner. ``cq`` carries 11.8 pF to vdd, which makes it the
+loop's dominant pole and also makes ``cq`` start high at power-up, so the loop slews down on the
+replica's large start current rather than charging from 5 nA.
+
+The output devices are sized for the z-to-x match against the load on ``a``. m5 loads ``a`` only
+through the battery capacitor, so it is the larger. Its width-to-length ratio is set by fast,
+where its gate must stay more than 0.1 V below vdd at the quiescent current.
+
+Figures
+-------
+
+The figures below come from ``signoff sim signoff/pocalis.toml BENCH --corner tt,slow,fast``
+(schematic) and from ``signoff sim records/records.toml ccii_ab --corner CORNER --schematic``,
+which probes the output devices by name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - quiescent current of m5 and m6, both conveyors, nA (ccii_ab)
+     - 24.9
+     - 25.2
+     - 25.0
+   * - input conveyor over the 100 nA pp sine at f0: m5 / m6, nA (ccii_ab)
+     - 13.3 to 56.7 / 6.5 to 63.4
+     - 14.2 to 55.3 / 4.7 to 64.4
+     - 13.6 to 57.0 / 6.9 to 63.6
+   * - output conveyor over the same sine: m5 / m6, nA (ccii_ab)
+     - 17.2 to 38.8 / 12.2 to 43.7
+     - 18.8 to 36.4 / 12.1 to 42.1
+     - 17.7 to 38.2 / 13.0 to 42.4
+   * - x - y at y = vcm - 105, vcm, vcm + 105 mV, mV (ccii_op)
+     - -1.6 to -1.3
+     - -0.3 to 3.8
+     - -11.9 to -6.4
+   * - x resistance at 1 kHz, kohm (ccii_op)
+     - 34 to 52
+     - 63 to 109
+     - 49 to 107
+   * - output resistance of the z stage, Mohm (ccii_op)
+     - 92 to 93
+     - 80 to 82
+     - 105 to 107
+   * - current gain at 1 kHz (ccii_op)
+     - 0.997 to 1.014
+     - 0.994 to 1.017
+     - 0.995 to 1.011
+   * - capacitance at y, two conveyors, pF (ccii_op)
+     - 0.76 to 1.25
+     - 0.93 to 1.16
+     - 0.72 to 1.00
+   * - smallest pair drain-source voltage, mV (ccii_op)
+     - 73
+     - 118
+     - 22
+   * - x-loop margin, input / output conveyor, deg (stb)
+     - 59.6 / 82.2
+     - 76.3 / 87.8
+     - 52.1 / 73.6
+
+The pair drain-source figure is the smallest over the three levels of ``y``. At fast it is the
+PMOS half at vcm - 105 mV, which then conducts in its linear region while the NMOS half carries
+the signal.
 
 Known limits
 ------------
 
-The output conveyor's x node carries the Miller capacitor. Its current is conveyed to ``z``
-together with the current in R2, as is the low-pass term (vx - vz)/ro of the x and z stages.
-Both raise the gain. The channel's peak gain reads 0.71 dB above 1/2 in range A and 0.40 dB in
-range B, and f0 reads 2.8% and 1.4% above the formula. The share of each effect has not been
-measured. A smaller capacitor lowers its share and the phase margin together.
+The Miller capacitor's current at the output conveyor's x node is conveyed to ``z`` together
+with the current in R2. It is jwCm times the swing of x2, which follows P, so it raises the
+channel's gain near f0 (about 0.7 dB in range A at tt) and moves f0 up by about 2%. The same holds
+for the difference (vx - vz)/ro between the x and z stages. A Miller capacitor must draw its
+current from x, so this term can only be made smaller. The capacitor is 1.8 pF because the input
+conveyor's x is left open by its current source: there the output pole is set by the capacitance
+of ``a`` and ``x``, and less compensation loses the margin at fast.
 
-At slow, 0.45 V and 0 C, the pair runs out of drain headroom when ``y`` rises about 60 mV above
-``vcm``. The mirror diode then needs 0.35 V, which leaves the pair's drains below the regulated
-rail. With ``y`` at ``vcm`` + 105 mV the smaller pair drain-source voltage is 5.8 mV and the
-current gain falls to 0.80 (``ccii_op``, slow). This is the cause of the THD and phase-margin
-misses at slow. A diode load small enough for slow leaves too little source-gate voltage at fast,
-so a single input pair of either type cannot cover vcm +- 105 mV at slow with these devices.
+The x resistance at 1 kHz is 34 to 109 kohm against the plan's 2 kohm. The plan set 2 kohm so
+that a pair current swinging fifteen times with P would keep Rx below 25 kohm. Here the pair
+current follows the replica, not P, so the figure that matters is Rx against R2: 2 to 5% of R2,
+which the f0 and gain rows include.
+
+The capacitance at ``y`` is 0.36 to 0.63 pF a conveyor against 0.3 pF, mostly the wells of the
+two y-side pair devices and their replicas. It adds 1 to 2% to C1.
 
 Design failures met
 -------------------
 
-The first cut used current-source loads on both pair halves and regulated the rail through the
-``y``-side device. The x loop then had positive feedback: its loop gain read 180 deg at 10 Hz in
-the stability bench. The regulated device was moved to the ``xf`` side, which fixed the sign.
+The first cut sensed only the output conveyor's loads. With the input conveyor's own load, a
+current source of 100 Mohm and 1 pF on x, the x loop had 18 deg at tt: the open x makes the output
+pole depend on the capacitance of ``a`` and ``x``, and 4 um output devices on ``a`` put it near
+50 kHz. Shorter, smaller output devices and a 1.8 pF Miller capacitor with 200 um of nulling
+resistor give 52 deg or more at every corner and crossing.
 
-With the regulated device on the ``xf`` side, the x loop passed through the regulator, whose
-second pole at ``vsn`` (about 70 kHz, from the pair's large source capacitance) limited the x
-loop to about 25 kHz. Below ``y`` of about 0.15 V at tt the rail could fall no further, the
-regulator saturated, and the x loop opened, so ``x`` collapsed to ground. The mirror load with a
-separate replica fixed both: the x loop no longer runs through the regulator, and the mirror
-keeps the loop closed when the rail bottoms out.
+The first bias loop charged ``cq`` from 1 nA into 3 pF, so at slow the output stage stayed off for
+2 ms after power-up. Tying the capacitor to vdd makes ``cq`` start high.
 
-The first x and z devices were 72 um by 2 um with two-unit sinks. Their output resistance was
-20 Mohm, and the low-pass path (vx - vz)/ro raised the gain. They were lengthened to 8 um and the
-sinks were made of strings, which brought the z output resistance to 66 Mohm at tt.
+A replica-to-main mismatch of the battery currents moved the quiescent current of single
+mismatch samples from 3 to 36 nA with 10 to 20 um2 battery devices. The battery devices are now
+100 to 320 um2 and long, which gives 16 to 41 nA over 40 samples at slow. A sense device with a
+different length from m6r moved the quiescent current by a factor of two, so m6s keeps m6r's
+length.
 
-A class-AB stage was tried with m6 and m8 as copies of m1 (gate on ``xf``, source on ``vsn``), so
-that the quiescent current follows the pair current. The signal current of m6 and m8 then
-flows into ``vsn``, the regulator could not hold the rail (50 mV of ripple at f0), and the
-transient THD was 18% to 26% at tt. The class-A stage was kept.
+At fast the PMOS pass device could not be turned off, and the PMOS half drew 390 nA with ``y``
+at vcm - 105 mV. The 20 nA source in series caps it.
 
-The first bias units (2 um by 8 um) could not carry 50 nA at slow within the headroom, which
-starved the pair. The tree's wide units (20 um by 1 um NMOS, 16 um by 2 um PMOS) replaced them.
-
-In some mismatch samples at slow the expression inside the res_xhigh_po body ran away during
-the first Newton steps and ngspice printed an error, which voids the run. Every bench now starts
-the operating point from mid-rail on the signal nets with ``.nodeset``.
-
-The figures on this page come from ``signoff run signoff/pocalis.toml`` (schematic), except the
-2 um output devices, the first cut, the class-AB stage and the 70 kHz pole, which come from
-scratch runs that are not committed.
+The power-up transient once settled on a false state drawing milliamps. The bias tree's link from
+``iref`` to ``vbn`` was a 1 um res_xhigh_po, whose body model turns negative with a few volts
+across it. It is plain poly now.

@@ -67,15 +67,15 @@ spread by +12.3% and -11.6% from the kit's area term and its edge term on 28 um 
 +-------------------------------------+--------+--------+--------+
 | f0 of the passives, relative to tt  | 1      | 0.7222 | 1.4699 |
 +-------------------------------------+--------+--------+--------+
-| range A f0 of the channel (Hz)      | 2559.6 | 1840.5 | 3750.0 |
+| range A f0 of the channel (Hz)      | 2537.8 | 1819.4 | 3706.6 |
 +-------------------------------------+--------+--------+--------+
 
 The specification's limits of 2.5 kHz +-30% allow a ratio of 3250/1750 = 1.857 between f0 at fast
-and at slow. The passives alone give 2.035, and the channel gives 2.037 in range A and 2.013 in
-range B, because the conveyors raise f0 by 2.4% at slow and 2.5% at fast in range A. A change of
-the capacitors moves both ends by the same factor and leaves this ratio as it is, so no capacitor
-value meets both ends. The best centring leaves each end of range A sqrt(2.037/1.857) - 1 = 4.7%
-outside, before mismatch.
+and at slow. The passives alone give 2.035, and the channel gives 2.037 in range A and 2.016 in
+range B (attempt (a) below), because the conveyors raise f0 by 1.2% at slow and 1.3% at fast in
+range A. A change of the capacitors moves both ends by the same factor and leaves this ratio as it
+is, so no capacitor value meets both ends. The best centring leaves each end of range A
+sqrt(2.037/1.857) - 1 = 4.7% outside, before mismatch.
 
 The kit's ``res_high_po`` body rises with temperature, and ngspice models it: tc1 = 0.514e-3, tc2 = 1.22e-6, tnom = 30 C, which gives 99.2, 100.5 and
 102.9 kOhm at 0, 27 and 70 C for 0.35 um by 100 um at tt. Its sheet resistance spreads by
@@ -130,47 +130,45 @@ All figures come from ``make f0-attempts``, which runs ``variants/f0_attempts.tc
 attempt it copies the project into ``build/variants/NAME``, applies the attempt's patch and runs, in
 the copy, ``signoff sim signoff/pocalis.toml ac_a ac_b --corner tt,slow,fast --samples 0 -j 3`` and
 ``signoff sim signoff/pocalis.toml ac_a ac_b --corner slow --samples 40 -j 3``. The log is
-``build/variants/f0_attempts.log``. The channel in every attempt holds the class-A conveyor of the
-first build (``cells/ccii.spice`` with m6 and m8 as 62 nA sinks), so the figures include that
-conveyor's share of f0. The target must be run again once the conveyor is replaced, and the centring
-of (b) and (c) follows the new share.
+``build/variants/f0_attempts.log``. The channel in every attempt holds the class-AB conveyor of
+``cells/ccii.spice`` as a schematic, so the figures include that conveyor's share of f0, +1.2% to
++1.9% in range A and +0.3% to +0.7% in range B. The centring of (b) and (c) was computed with the
+first build's conveyor, whose share was about 2.5%; the attempts are kept as they were run.
 
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
 | attempt | f0_a, tt / slow / fast  | f0_b, tt / slow / fast  | gain_a, tt / slow / fast| gain_b, tt / slow / fast|
 |         | (Hz)                    | (Hz)                    | (dB)                    | (dB)                    |
 +=========+=========================+=========================+=========================+=========================+
-| (a)     | 2559.6 / 1840.5 /       | 1274.7 / 920.0 /        | -5.31 / -5.35 / -5.30   | -5.62 / -5.64 / -5.68   |
-|         | **3750.0**              | **1851.5**              |                         |                         |
+| (a)     | 2537.8 / 1819.4 /       | 1263.6 / 909.9 /        | -5.31 / -5.43 / -5.27   | -5.65 / -5.78 / -5.66   |
+|         | **3706.6**              | **1834.1**              |                         |                         |
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
-| (b)     | 2324.1 / **1673.7** /   | 1164.7 / **841.2** /    | -5.36 / -5.40 / -5.37   | -5.64 / -5.66 / -5.71   |
-|         | **3399.7**              | **1690.1**              |                         |                         |
+| (b)     | 2304.0 / **1654.8** /   | 1154.6 / **832.0** /    | -5.37 / -5.49 / -5.35   | -5.68 / -5.81 / -5.69   |
+|         | **3360.9**              | **1674.5**              |                         |                         |
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
-| (c)     | 2350.2 / 1821.0 /       | 1179.1 / 915.4 /        | -5.35 / -5.38 / -5.39   | -5.63 / -5.66 / -5.71   |
-|         | 3109.6                  | 1550.9                  |                         |                         |
+| (c)     | 2329.6 / 1799.6 /       | 1168.4 / 905.2 /        | -5.36 / -5.48 / -5.35   | -5.67 / -5.81 / -5.69   |
+|         | 3076.2                  | 1536.9                  |                         |                         |
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
 
 +---------+---------------------+-------------------+---------------------+---------------------+
 | attempt | mc_f0_a (Hz)        | mc_f0_b (Hz)      | mc_gain_a (dB)      | mc_gain_b (dB)      |
 +=========+=====================+===================+=====================+=====================+
-| (a)     | 1827.7 to 1850.4    | 913.8 to 924.8    | -5.48 to -5.20      | -5.78 to -5.49      |
+| (a)     | 1777.8 to 1863.3    | 901.1 to 923.7    | -6.09 to -4.74      | -6.41 to -5.07      |
 +---------+---------------------+-------------------+---------------------+---------------------+
-| (b)     | **1662.0 to 1682.5**| **835.5 to 845.6**| -5.53 to -5.25      | -5.80 to -5.51      |
+| (b)     | **1621.2 to 1691.7**| **824.5 to 843.9**| -6.14 to -4.79      | -6.44 to -5.10      |
 +---------+---------------------+-------------------+---------------------+---------------------+
-| (c)     | 1812.8 to 1833.5    | 911.2 to 921.5    | -5.53 to -5.23      | -5.81 to -5.52      |
+| (c)     | 1762.3 to 1833.5    | 896.5 to 914.3    | -6.13 to -4.82      | -6.45 to -5.17      |
 +---------+---------------------+-------------------+---------------------+---------------------+
 
 Figures in bold miss the specification's limits (f0_a 1750 to 3250 Hz, f0_b 875 to 1625 Hz, gain
--7.5 to -4.5 dB). Attempt (a) misses f0 at fast by 15.4% in range A and 13.9% in range B. Attempt
-(b) misses both ends by 4.6% in range A and 4.0% in range B, and every mismatch sample misses.
-Attempt (c) meets every f0 and gain row, with 4.1% to 4.6% to spare at the ends and 3.6% in
-the mismatch samples at slow.
+-7.5 to -4.5 dB). Attempt (a) misses f0 at fast by 14.1% in range A and 12.9% in range B. Attempt
+(b) misses both ends, and every mismatch sample misses. Attempt (c) meets every f0 and gain row,
+with 5.4% to spare at fast in range A and 2.8% at slow, and 0.7% in the worst mismatch sample at
+slow.
 
 The product keeps attempt (a). Attempt (c) is outside the specified network. Between (a) and (b),
 no capacitor value meets the f0 rows at both ends, and (b) would trade one missed corner for two and
 fail the mismatch rows mc_f0_a and mc_f0_b, which (a) meets in every sample. The f0 rows at fast
-therefore stay unmet and listed in ``signoff/pending`` with the figures of (a). The capacitors stay
-at 31.8 pF until the replacement conveyor's figures are in, because that conveyor's share of f0
-moves any centring.
+therefore stay unmet and listed in ``signoff/pending`` with the figures of (a).
 
 Operating point of the testbenches
 ----------------------------------
