@@ -48,8 +48,8 @@ With 40 mismatch samples (``make crossings``), f0 stays within its limits at eve
 3067 to 3238 Hz (range A) and 1549 to 1589 Hz (range B) at slow_rc_low. The peak gain spreads by a
 sigma of 0.27 to 0.42 dB, and at fast_hot_supply_low single samples reach -4.02 dB (range A) and
 -4.36 dB (range B), above the -4.5 dB limit. The specification judges mismatch at slow only, where
-every sample holds; at this crossing the sigma is larger because the output devices' matching
-degrades at 70 C in weak inversion.
+every sample holds. The larger spread at this crossing has not been traced to its devices; it is
+recorded here and in ``signoff/pending``.
 
 Every corner row of the specification holds at the three crossings. The closest is THD in range A at
 slow_rc_low, 4.34% against 5%: the low passives put f0 at 3153 Hz, where the output conveyor's x
