@@ -4,8 +4,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pocalis.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac_a ac_b tran_a tran_b power
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all typical test unit signoff clean
+.PHONY: all typical test unit signoff layout layout-png clean
 
 all: typical
 
@@ -18,11 +21,22 @@ typical:
 unit:
 	tclsh tests/meas.test
 
-signoff:
+# the drawn conveyor, redrawn from cells/ccii.spice on every call
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ccii.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/ccii.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^ccii:" build/layout/magic.log
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/ccii.gds doc/ccii_layout.png
+
+signoff: layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # unit tests, a whole sign-off run of every configuration and the pending list, then one summary line
-test:
+test: layout
 	@passed=0; failed=0; \
 	unit_log=$$(mktemp); \
 	tclsh tests/meas.test 2>&1 | tee $$unit_log; \

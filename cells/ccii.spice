@@ -107,52 +107,4 @@ xcq8 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcm a cmz sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={200*xhigh_tcf}
 
-* well junctions, one well a device, (w + 2) x (l + 3) um
-* As in bias_tree.spice the junctions are given as sidewall only, with the area folded into
-* the perimeter (p-well: a*0.3824/0.3743, n-well: a*0.09/0.5822).
-xw_m1n xf vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=379.6
-xw_m2n y vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=379.6
-xw_mrn y vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=95.3
-xw_irn vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=34.21
-xw_mpn rgfn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=32.35
-xw_m1p vss xf sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=154.2
-xw_m2p vss y sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=154.2
-xw_mrp vss y sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=43.28
-xw_mpp vss rgfp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=34.18
-xw_lim vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=33.29
-xw_m3n vss gbn sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
-xw_mdn bn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
-xw_m4n vss gbn sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
-xw_m3nr vss gbnr sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
-xw_mdnr bnr vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
-xw_m4nr vss gbnr sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
-xw_mk k vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
-xw_mkm k vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
-xw_m3p bp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
-xw_m4p bp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
-xw_m3pr bpr vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
-xw_m4pr bpr vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=59.76
-xw_mh vss h sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
-xw_mhm vss h sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=22.48
-xw_m5 vss g5 sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=37.73
-xw_m7 vss g5 sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=37.73
-xw_m6 a vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=166.4
-xw_m8 a vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=166.4
-xw_ipb vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=59.62
-xw_ipa nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=215.3
-xw_ina vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=81.81
-xw_m5r vss g5r sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=37.73
-xw_m6r ar vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=166.4
-xw_ipbr vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=59.62
-xw_ipar nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=215.3
-xw_inar vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=81.81
-xw_ipc vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=59.62
-xw_nb nb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=215.3
-xw_mqd vss qp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=81.81
-xw_m6s ar vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=105.5
-xw_iqs vss vbp sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=47.53
-
-* estimated wire loads
-xwa a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwx x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends ccii

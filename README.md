@@ -5,7 +5,8 @@ current-mode band-pass at 2.5 kHz (range A) or 1.25 kHz (range B) with Q = 1/2 a
 current gain of 1/2, built from two DTMOS second-generation current conveyors, a res_xhigh_po
 resistor network and a switched cap_mim_m3_1 bank. It runs from 0.45 to 0.55 V over 0 to 70 C
 and draws about 0.5 uA at 0.5 V with its 50 nA reference. Every block is a transistor-level
-SPICE subcircuit, and nothing is drawn yet.
+SPICE subcircuit. The conveyor `ccii` is drawn in Magic (`layout/ccii.tcl`), and the other blocks
+are not drawn yet.
 
 ```
                    vcm                               vcm
@@ -57,6 +58,8 @@ not built yet, is listed with its reason in `signoff/pending`.
 
     make          # the channel at typical in both ranges, one line of figures a testbench
     make test     # unit tests of the measurement code, the whole sign-off run and the pending list
+    make layout   # draws the conveyor into build/layout from cells/ccii.spice
+    make layout-png   # redraws doc/ccii_layout.png
 
 `make test` ends on a line `N passed, N failed`. CI runs `.ci/run`, which installs what is
 missing and calls `make test`.
@@ -68,6 +71,8 @@ missing and calls `make test`.
   everything that failed is on `signoff/pending`.
 - ngspice 45, with the sky130A kit under `$PDK_ROOT`.
 - Tcl 8.6 with tcltest, for the measurement code and its tests.
+- Magic 8.3 with the kit's sky130A technology files, for `make layout`, and KLayout's Python
+  module (`$PYTHON_EXE`) for `make layout-png`.
 
 ## Layout of the repository
 
@@ -76,6 +81,7 @@ missing and calls `make test`.
 | `cells/` | `ccii`, `bias_tree`, `rnet`, `capbank` and the top cell `pocalis_ch` |
 | `benches/` | ngspice testbenches |
 | `tcl/` | measurement library and the post scripts of the AC and transient benches |
-| `signoff/` | `pocalis.toml`, the locked limits and `pending` |
+| `layout/` | the Magic script of the conveyor, its LVS parameter file and the plot script |
+| `signoff/` | `pocalis.toml`, `ccii.toml` for the drawn conveyor, the locked limits and `pending` |
 | `tests/` | tests of the measurement code, their generated cases, and the planted faults |
 | `doc/` | design notes of each block and the design review |
