@@ -20,7 +20,7 @@ ry ydrive y 2meg
 cy y 0 32p
 
 xbias vdd 0 iref vbn vbnc vbp vbpc bias_tree
-xdut vdd 0 y x xf z vbn vbp rgn rgn rgp rgp cq cq ccii
+xdut vdd 0 y x xf z vbn vbp rgn rgn rgp rgp cq cq ccii tcf={xhigh_tcf}
 
 * loop joint
 vl xf x dc 0 ac 0
@@ -36,9 +36,11 @@ xload load vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l={load_length*xhigh_tcf}
 cload load vcm 1p
 
 * The res_xhigh_po body's expression can run away in the first plain Newton steps, so the
-* operating point starts with gmin stepping, from mid-rail on the signal nets.
+* operating point starts with gmin stepping, from mid-rail on the signal nets and
+* on the joints of the rnet segments, where one sample at ss, 0 C, 0.45 V, low passives ran away.
 .option noopiter
 .nodeset v(x)={vdd/2} v(q)={vdd/2} v(z)={vdd/2}
+.nodeset v(xres.r1_1)={vdd/2} v(xres.r1_2)={vdd/2} v(xres.r1_3)={vdd/2} v(xres.r2_1)={vdd/2} v(xres.r2_2)={vdd/2} v(xres.r2_3)={vdd/2}
 
 .control
 set num_threads=1

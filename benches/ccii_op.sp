@@ -20,11 +20,11 @@ vy ydrive 0 {vdd/2 + y_offset}
 vysense ydrive y 0 ac 0
 
 xbias vdd 0 iref vbn vbnc vbp vbpc bias_tree
-xdut vddc 0 y x x z vbn vbp rgn rgn rgp rgp cq cq ccii
+xdut vddc 0 y x x z vbn vbp rgn rgn rgp rgp cq cq ccii tcf={xhigh_tcf}
 
 * a second copy with its x loop closed for dc only, for ro of the x stage;
 * read at 1 Hz, since at higher frequencies the miller capacitor lets x move a
-xopen vdd 0 y xo xfo zo vbn vbp rgno rgno rgpo rgpo cqo cqo ccii
+xopen vdd 0 y xo xfo zo vbn vbp rgno rgno rgpo rgpo cqo cqo ccii tcf={xhigh_tcf}
 lxfo xfo xo 1e13
 cxfo xfo 0 1e3
 vzo zo vcm 0
@@ -41,9 +41,11 @@ cload load vcm 1p
 ix 0 x dc 0 ac 0
 
 * The res_xhigh_po body's expression can run away in the first plain Newton steps, so the
-* operating point starts with gmin stepping, from mid-rail on the signal nets.
+* operating point starts with gmin stepping, from mid-rail on the signal nets and
+* on the joints of the rnet segments, where one sample at ss, 0 C, 0.45 V, low passives ran away.
 .option noopiter
 .nodeset v(x)={vdd/2} v(xo)={vdd/2} v(q)={vdd/2}
+.nodeset v(xres.r1_1)={vdd/2} v(xres.r1_2)={vdd/2} v(xres.r1_3)={vdd/2} v(xres.r2_1)={vdd/2} v(xres.r2_2)={vdd/2} v(xres.r2_3)={vdd/2}
 
 .control
 set num_threads=1

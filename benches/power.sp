@@ -23,9 +23,11 @@ vin src iin 0
 xdut vdd 0 vcm iref iin iout rng pocalis_ch
 
 * The res_xhigh_po body's expression can run away in the first plain Newton steps, so the
-* operating point starts with gmin stepping, from mid-rail on the signal nets.
+* operating point starts with gmin stepping, from mid-rail on the signal nets and
+* on the joints of the rnet segments, where one sample at ss, 0 C, 0.45 V, low passives ran away.
 .option noopiter
 .nodeset v(xdut.p)={vdd/2} v(xdut.x2)={vdd/2} v(xdut.q)={vdd/2} v(iin)={vdd/2}
+.nodeset v(xdut.xres.r1_1)={vdd/2} v(xdut.xres.r1_2)={vdd/2} v(xdut.xres.r1_3)={vdd/2} v(xdut.xres.r2_1)={vdd/2} v(xdut.xres.r2_2)={vdd/2} v(xdut.xres.r2_3)={vdd/2}
 
 * load, 100 kohm res_xhigh_po and 1 pF to vcm
 vout iout load 0

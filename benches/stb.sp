@@ -32,15 +32,17 @@ voff poff p 0
 
 * channel from its leaf cells
 xbias vdd 0 iref vbn vbnc vbp vbpc bias_tree
-xcc1 vdd 0 vcm dl1 sl1 p vbn vbp dlr1 slr1 dlp1 slp1 dlab1 slab1 ccii
-xcc2 vdd 0 p dl2 sl2 iout vbn vbp dlr2 slr2 dlp2 slp2 dlab2 slab2 ccii
+xcc1 vdd 0 vcm dl1 sl1 p vbn vbp dlr1 slr1 dlp1 slp1 dlab1 slab1 ccii tcf={xhigh_tcf}
+xcc2 vdd 0 p dl2 sl2 iout vbn vbp dlr2 slr2 dlp2 slp2 dlab2 slab2 ccii tcf={xhigh_tcf}
 xres vcm p dl2 q 0 rnet
 xcap vdd 0 p q rng capbank
 
 * The res_xhigh_po body's expression can run away in the first plain Newton steps, so the
-* operating point starts with gmin stepping, from mid-rail on the signal nets.
+* operating point starts with gmin stepping, from mid-rail on the signal nets and
+* on the joints of the rnet segments, where one sample at ss, 0 C, 0.45 V, low passives ran away.
 .option noopiter
 .nodeset v(p)={vdd/2} v(dl2)={vdd/2} v(q)={vdd/2} v(dl1)={vdd/2}
+.nodeset v(xres.r1_1)={vdd/2} v(xres.r1_2)={vdd/2} v(xres.r1_3)={vdd/2} v(xres.r2_1)={vdd/2} v(xres.r2_2)={vdd/2} v(xres.r2_3)={vdd/2}
 
 * loop joints
 vl1 sl1 dl1 dc 0 ac 0

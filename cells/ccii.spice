@@ -1,7 +1,9 @@
 * ccii: dtmos current conveyor with a complementary pseudo-differential input and a class-ab output
 * rgn/rgfn, rgp/rgfp and cq/cqf are the two ends of the n rail regulator, the p rail regulator and
 * the class-ab bias loop; the top cell ties each pair, the stability bench opens them.
-.subckt ccii vdd vss y x xf z vbn vbp rgn rgfn rgp rgfp cq cqf
+* tcf scales the res_xhigh_po lengths: every instance passes the corner's xhigh_tcf, which restores
+* the body's temperature coefficient that ngspice drops; the drawn lengths are those at tcf = 1.
+.subckt ccii vdd vss y x xf z vbn vbp rgn rgfn rgp rgfp cq cqf tcf=1
 
 * n pair on rail vsn, dtmos in isolated p-wells
 * 50 um at about 8 nA a side keeps the pair alive down to vcm at ss, 0 C
@@ -56,15 +58,19 @@ xmhm a h vdd h sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 p
 * quiescent current. The areas are a compromise between the z-to-x match and the load on a:
 * with the input conveyor's x left open by its current source, the output pole is set by the
 * capacitance of a and x. m5 loads a only through cs, so it can be the larger.
+* The z stage is 0.97 of the x stage. At f0 the x stage also carries the Miller capacitor's
+* current and vx/ro, which z does not, so a full-size z stage gave the channel 0.75 to 1.1 dB of
+* gain above 1/2, and 40 mismatch samples at slow reached -4.497 dB. 0.97 in each conveyor takes
+* about 0.5 dB off and centres the mismatch spread of both ranges between the gain limits.
 xm5 x g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xm6 x a vss a sky130_fd_pr__nfet_01v8_lvt w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58
-xm7 z g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xm8 z a vss a sky130_fd_pr__nfet_01v8_lvt w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xm7 z g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=15.52 l=4 as=4.501 ad=4.501 ps=31.62 pd=31.62
+xm8 z a vss a sky130_fd_pr__nfet_01v8_lvt w=29.1 l=3 as=8.439 ad=8.439 ps=58.78 pd=58.78
 
 * class-ab battery from a to g5
 * 20 Mohm carries the bias loop's current ip - in, and the same currents are returned at a
 * through mirrors, so the battery draws nothing from a. cs keeps g5 on a above 3 kHz.
-xrs a g5 vss sky130_fd_pr__res_xhigh_po w=0.35 l={2700*xhigh_tcf}
+xrs a g5 vss sky130_fd_pr__res_xhigh_po w=0.35 l={2700*tcf}
 xcs1 a g5 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcs2 a g5 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xipb g5 vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=25.6 l=8 as=7.424 ad=7.424 ps=51.78 pd=51.78
@@ -77,7 +83,7 @@ xina a qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 p
 * between the main and replica battery currents moves the quiescent current by about 20%.
 xm5r ar g5r vdd g5r sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xm6r ar ar vss ar sky130_fd_pr__nfet_01v8_lvt w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58
-xrsr ar g5r vss sky130_fd_pr__res_xhigh_po w=0.35 l={2700*xhigh_tcf}
+xrsr ar g5r vss sky130_fd_pr__res_xhigh_po w=0.35 l={2700*tcf}
 xipbr g5r vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=25.6 l=8 as=7.424 ad=7.424 ps=51.78 pd=51.78
 xinbr g5r cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xipar ar nb vss nb sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
@@ -104,7 +110,11 @@ xcq7 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq8 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * x loop miller compensation with nulling resistor
-xcm a cmz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={200*xhigh_tcf}
+* 2.2 pF and about 1.7 Mohm: the input conveyor's x is open, so its output pole is set by the
+* capacitance of a (0.65 pF drawn, a quarter of it well junction) and x; 1.8 pF with 1.1 Mohm left
+* 38 deg at fast on the extracted cell. Two units, as the kit's MIM is at most 30 um a side.
+xcm1 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xcm2 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={300*tcf}
 
 .ends ccii
