@@ -8,7 +8,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all typical test unit signoff layout layout-png clean
+.PHONY: all typical test unit signoff layout extracted layout-png clean
 
 all: typical
 
@@ -29,14 +29,21 @@ layout:
 	@test -s build/layout/ccii.gds || { tail -20 build/layout/magic.log; exit 1; }
 	@grep "^ccii:" build/layout/magic.log
 
+# the netlist that the rows simulate: Magic's extraction of the drawn conveyor with its well
+# junctions and the resistors' temperature factor added by layout/wells.tcl
+extracted: layout
+	$(SIGNOFF) extract signoff/ccii.toml ccii -D own_extraction=
+	mkdir -p build/extracted_own
+	tclsh layout/wells.tcl cells/ccii.spice build/layout/ccii_wells.txt build/extracted/ccii.spice build/extracted_own/ccii.spice
+
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/ccii.gds doc/ccii_layout.png
 
-signoff: layout
+signoff: extracted
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # unit tests, a whole sign-off run of every configuration and the pending list, then one summary line
-test: layout
+test: extracted
 	@passed=0; failed=0; \
 	unit_log=$$(mktemp); \
 	tclsh tests/meas.test 2>&1 | tee $$unit_log; \
@@ -58,9 +65,9 @@ clean:
 .PHONY: f0-attempts crossings
 
 # the three recorded f0 attempts of doc/notes/rnet.rst on patched copies, about 4 minutes
-f0-attempts:
+f0-attempts: extracted
 	tclsh variants/f0_attempts.tcl
 
 # ac_a and ac_b with 40 mismatch samples at the crossed corners, about 3 minutes
-crossings:
+crossings: extracted
 	$(SIGNOFF) sim crossings/crossings.toml ac_a ac_b --corner slow_rc_low,fast_hot_supply_low,fast_cold_rc_low --samples 40 -j 3 --out build/crossings

@@ -15,7 +15,7 @@ set top_row {
     m6r m6 m8 m8 m6
     ipa ipar nb
     m6s
-    cm cs1 cs2 cq1 cq2 cq3 cq4
+    cm1 cm2 cs1 cs2 cq1 cq2 cq3 cq4
 }
 set bottom_row {
     irn lim mpp
@@ -47,10 +47,10 @@ set track_space 0.3
 set rails {vdd vss}
 
 # schematic
-# Lengths are drawn at their nominal value, since xhigh_tcf only restores the temperature
+# Lengths are drawn at their nominal value (tcf = 1), since tcf only restores the temperature
 # coefficient that ngspice drops from res_xhigh_po.
 proc evaluate {text} {
-    set text [string map {\{ ( \} ) xhigh_tcf 1.0} $text]
+    set text [string map {\{ ( \} ) tcf 1.0} $text]
     return [expr double($text)]
 }
 
@@ -173,12 +173,16 @@ proc mos_piece {cell model w l nf nets} {
 }
 
 # mim piece: both plates brought out on metal4 tabs below the bottom plate
+# The draw procedure skips the generator's size check, so the kit's limits are checked here.
 proc cap_piece {cell w l nets} {
     lassign $nets top bottom
+    set defaults [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    foreach {size limit} [list $w [dict get $defaults wmax] $l [dict get $defaults lmax]] {
+        if {$size > $limit} {error "$cell: $size um is over the generator's $limit um"}
+    }
     load $cell -silent
     box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw \
-        [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l nx 1 ny 1]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge $defaults [list w $w l $l nx 1 ny 1]]
     lassign [cell_box] x0 y0 x1 y1
     lassign [probe m3 $x0 $y0 $x1 $y1] plate_x0 plate_y0 plate_x1 plate_y1
     lassign [probe m4 [expr {$plate_x0 + 1}] $y0 [expr {$plate_x0 + 2}] $y1] - top_y0 - -

@@ -44,6 +44,12 @@ foreach name $names {
         file mkdir [file join $copy [file dirname $file]]
         file copy -force $file [file join $copy $file]
     }
+    # the drawn conveyor and its extraction (make extracted), which no variant changes
+    foreach built {build/layout build/extracted_own} {
+        if {![file isdirectory $built]} { error "$built is missing: run make extracted first" }
+        file mkdir [file join $copy build]
+        file copy -force $built [file join $copy $built]
+    }
     set patch [dict get $attempts $name]
     if {$patch ne ""} {
         exec patch -p1 -s -d $copy -i [file join $root $patch]
