@@ -6,8 +6,9 @@ and a second set of cases followed. The first build was then reviewed from its n
 (F1 to F6), and the conveyor that replaced its output and input stages was given, with the
 specification and this record, to a reviewer who took no part in it (V1 to V12). Each case below
 is judged against the circuit as built, and cases found while designing are added at the end.
-Figures come from ``signoff sim signoff/pocalis.toml BENCH`` on the schematic at the corner named,
-or from the configuration named, unless a scratch run is named.
+Figures come from ``signoff sim signoff/pocalis.toml BENCH`` at the corner named, with the
+extracted conveyor of ``make extracted``, or from the configuration named, unless the schematic
+(``--schematic``) or a scratch run is named.
 
 .. list-table::
    :header-rows: 1
@@ -50,43 +51,44 @@ or from the configuration named, unless a scratch run is named.
      - The output conveyor's pair sees node P as common mode, so its current swings 15 times each
        way and Rx is modulated.
      - risks thd
-     - The replicas' gates are on y, so the pair current does not follow P. Rx at 1 kHz is 34 to 109
-       kohm over the corners against the 2 kohm budget, 2 to 5% of R2, which the f0 and gain rows
-       include (doc/notes/ccii.rst). THD is 3.2% (A) and 1.8% (B) at slow.
+     - The replicas' gates are on y, so the pair current does not follow P. Rx at 1 kHz is 46 to 150
+       kohm over the corners against the 2 kohm budget, 2 to 7% of R2, which the f0 and gain rows
+       include (doc/notes/ccii.rst). THD is 3.3% (A) and 1.8% (B) at slow.
      - ``tran_a``, ``tran_b``; ``ccii_op`` (ccii_rx, listed)
    * - R6
      - Finite ro of the x and z stages adds (vx - vz)/ro to Iz.
      - blocks f0, gain
-     - Output devices of 16 by 4 um (m5, m7) and 30 by 3 um (m6, m8). ro of the z stage is 80 to 107
-       Mohm, x stage 41 to 105 Mohm, under the 100 Mohm budget at slow (listed).
+     - Output devices of 16 by 4 um (m5, m7) and 30 by 3 um (m6, m8). ro of the z stage is 78 to 102
+       Mohm, x stage 37 to 97 Mohm, under the 100 Mohm budget except z at fast (listed). The
+       vx/ro term is part of the excess gain that the 0.97 z stage takes off (D11).
      - ``ccii_op`` (ccii_ro_x, ccii_ro_z)
    * - R7
      - At slow P swings about +-90 mV, beyond the plan's linear range.
      - risks thd at slow
-     - No centring goes into R. The output conveyor's complementary input keeps 118 mV or more on
-       every pair device over P = vcm +- 105 mV at slow, and THD is 3.2% (A) and 1.8% (B) there.
+     - No centring goes into R. The output conveyor's complementary input keeps 96 mV or more on
+       every pair device over P = vcm +- 105 mV at slow, and THD is 3.3% (A) and 1.8% (B) there.
      - ``tran_a``, ``tran_b`` at slow; ``ccii_op`` (ccii_pair_vds)
    * - R8
      - DTMOS input junctions at fast conduct nA and lower Ry.
      - risks thd, f0 at fast
-     - Pair devices with short source edges. Two conveyors' y pins draw 0.20 to 0.47 nA at fast.
+     - Pair devices with short source edges. Two conveyors' y pins draw 0.08 to 0.23 nA at fast.
      - ``ccii_op`` (ccii_iy); ``tran_a`` at fast
    * - R9
      - Squares times 2 kohm put f0 at 0.775 of the formula.
      - risks typ_f0
      - rnet is sized by the kit's own model (four segments of 67.825 um, 2.000 Mohm at tt). The
        benches measure R and C on copies of the drawn cells.
-     - typ_f0_a (2.8%), typ_f0_b (1.4%)
+     - typ_f0_a (3.5%), typ_f0_b (1.0%)
    * - R10
      - With the reference's sizes the gain reaches -7.4 dB at slow in 40 samples.
      - risks mc_gain
      - Output devices sized for the z-to-x match and large battery devices. 40 samples at slow give
-       -6.09 to -4.74 dB (range A) and -6.41 to -5.07 dB (range B).
+       -6.59 to -5.16 dB (range A) and -7.08 to -5.64 dB (range B), with the z stage of D11.
      - mc_gain_a, mc_gain_b
    * - R11
      - The MIM edge term widens the capacitor spread, so f0 at fast and slow moves further.
      - worsens f0
-     - The kit's card has no perimeter term. f0 is 1840 Hz at slow and 3749 Hz at fast in
+     - The kit's card has no perimeter term. f0 is 1836 Hz at slow and 3782 Hz at fast in
        range A. The fast rows are open and listed.
      - f0_a, f0_b
    * - R12
@@ -111,14 +113,14 @@ or from the configuration named, unless a scratch run is named.
    * - S3
      - Centring f0 with 34 pF makes every slow sample miss mc_f0.
      - blocks mc_f0
-     - The capacitors are drawn at 31.8 pF. 40 samples at slow give 1778 to 1863 Hz (range A) and 901
-       to 924 Hz (range B). The best centring is attempt (b) of doc/notes/rnet.rst.
+     - The capacitors are drawn at 31.8 pF. 40 samples at slow give 1811 to 1862 Hz (range A) and 907
+       to 921 Hz (range B). The best centring is attempt (b) of doc/notes/rnet.rst.
      - mc_f0_a, mc_f0_b
    * - S4
      - The stability of the rail regulators is never shown.
      - risks every row
      - ``rgn``/``rgfn`` and ``rgp``/``rgfp`` are ports so that ``stb`` can open each regulator;
-       margins are 86 to 145 deg where the regulators regulate. The p regulator has no loop where its
+       margins are 87 to 145 deg where the regulators regulate. The p regulator has no loop where its
        pass device is fully on (slow for the input conveyor, fast for both), so its rows are limited
        to the corners where it regulates.
      - pm_reg1, pm_reg2, pm_regp1, pm_regp2
@@ -138,8 +140,8 @@ or from the configuration named, unless a scratch run is named.
    * - D3
      - The Miller capacitor's current at the output conveyor's x node is conveyed to ``iout``.
      - minor
-     - None possible with Miller compensation at x (doc/notes/ccii.rst). With 1.8 pF the gain is 0.7
-       dB above 1/2 in range A at tt; 40 samples at slow stay within the gain rows.
+     - A Miller capacitor must draw its current from x (doc/notes/ccii.rst). With 2.2 pF and a
+       full-size z stage the gain was 0.75 to 1.1 dB above 1/2; the z stage is 0.97 of x (D11).
      - gain_a, gain_b, mc_gain_a, mc_gain_b
    * - D4
      - The res_xhigh_po body expression runs away in early Newton steps in some mismatch samples
@@ -176,17 +178,18 @@ or from the configuration named, unless a scratch run is named.
        and 9.2%, the slow stb run void.
      - blocks thd, pm at slow
      - Complementary input: an NMOS pair with level-shifted PMOS mirror loads and a PMOS pair with
-       NMOS loads, each on a replica-regulated rail. Every pair device keeps 118 mV at slow over vcm
+       NMOS loads, each on a replica-regulated rail. Every pair device keeps 96 mV at slow over vcm
        +- 105 mV; the summed x-side current stays 6.2 to 9.6 nA and x - y moves 3.8 mV across the
-       handover. THD at slow is 3.2% (A) and 1.8% (B).
+       handover. THD at slow is 3.3% (A) and 1.8% (B).
      - thd_a, thd_b; ``ccii_op`` (ccii_pair_vds); doc/notes/ccii.rst
    * - F3
      - The passives alone spread f0 by 2.04 between slow and fast against 1.857.
      - blocks f0 at fast
      - Three recorded attempts: 31.8 pF (kept), the best centring, and a res_high_po variant outside
        the product. None meets both ends with the specified network; f0_a and f0_b at fast stay
-       listed.
-     - ``make f0-attempts``; doc/notes/rnet.rst; signoff/pending
+       listed. The same spread puts 4 of 40 mismatch samples of range A above 3250 Hz at the two
+       crossings with low passives (listed, not a row).
+     - ``make f0-attempts``; ``make crossings``; doc/notes/rnet.rst; signoff/pending
    * - F4
      - Range B draws 1.45 uA of switch junction current at fast, and power is printed at tt only.
      - risks battery life
@@ -198,34 +201,48 @@ or from the configuration named, unless a scratch run is named.
        runaway.
      - risks pm, voids runs
      - stb measures R1 from two operating points and prints vp_mv (+-105 mV within 0.5 mV); every
-       bench starts with gmin stepping and checks its nets against the rails (D4).
+       bench starts with gmin stepping and checks its nets against the rails (D4). On the extracted
+       conveyor one sample at ss, 0 C, 0.45 V with low passives ran away until the joints of the
+       resistor segments got nodesets too; since then the 80 runs of the mismatch rows at slow and
+       all 240 of ``make crossings`` converge (doc/notes/rnet.rst).
      - ``stb``; mc rows; ``make crossings``
    * - F6
      - The conveyor has no well junctions: about 0.58 pF of n-well on a, 0.39 pF of p-well on y.
      - optimistic margins
-     - Every DTMOS device's well carries the kit's diode card with its well size in the schematic. The
-       drawn cell's extraction carries the wells as capacitance (doc/notes/ccii_layout.rst).
-     - ``ccii_op`` (ccii_cy); ``stb``
+     - The wells are drawn (61 of them), and the netlist that every row simulates carries their
+       junctions: ``layout/wells.tcl`` gives each drawn well the zero-bias capacitance of the kit's
+       pw2dn or ps2nw card less what Magic already extracts, 1934 fF in all, 152 fF on a and 164 fF on
+       y (doc/notes/ccii_layout.rst). They are capacitors, not the kit's diode elements, because
+       LVS and signoff's match of an extracted netlist count the diodes and Magic extracts none; the
+       schematic therefore has none either (listed, 'tool:'). With them the input conveyor's margin
+       fell to 38 deg at fast (D10).
+     - ``make extracted``; ``ccii_op`` (ccii_cy); ``stb``; signoff/pending (well_junctions)
    * - V1
      - The input conveyor's x loop was only checked with the output conveyor's loads; with its own
        load (100 Mohm and 1 pF on x) it had 24 deg at tt and 11 deg at ff, 0 C, 0.55 V, and oscillated
        in transient.
      - blocks pm_ccii1
-     - Held. Output devices shortened, 1.8 pF Miller capacitor and 200 um nulling resistor: 52 deg at
-       fast and 54 deg at ff, 0 C, 0.55 V for the input conveyor.
-     - pm_ccii1 in ``stb``; ``make crossings``
+     - Held. Output devices shortened, Miller capacitor and nulling resistor; with the drawn wells
+       they became 2.2 pF and 300 um (D10). On the extracted conveyor the input conveyor has 59.2,
+       77.3 and 54.6 deg at tt, slow and fast, and 67.4, 71.7 and 50.5 deg at the three crossings,
+       50.5 deg at ff, 0 C, 0.55 V (``signoff sim`` of ``stb``, doc/notes/crossings.rst).
+     - pm_ccii1 in ``stb``; the crossings' ``stb`` runs
    * - V2
      - The output conveyor's x loop had 41 deg at ff, 0 C, 0.55 V.
      - blocks pm at a crossing
-     - Held, fixed as V1: 81 deg there.
-     - pm_ccii2 in ``stb`` at the crossed corners
+     - Held, fixed as V1: on the extracted conveyor 89.8, 93.0 and 79.8 deg at tt, slow and fast, and
+       83.5, 94.6 and 87.1 deg at the three crossings, 87.1 deg at ff, 0 C, 0.55 V.
+     - pm_ccii2 in ``stb`` at the corners and the crossings
    * - V3
      - The battery is a difference of 25 nA currents through 20 Mohm, so a 1 nA error moves the
        quiescent current from 18.7 to 14 or 24.6 nA; 40 samples gave 2.3 to 47 nA, f0 and gain outside
        the mismatch rows.
      - blocks mc rows
      - Held. Battery devices of 100 to 320 um2 with l = 8, the sense device at m6r's length: 16 to 41
-       nA over 40 samples at slow, and every mismatch row holds.
+       nA over 40 samples at slow on the schematic conveyor (an earlier run, before the drawn cell).
+       On the extracted conveyor every mismatch row holds over 40 samples at slow: f0 1811 to 1862
+       and 907 to 921 Hz, gain -6.59 to -5.16 and -7.08 to -5.64 dB (``signoff sim`` of ``ac_a``
+       and ``ac_b`` with 40 samples).
      - mc_f0_a, mc_f0_b, mc_gain_a, mc_gain_b
    * - V4
      - The bias loop node charged from 0.55 nA into 3.4 pF, so start-up took 2.7 ms at slow.
@@ -252,8 +269,8 @@ or from the configuration named, unless a scratch run is named.
    * - V8
      - Cy is 0.9 to 1.6 pF with the wells, against 0.3 pF.
      - risks f0 at slow
-     - Held in part: pairs of 50 um and replicas of 10 um give 0.36 to 0.63 pF a conveyor, still over
-       the budget (listed).
+     - Held in part: pairs of 50 um and replicas of 10 um give 0.34 to 0.62 pF a conveyor on the
+       extracted cell, with the drawn wells, still over the budget (listed).
      - ``ccii_op`` (ccii_cy)
    * - V9
      - The regulators are out of regulation at mid-rail at slow, and at fast the p half runs in its
@@ -298,3 +315,29 @@ or from the configuration named, unless a scratch run is named.
      - blocks fast rows
      - A 20 nA source from the tree in series caps the p half.
      - ``ccii_op`` at fast; power_corners
+   * - D10
+     - On the extracted cell, with Magic's wiring and well capacitance and the added well
+       junctions, the input conveyor's x loop had 38.3 deg at fast with 1.8 pF and 200 um of
+       nulling resistor.
+     - blocks pm_ccii1
+     - Miller capacitor of two 23.5 um units (2.2 pF) and 300 um of nulling resistor: 59.2 / 77.3 /
+       54.6 deg at tt / slow / fast. Scratch runs of the other choices are in doc/notes/ccii.rst.
+     - pm_ccii1 in ``stb``
+   * - D11
+     - With a full-size z stage the Miller current and vx/ro of the x stage made the channel's gain
+       0.75 to 1.1 dB above 1/2, and one of 40 mismatch samples at slow read -4.497 dB in range A.
+     - blocks mc_gain_a
+     - The z stage is 0.97 of the x stage, which centres both ranges: -5.52 / -6.01 dB at tt and
+       -6.59 to -5.16 / -7.08 to -5.64 dB over 40 samples at slow. The conveyor's current gain at
+       1 kHz is then 0.964 to 0.995 against the plan's 1% (listed).
+     - gain_a, gain_b, mc_gain_a, mc_gain_b; ``ccii_op`` (ccii_alpha)
+   * - D12
+     - The gain spreads by 1.4 dB over 40 samples at slow, and at ff, 70 C, 0.45 V with high
+       passives sample 5 of 40 reads -4.39 dB in range A (``make crossings``). Reruns of sample
+       decks at slow show the output conveyor's
+       voltage gain from P to x2 moving from 0.889 to 1.062 between samples.
+     - risks mc_gain
+     - Not fixed. The likely cause is the mismatch of the small load mirrors where a pair's rail
+       regulator is out of regulation (doc/notes/ccii.rst); larger mirrors cost the x loop's
+       margin, and no run has tried them. The rows at slow hold; the crossing is listed.
+     - mc_gain_a, mc_gain_b; ``make crossings``; signoff/pending (gain_mismatch_crossing)

@@ -96,70 +96,9 @@ over the band (71 pA referred to the input at a gain of one half).
 Measured figures
 ----------------
 
-The figures below come from ``signoff sim signoff/pocalis.toml BENCH --corner CORNER --samples 0``
-on the schematics of the first complete set of cells. They record that set and move with every change
-of a cell. Runtimes are for one run at tt, including the 0.4 V point where a row asks for it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - testbench
-     - figure
-     - tt
-     - slow
-     - fast
-     - runtime at tt
-   * - ``ac_a``
-     - ``f0_hz``, ``peak_db``, ``f0_err_pct``
-     - 2560, -5.31, 2.8
-     - 1841, -5.35, 2.4
-     - 3749, -5.29, 2.5
-     - 1.7 s (two runs)
-   * - ``ac_b``
-     - ``f0_hz``, ``peak_db``, ``f0_err_pct``
-     - 1275, -5.62, 1.4
-     - 920, -5.64, 1.4
-     - 1851, -5.68, 0.2
-     - 1.6 s (two runs)
-   * - ``tran_a``
-     - ``thd_pct``, ``gain_db``
-     - 0.42, -5.30
-     - 12.9, -5.46
-     - 1.58, -5.30
-     - 9.6 s
-   * - ``tran_b``
-     - ``thd_pct``, ``gain_db``
-     - 0.12, -5.61
-     - 9.2, -5.69
-     - 1.13, -5.68
-     - 8.5 s
-   * - ``power``
-     - ``uw`` in range A, range B
-     - 0.248, 0.264
-     - 0.212, 0.213
-     - 0.286, 1.083
-     - 2.3 s
-   * - ``startup``
-     - ``settle_ms``, ``gate_a_mv``, ``gate_b_mv``
-     - 0.85, 0.0021, 1.14
-     - 1.21, 0.00217, 0.508
-     - 0.59, 0.0821, 12.7
-     - 4.0 s
-   * - ``range_step``
-     - ``step_settle_ms``, ``gate_b_mv``, ``gate_a_mv``
-     - 0, 1.14, 0.002
-     - 0, 0.51, 0.001
-     - 0, 12.7, 0.08
-     - 3.9 s
-   * - ``noise``
-     - ``in_rms_na``
-     - 0.051
-     - 0.048
-     - 0.057
-     - 1.4 s
-
-In this set f0 at fast (3749 Hz in range A, 1851 Hz in range B) and the THD of both ranges at slow
-miss the specification's limits. The startup gate figures start 0.1 ms after the ramp, because at slow the
-gate needs about 12 us after the ramp to come within 20 mV of ``vdd``. In
-``range_step`` neither step moves ``p`` or ``q`` by more than 0.1 mV, because the bottom plates of the
-switched capacitors sit within 0.1 mV of ground in range A (held by the off switches).
+The figures of every testbench at tt, slow and fast, on the extracted conveyor, are in the
+results table of ``README.md`` with the command of each run. Two of them need a word. The start-up
+gate figures start 0.1 ms after the ramp, so that they judge the settled switch gate and not the
+ramp itself. In ``range_step`` neither step moves ``p`` or ``q`` by more
+than 2 mV, so ``step_settle_ms`` reads 0: the bottom plates of the switched capacitors sit within
+0.1 mV of ground in range A (held by the off switches).

@@ -144,9 +144,10 @@ where its gate must stay more than 0.1 V below vdd at the quiescent current.
 Figures
 -------
 
-The figures below come from ``signoff sim signoff/pocalis.toml BENCH --corner tt,slow,fast``
-(schematic) and from ``signoff sim records/records.toml ccii_ab --corner CORNER --schematic``,
-which probes the output devices by name.
+The figures below come from ``signoff sim signoff/pocalis.toml BENCH --corner CORNER --samples 0``
+on the extracted conveyor (``make extracted``), and from ``signoff sim records/records.toml ccii_ab
+--corner CORNER --schematic``, which probes the output devices by name and so needs the schematic.
+``ccii_op`` gives each figure at y = vcm and vcm +- 105 mV.
 
 .. list-table::
    :header-rows: 1
@@ -155,46 +156,50 @@ which probes the output devices by name.
      - tt
      - slow
      - fast
-   * - quiescent current of m5 and m6, both conveyors, nA (ccii_ab)
+   * - quiescent current of m5 and m6, both conveyors, nA (ccii_ab, schematic)
      - 24.9
      - 25.2
-     - 25.0
-   * - input conveyor over the 100 nA pp sine at f0: m5 / m6, nA (ccii_ab)
-     - 13.3 to 56.7 / 6.5 to 63.4
-     - 14.2 to 55.3 / 4.7 to 64.4
-     - 13.6 to 57.0 / 6.9 to 63.6
-   * - output conveyor over the same sine: m5 / m6, nA (ccii_ab)
-     - 17.2 to 38.8 / 12.2 to 43.7
-     - 18.8 to 36.4 / 12.1 to 42.1
-     - 17.7 to 38.2 / 13.0 to 42.4
-   * - x - y at y = vcm - 105, vcm, vcm + 105 mV, mV (ccii_op)
-     - -1.6 to -1.3
-     - -0.3 to 3.8
-     - -11.9 to -6.4
+     - 24.9 to 25.0
+   * - input conveyor over the 100 nA pp sine at f0: m5 / m6, nA (ccii_ab, schematic)
+     - 13.2 to 56.8 / 6.6 to 63.4
+     - 14.0 to 55.5 / 4.7 to 64.4
+     - 13.5 to 57.1 / 7.0 to 63.6
+   * - output conveyor over the same sine: m5 / m6, nA (ccii_ab, schematic)
+     - 17.3 to 38.5 / 12.5 to 43.2
+     - 18.8 to 36.1 / 12.4 to 41.5
+     - 17.8 to 37.9 / 13.2 to 42.0
+   * - x - y, mV (ccii_op)
+     - -1.6 to -1.4
+     - -0.2 to 4.2
+     - -13.0 to -6.2
    * - x resistance at 1 kHz, kohm (ccii_op)
-     - 34 to 52
-     - 63 to 109
-     - 49 to 107
+     - 46 to 70
+     - 76 to 150
+     - 58 to 143
+   * - output resistance of the x stage, Mohm (ccii_op)
+     - 51 to 83
+     - 37 to 75
+     - 67 to 97
    * - output resistance of the z stage, Mohm (ccii_op)
-     - 92 to 93
-     - 80 to 82
-     - 105 to 107
+     - 88 to 90
+     - 78 to 80
+     - 100 to 102
    * - current gain at 1 kHz (ccii_op)
-     - 0.997 to 1.014
-     - 0.994 to 1.017
-     - 0.995 to 1.011
+     - 0.969 to 0.990
+     - 0.968 to 0.995
+     - 0.964 to 0.985
    * - capacitance at y, two conveyors, pF (ccii_op)
-     - 0.76 to 1.25
-     - 0.93 to 1.16
-     - 0.72 to 1.00
+     - 0.68 to 1.24
+     - 0.80 to 1.01
+     - 0.76 to 1.05
    * - smallest pair drain-source voltage, mV (ccii_op)
-     - 73
-     - 118
-     - 22
+     - 56
+     - 96
+     - 16
    * - x-loop margin, input / output conveyor, deg (stb)
-     - 59.6 / 82.2
-     - 76.3 / 87.8
-     - 52.1 / 73.6
+     - 59.2 / 89.8
+     - 77.3 / 93.0
+     - 54.6 / 79.8
 
 The pair drain-source figure is the smallest over the three levels of ``y``. At fast it is the
 PMOS half at vcm - 105 mV, which then conducts in its linear region while the NMOS half carries
@@ -204,20 +209,35 @@ Known limits
 ------------
 
 The Miller capacitor's current at the output conveyor's x node is conveyed to ``z`` together
-with the current in R2. It is jwCm times the swing of x2, which follows P, so it raises the
-channel's gain near f0 (about 0.7 dB in range A at tt) and moves f0 up by about 2%. The same holds
-for the difference (vx - vz)/ro between the x and z stages. A Miller capacitor must draw its
-current from x, so this term can only be made smaller. The capacitor is 1.8 pF because the input
-conveyor's x is left open by its current source: there the output pole is set by the capacitance
-of ``a`` and ``x``, and less compensation loses the margin at fast.
+with the current in R2. It is jwCm times the swing of x2, which follows P. The x stage also
+carries vx/ro, which the z stage, at the load's voltage, does not. Together they made the current
+out of ``z`` about 13% larger than the current in R2 at f0 in range A at slow (scratch rerun of the
+``ac_a`` deck), and the channel's gain 0.75 to 1.1 dB above 1/2 with a full-size z stage. A
+Miller capacitor must draw its current from x, so this term can only be made smaller. The z stage
+is therefore drawn at 0.97 of the x stage, which takes about 0.5 dB off the channel, and the
+conveyor's current gain at 1 kHz is 0.964 to 0.995 against the plan's 1% (stretch row
+``ccii_alpha``). The capacitor is 2.2 pF because the input conveyor's x is left open by its
+current source: there the output pole is set by the capacitance of ``a`` and ``x``, and less
+compensation loses the margin at fast.
 
-The x resistance at 1 kHz is 34 to 109 kohm against the plan's 2 kohm. The plan set 2 kohm so
+The x resistance at 1 kHz is 46 to 150 kohm against the plan's 2 kohm. The plan set 2 kohm so
 that a pair current swinging fifteen times with P would keep Rx below 25 kohm. Here the pair
-current follows the replica, not P, so the figure that matters is Rx against R2: 2 to 5% of R2,
+current follows the replica, not P, so the figure that matters is Rx against R2: 2 to 7% of R2,
 which the f0 and gain rows include.
 
-The capacitance at ``y`` is 0.36 to 0.63 pF a conveyor against 0.3 pF, mostly the wells of the
+The capacitance at ``y`` is 0.34 to 0.62 pF a conveyor against 0.3 pF, mostly the wells of the
 two y-side pair devices and their replicas. It adds 1 to 2% to C1.
+
+The channel's gain spreads by about 1.4 dB over 40 mismatch samples at slow. Scratch reruns of
+the sample decks of ``ac_a`` and ``ac_b`` at slow, with a trial z stage of 0.96, show where: the
+output conveyor's voltage gain from P to x2 was 0.978 in the nominal run, 1.062 in the range A
+sample with the highest gain and 0.889 in the range B sample with the lowest, while the current
+out of ``z`` against the current in R2 moved by 3% or less. Where a pair's
+rail regulator is out of regulation, which happens near mid-rail at slow, the y-side device's
+current follows y and its difference with the x side is formed through the load mirrors: one
+mirror on the x side and two on the y side, of 5 to 10 um2 each. A mismatch of those mirrors then
+scales the follower's gain. Larger mirrors would lower their pole, which the x loop cannot spare
+at fast; this has not been tried in a run.
 
 Design failures met
 -------------------
@@ -226,7 +246,16 @@ The first cut sensed only the output conveyor's loads. With the input conveyor's
 current source of 100 Mohm and 1 pF on x, the x loop had 18 deg at tt: the open x makes the output
 pole depend on the capacitance of ``a`` and ``x``, and 4 um output devices on ``a`` put it near
 50 kHz. Shorter, smaller output devices and a 1.8 pF Miller capacitor with 200 um of nulling
-resistor give 52 deg or more at every corner and crossing.
+resistor gave 52 deg or more at every corner and crossing on the schematic.
+
+The extracted cell then left the input conveyor 38.3 deg at fast (``stb``, 48.7 kHz crossing).
+Magic's wiring and well capacitance took about 8 deg and the added well junctions about 6 deg,
+spread over ``a``, ``xf``, ``y`` and the mirror nodes, with no single node to blame: removing the
+junctions of m6 and m8 alone gave back 1.6 deg. Scratch runs of loop 1 at fast on the extracted
+netlist gave 45.4 deg with the capacitor at 2.2 pF, 46.1 deg with 0.8 Mohm more nulling resistor,
+and 53.4 deg with both, while 3 Mohm more resistor fell to 23 deg and no resistor to 14 deg. The
+capacitor is now two 23.5 um units (2.2 pF) and the resistor 300 um, which gives 54.4 deg at fast
+and 59.1 deg at tt on the extracted cell (``stb``).
 
 The first bias loop charged ``cq`` from 1 nA into 3 pF, so at slow the output stage stayed off for
 2 ms after power-up. Tying the capacitor to vdd makes ``cq`` start high.

@@ -8,7 +8,7 @@ The cell ``ccii`` is drawn by ``layout/ccii.tcl`` from the kit's Magic device ge
 ``make layout`` runs it and writes ``build/layout/ccii.mag``, one subcell a piece and
 ``build/layout/ccii.gds``. Two rows of pieces face a routing channel. The upper row holds the
 DTMOS NMOS devices over one deep n-well, with the regulator capacitors crn and crp at its left end
-and seven MIM units at its right end. The lower row is mirrored so that its pins also face the
+and eight MIM units at its right end. The lower row is mirrored so that its pins also face the
 channel, and it holds the PMOS devices, the six NMOS devices whose body is vss, the three
 res_xhigh_po resistors and the last four MIM units.
 
@@ -26,8 +26,8 @@ order of the pieces, and a device named n times there is drawn as n equal pieces
 removing a device, such as a MIM unit, needs its entry in a row, and the script stops on a device
 that is placed but not in the schematic, or the reverse. Transistor fingers are at most 5 um wide
 and are kept on a 10 nm width. Resistors are drawn as an even number of segments of at most
-40 um in series, so both ends face the channel (68 segments of 39.71 um for rs and rsr, 6 of
-33.33 um for rz).
+40 um in series, so both ends face the channel (68 segments of 39.71 um for rs and rsr, 8 of
+37.5 um for rz).
 
 Matching
 --------
@@ -77,173 +77,144 @@ gate. This includes the unit sources on ``vbp``. The six NMOS devices whose body
 their tap rings joined to their sources, and they are the substrate's only ties. The resistors and
 capacitors have no ring, and the body of each resistor is the substrate.
 
-The drawn size of every well is written by ``make layout`` to ``build/layout/ccii_wells.txt``. For
-the sizes in ``cells/ccii.spice`` at this revision they are as follows. The card column is the
-junction capacitance at zero bias of the kit's diode cards (pw2dn, 0.3824 fF/um2 and
-0.3743 fF/um; pd2nw, 0.09 fF/um2 and 0.582 fF/um). The Magic column is what the extraction gives
-for the same well (0.12 fF/um2 of area, no sidewall, from the kit's Magic technology file).
+The drawn size of every well is written by ``make layout`` to ``build/layout/ccii_wells.txt``.
+For the sizes in ``cells/ccii.spice`` at this revision the 61 wells add up as below, by the net
+that each one follows. The card column is the junction capacitance at zero bias of the kit's
+cards (pw2dn, 0.3824 fF/um2 and 0.3743 fF/um; ps2nw, 0.09 fF/um2 and 0.582 fF/um). The Magic
+column is what the extraction gives for the same wells (0.12 fF/um2 of area to the deep n-well or
+to the substrate, no sidewall and no dependence on bias, from the kit's Magic technology file),
+and the added column is the difference, which ``layout/wells.tcl`` adds.
 
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| device | well   | pieces | piece, um      | area, um2 | perimeter, um | card, fF | Magic, fF |
-+========+========+========+================+===========+===============+==========+===========+
-| mpn    | p-well | 1      | 3.560 x 4.395  | 15.7      | 15.9          | 11.9     | 1.9       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| mrn    | p-well | 1      | 6.850 x 7.395  | 50.7      | 28.5          | 30.0     | 6.1       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m1n    | p-well | 2      | 13.720 x 7.395 | 202.9     | 84.5          | 109.2    | 24.4      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m2n    | p-well | 2      | 13.720 x 7.395 | 202.9     | 84.5          | 109.2    | 24.4      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| mdn    | p-well | 1      | 4.560 x 7.395  | 33.7      | 23.9          | 21.8     | 4.0       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| mdnr   | p-well | 1      | 4.560 x 7.395  | 33.7      | 23.9          | 21.8     | 4.0       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| mk     | p-well | 2      | 4.560 x 4.895  | 44.6      | 37.8          | 31.2     | 5.4       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| mkm    | p-well | 2      | 4.560 x 4.895  | 44.6      | 37.8          | 31.2     | 5.4       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m3p    | p-well | 2      | 4.560 x 4.895  | 44.6      | 37.8          | 31.2     | 5.4       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m4p    | p-well | 2      | 4.560 x 4.895  | 44.6      | 37.8          | 31.2     | 5.4       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m3pr   | p-well | 2      | 4.560 x 4.895  | 44.6      | 37.8          | 31.2     | 5.4       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m4pr   | p-well | 2      | 4.560 x 4.895  | 44.6      | 37.8          | 31.2     | 5.4       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m6r    | p-well | 1      | 11.430 x 7.395 | 84.5      | 37.6          | 46.4     | 10.1      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m6     | p-well | 2      | 6.850 x 7.395  | 101.3     | 57.0          | 60.1     | 12.2      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m8     | p-well | 2      | 6.850 x 7.395  | 101.3     | 57.0          | 60.1     | 12.2      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| ipa    | p-well | 1      | 19.430 x 7.395 | 143.7     | 53.6          | 75.0     | 17.2      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| ipar   | p-well | 1      | 19.430 x 7.395 | 143.7     | 53.6          | 75.0     | 17.2      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| nb     | p-well | 1      | 19.430 x 7.395 | 143.7     | 53.6          | 75.0     | 17.2      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m6s    | p-well | 1      | 10.850 x 6.395 | 69.4      | 34.5          | 39.4     | 8.3       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| irn    | n-well | 1      | 9.960 x 3.140  | 31.3      | 26.2          | 18.1     | 3.8       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| lim    | n-well | 1      | 6.250 x 5.040  | 31.5      | 22.6          | 16.0     | 3.8       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| mpp    | n-well | 1      | 4.250 x 5.840  | 24.8      | 20.2          | 14.0     | 3.0       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| mrp    | n-well | 1      | 6.250 x 6.840  | 42.8      | 26.2          | 19.1     | 5.1       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m1p    | n-well | 2      | 13.120 x 6.840 | 179.5     | 79.8          | 62.6     | 21.5      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m2p    | n-well | 2      | 13.120 x 6.840 | 179.5     | 79.8          | 62.6     | 21.5      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m3n    | n-well | 2      | 3.960 x 3.090  | 24.5      | 28.2          | 18.6     | 2.9       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m4n    | n-well | 2      | 3.960 x 3.090  | 24.5      | 28.2          | 18.6     | 2.9       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m3nr   | n-well | 2      | 3.960 x 3.090  | 24.5      | 28.2          | 18.6     | 2.9       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m4nr   | n-well | 2      | 3.960 x 3.090  | 24.5      | 28.2          | 18.6     | 2.9       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| mh     | n-well | 2      | 3.960 x 3.090  | 24.5      | 28.2          | 18.6     | 2.9       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| mhm    | n-well | 2      | 3.960 x 3.090  | 24.5      | 28.2          | 18.6     | 2.9       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m5r    | n-well | 1      | 6.250 x 5.840  | 36.5      | 24.2          | 17.4     | 4.4       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m5     | n-well | 2      | 3.960 x 5.840  | 46.3      | 39.2          | 27.0     | 5.6       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| m7     | n-well | 2      | 3.960 x 5.840  | 46.3      | 39.2          | 27.0     | 5.6       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| ipb    | n-well | 1      | 14.540 x 6.110 | 88.8      | 41.3          | 32.0     | 10.7      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| ipbr   | n-well | 1      | 14.540 x 6.110 | 88.8      | 41.3          | 32.0     | 10.7      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| ipc    | n-well | 1      | 14.540 x 6.110 | 88.8      | 41.3          | 32.0     | 10.7      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| ina    | n-well | 1      | 18.830 x 6.840 | 128.8     | 51.3          | 41.5     | 15.5      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| inar   | n-well | 1      | 18.830 x 6.840 | 128.8     | 51.3          | 41.5     | 15.5      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| mqd    | n-well | 1      | 18.830 x 6.840 | 128.8     | 51.3          | 41.5     | 15.5      |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
-| iqs    | n-well | 1      | 9.960 x 6.740  | 67.1      | 33.4          | 25.5     | 8.1       |
-+--------+--------+--------+----------------+-----------+---------------+----------+-----------+
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| net    | well, to        | wells | area, um2 | card, fF | Magic, fF | added, fF | devices           |
++========+=================+=======+===========+==========+===========+===========+===================+
+| nb     | p-well, vdd     | 3     | 1521.7    | 752.5    | 182.6     | 569.9     | ipa ipar nb       |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| qp     | n-well, vss     | 3     | 1395.2    | 387.0    | 167.4     | 219.5     | ina inar mqd      |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| vbp    | n-well, vss     | 6     | 1072.3    | 345.3    | 128.7     | 216.6     | ipb ipbr ipc iqs  |
+|        |                 |       |           |          |           |           | irn lim           |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| a      | p-well, vdd     | 4     | 355.3     | 194.1    | 42.6      | 151.5     | m6 m8             |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| y      | p-well, vdd     | 3     | 253.6     | 139.2    | 30.4      | 108.8     | m2n mrn           |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| ar     | p-well, vdd     | 2     | 210.5     | 113.2    | 25.3      | 87.9      | m6r m6s           |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| xf     | p-well, vdd     | 2     | 202.9     | 109.2    | 24.4      | 84.9      | m1n               |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| g5     | n-well, vss     | 4     | 237.0     | 96.0     | 28.4      | 67.6      | m5 m7             |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| y      | n-well, vss     | 3     | 222.2     | 81.7     | 26.7      | 55.1      | m2p mrp           |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| xf     | n-well, vss     | 2     | 179.5     | 62.6     | 21.5      | 41.1      | m1p               |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| k      | p-well, vdd     | 4     | 89.3      | 62.5     | 10.7      | 51.7      | mk mkm            |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| bp     | p-well, vdd     | 4     | 89.3      | 62.5     | 10.7      | 51.7      | m3p m4p           |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| bpr    | p-well, vdd     | 4     | 89.3      | 62.5     | 10.7      | 51.7      | m3pr m4pr         |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| g5r    | n-well, vss     | 1     | 110.0     | 38.6     | 13.2      | 25.4      | m5r               |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| gbn    | n-well, vss     | 4     | 49.0      | 37.2     | 5.9       | 31.4      | m3n m4n           |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| gbnr   | n-well, vss     | 4     | 49.0      | 37.2     | 5.9       | 31.4      | m3nr m4nr         |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| h      | n-well, vss     | 4     | 49.0      | 37.2     | 5.9       | 31.4      | mh mhm            |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| bn     | p-well, vdd     | 1     | 33.7      | 21.8     | 4.0       | 17.8      | mdn               |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| bnr    | p-well, vdd     | 1     | 33.7      | 21.8     | 4.0       | 17.8      | mdnr              |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| rgfp   | n-well, vss     | 1     | 24.8      | 14.0     | 3.0       | 11.0      | mpp               |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| rgfn   | p-well, vdd     | 1     | 15.7      | 11.9     | 1.9       | 10.1      | mpn               |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
+| total  |                 | 61    | 6282.7    | 2688.2   | 753.9     | 1934.3    |                   |
++--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
 
-Well capacitance
-----------------
+The table sums ``build/layout/ccii_wells.txt`` and the ``Cwell_*`` lines of
+``build/extracted_own/ccii.spice`` after ``make extracted`` at this revision. The wells of the pair
+are smaller than the (w + 2) by (l + 3) um a device that the first schematic estimated, because
+each piece is folded into 5 um fingers.
 
-Magic extracts a well as an area capacitance of 0.12 fF/um2 to the deep n-well or to the
-substrate, with no sidewall term and no dependence on bias. It therefore gives 16 to 23% of the
-card's zero-bias value on the p-wells and 16 to 37% on the n-wells. The well junctions are
-not devices in the extracted netlist, so the extracted conveyor carries less capacitance on its
-DTMOS gates than the schematic did. The schematic's junction lines (``xw_*``) were removed for LVS,
-as described below, and their last values are kept here for comparison.
+The extracted netlist
+---------------------
 
-+------+----------------------+-------------------+-------------------+-----------------------+
-| node | xw_* lines, card, fF | drawn wells,      | drawn wells,      | all extracted         |
-|      |                      | card, fF          | Magic, fF         | capacitance, fF       |
-+======+======================+===================+===================+=======================+
-| a    | 124.6                | 120.1             | 24.3              | 347.0                 |
-+------+----------------------+-------------------+-------------------+-----------------------+
-| g5   | 43.9                 | 54.0              | 11.1              | 255.0                 |
-+------+----------------------+-------------------+-------------------+-----------------------+
-| y    | 292.7                | 221.0             | 57.1              | 120.3                 |
-+------+----------------------+-------------------+-------------------+-----------------------+
-| xf   | 231.9                | 171.8             | 45.9              | 100.3                 |
-+------+----------------------+-------------------+-------------------+-----------------------+
+``make extracted`` draws the cell, runs ``signoff extract signoff/ccii.toml ccii`` with the
+project's own netlist switched off (``-D own_extraction=``), which writes Magic's netlist to
+``build/extracted/ccii.spice``, and then ``layout/wells.tcl``, which writes
+``build/extracted_own/ccii.spice``. That file is the ``extracted`` netlist of the conveyor in both
+configurations, so every row of ``signoff/pocalis.toml`` and ``signoff/ccii.toml`` simulates it.
+signoff's pex check matches it against the schematic and finds at least Magic's capacitance in it.
+The script changes two things:
 
-The last column is the sum of every capacitor on the node in ``build/extracted/ccii.spice``
-(``signoff extract signoff/ccii.toml ccii``), wells and wiring, to the rails and to other nets.
-On ``a`` and ``g5`` it includes 152 fF between the two nodes, which Magic extracts from metal4 over
-metal3 inside the two cs units in parallel with the MIM devices (64 fF for each 27 um unit).
-The wells of the pair are smaller than the schematic's estimate of (w + 2) by (l + 3) um a device,
-because each piece is folded into 5 um fingers.
+- Each drawn well gets one capacitor from its net to vdd (p-well) or vss (n-well) with the added
+  value above, so the well carries the card's zero-bias capacitance. A junction reverse-biased by
+  0.2 to 0.5 V has 10 to 20% less, so the capacitor is the larger load. They are capacitors because
+  the kit's junction diodes are devices to the match: Magic extracts no diode from a well, LVS
+  refused the first schematic's junction lines (no diode in the layout against 11 pw2dn in the
+  schematic), and the match of an own netlist refuses one with pw2dn and ps2nw diodes against a
+  schematic without them. The junctions' leakage, a few pA at 70 C, is
+  left out.
+- The res_xhigh_po segments are drawn at their nominal length, and the schematic scales its
+  lengths by the instance parameter ``tcf``, which each instance sets to the corner's
+  ``xhigh_tcf`` (doc/notes/rnet.rst). The script adds ``tcf=1`` to the ``.subckt`` line and scales
+  each segment's length by it. Magic's netlist alone would give rs, rsr and rz 6.7% less at slow and
+  10% more at fast than the schematic.
 
-The x-loop margin of ``benches/ccii_loop.sp`` with the schematic as it was, and with the extracted
-conveyor, is below (``signoff sim signoff/ccii.toml ccii_loop --corner CORNER --samples 0``, with
-``--schematic`` for the first column). The extracted conveyor gains up to 6 deg, mostly from the
-smaller well capacitance.
+The capacitance of the nodes of the x loop in ``build/extracted_own/ccii.spice``, all capacitors
+on the net, wells and wiring, to the rails and to other nets:
 
-+--------+----------------------------------+----------------------------+
-| corner | schematic with xw_* lines, deg   | extracted, deg             |
-+========+==================================+============================+
-| tt     | 72.5 to 77.3                     | 77.5 to 81.1               |
-+--------+----------------------------------+----------------------------+
-| slow   | 79.9 to 84.7                     | 82.7 to 87.1               |
-+--------+----------------------------------+----------------------------+
-| fast   | 66.8 to 83.1                     | 72.6 to 87.9               |
-+--------+----------------------------------+----------------------------+
++------+----------+---------------------------------------------------------------------------+
+| node | total, fF| of which                                                                  |
++======+==========+===========================================================================+
+| a    | 653      | 152 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
+|      |          | the two cs units (in parallel with their 1.46 pF)                         |
++------+----------+---------------------------------------------------------------------------+
+| g5   | 456      | 68 fF added well junction and the same 131 fF to a                        |
++------+----------+---------------------------------------------------------------------------+
+| y    | 284      | 164 fF added well junction                                                |
++------+----------+---------------------------------------------------------------------------+
+| xf   | 226      | 126 fF added well junction                                                |
++------+----------+---------------------------------------------------------------------------+
+| x    | 184      | wiring, m5 and m6 drains                                                  |
++------+----------+---------------------------------------------------------------------------+
 
-Note that the extracted netlist gives rs, rsr and rz their drawn lengths, so the corners'
-``xhigh_tcf`` no longer scales them. At slow they are 6.7% lower and at fast 10% higher than in
-the schematic runs.
+The sums leave out the MIM and transistor devices themselves, whose capacitance is in their
+models.
 
 Checks
 ------
 
+From ``make extracted`` and ``signoff run signoff/ccii.toml`` at this revision:
+
 +-----------------------------------------------+------------------------------------------------+
 | item                                          | result                                         |
 +===============================================+================================================+
-| cell size (``make layout``)                   | 619.13 um by 87.97 um, 12 tracks               |
+| cell size (``make layout``)                   | 1064.08 um by 86.97 um, 12 tracks              |
 +-----------------------------------------------+------------------------------------------------+
-| area (``signoff run signoff/ccii.toml``)      | 54592 um2                                      |
+| area (figure ccii.area_um2)                   | 92761 um2                                      |
 +-----------------------------------------------+------------------------------------------------+
 | DRC, KLayout deck and Magic full rules        | no violation                                   |
 +-----------------------------------------------+------------------------------------------------+
-| LVS                                           | 63 devices and 14 ports match                  |
+| LVS                                           | 64 devices and 14 ports match                  |
 +-----------------------------------------------+------------------------------------------------+
-| extracted wiring capacitance                  | 2744 fF                                        |
+| capacitance of ``build/extracted_own``        | 6034 fF (figure ccii.wiring_fF), of which      |
+|                                               | 1934 fF is the added well junction             |
++-----------------------------------------------+------------------------------------------------+
+| ccii_pm, x-loop margin of the output          | 89.9 to 90.5 deg at tt, 93.1 to 98.3 at slow,  |
+| conveyor with its channel loads               | 79.9 to 87.1 at fast (``ccii_pm/schematic``)   |
 +-----------------------------------------------+------------------------------------------------+
 | planted fault ``m5_well_on_vdd``              | caught by LVS                                  |
 +-----------------------------------------------+------------------------------------------------+
 
-LVS compares the layout with ``cells/ccii.spice`` and ``layout/ccii_lvs.spice``. The second file
-sets ``xhigh_tcf`` to 1, because signoff must evaluate the resistor lengths and the resistors are
-drawn at their nominal length. The well junction lines ``xw_*`` and the wire loads ``xwa`` and
-``xwx`` were removed from ``cells/ccii.spice``, because Magic extracts neither and LVS refused them
-(``cap_mim_m3_1: 5 in the layout, 7 in the schematic``, and no diode in the layout against 10
-pd2nw and 11 pw2dn in the schematic). Note that ``signoff/pocalis.toml`` still simulates the
-schematic conveyor, which now lacks both.
+LVS compares the layout with ``cells/ccii.spice``, whose res_xhigh_po lengths evaluate at the
+``.subckt`` default ``tcf=1``, the drawn length. The schematic carries no well junctions and no
+estimated wire loads, because Magic extracts neither as a device and LVS refused both (the first
+drawn cut reported ``cap_mim_m3_1: 5 in the layout, 7 in the schematic`` for the wire loads). The
+extraction carries the wells instead, as described above.
 
 The planted fault ``tests/faults/m5_well_on_vdd.patch`` ties the n-well of m5 to vdd instead of
 g5, and LVS finds the extra body on vdd and the missing one on g5.
@@ -251,3 +222,12 @@ g5, and LVS finds the extra body on vdd and the missing one on g5.
 The row ``ccii_pm`` runs ``benches/ccii_loop.sp``, whose bias tree, resistor network and capacitor
 bank have no layout. signoff therefore counts the row as judged on the schematic, although the
 conveyor in it is the extracted one, and the row stays on ``signoff/pending``.
+
+Known limits
+------------
+
+The cell is 11 times longer than it is high, because every device sits in one of two rows along
+a single channel of tracks. The three resistors take 121 um of the lower row's length, and the 14
+MIM devices of the regulators, the battery, the bias loop and the Miller capacitor 373 um of the
+two rows (measured on ``build/layout/ccii.gds`` with KLayout). A channel bank would fold the
+rows; this cut keeps one channel so that no track crosses another device.

@@ -67,15 +67,16 @@ spread by +12.3% and -11.6% from the kit's area term and its edge term on 28 um 
 +-------------------------------------+--------+--------+--------+
 | f0 of the passives, relative to tt  | 1      | 0.7222 | 1.4699 |
 +-------------------------------------+--------+--------+--------+
-| range A f0 of the channel (Hz)      | 2537.8 | 1819.4 | 3706.6 |
+| range A f0 of the channel (Hz)      | 2576.7 | 1836.4 | 3782.1 |
 +-------------------------------------+--------+--------+--------+
 
 The specification's limits of 2.5 kHz +-30% allow a ratio of 3250/1750 = 1.857 between f0 at fast
-and at slow. The passives alone give 2.035, and the channel gives 2.037 in range A and 2.016 in
-range B (attempt (a) below), because the conveyors raise f0 by 1.2% at slow and 1.3% at fast in
-range A. A change of the capacitors moves both ends by the same factor and leaves this ratio as it
-is, so no capacitor value meets both ends. The best centring leaves each end of range A
-sqrt(2.037/1.857) - 1 = 4.7% outside, before mismatch.
+and at slow. The passives alone give 2.035, and the channel on the extracted conveyor gives 2.060
+in range A and 2.021 in range B (attempt (a) below), because the conveyors raise f0 above the
+formula of the drawn R and C by 2.1% at slow and 3.4% at fast in range A. A change of the
+capacitors moves both ends by the same factor and leaves this ratio as it is, so no capacitor value
+meets both ends. The best centring leaves each end of range A sqrt(2.060/1.857) - 1 = 5.3%
+outside, before mismatch.
 
 The kit's ``res_high_po`` body rises with temperature, and ngspice models it: tc1 = 0.514e-3, tc2 = 1.22e-6, tnom = 30 C, which gives 99.2, 100.5 and
 102.9 kOhm at 0, 27 and 70 C for 0.35 um by 100 um at tt. Its sheet resistance spreads by
@@ -127,43 +128,46 @@ specification asks for a ``res_xhigh_po`` network. Its ``res_high_po`` sections 
 thermal noise, so the noise testbench would count them twice, and it was not run on the variant.
 
 All figures come from ``make f0-attempts``, which runs ``variants/f0_attempts.tcl``. For each
-attempt it copies the project into ``build/variants/NAME``, applies the attempt's patch and runs, in
-the copy, ``signoff sim signoff/pocalis.toml ac_a ac_b --corner tt,slow,fast --samples 0 -j 3`` and
+attempt it copies the project into ``build/variants/NAME``, together with the drawn conveyor and its
+extraction (``make extracted``), applies the attempt's patch and runs, in the copy,
+``signoff sim signoff/pocalis.toml ac_a ac_b --corner tt,slow,fast --samples 0 -j 3`` and
 ``signoff sim signoff/pocalis.toml ac_a ac_b --corner slow --samples 40 -j 3``. The log is
-``build/variants/f0_attempts.log``. The channel in every attempt holds the class-AB conveyor of
-``cells/ccii.spice`` as a schematic, so the figures include that conveyor's share of f0, +1.2% to
-+1.9% in range A and +0.3% to +0.7% in range B. The centring of (b) and (c) was computed with the
-first build's conveyor, whose share was about 2.5%; the attempts are kept as they were run.
+``build/variants/f0_attempts.log``. The channel in every attempt holds the extracted conveyor, so
+the figures include the conveyors' share of f0, +2.1% to +3.5% in range A and +0.1% to +1.0% in
+range B above the formula of the drawn R and C. The centring of (b) and (c) was computed with the
+first build's conveyor, whose share was about 2.5%. For the extracted conveyor the centred bank
+would put range A at 1662 and 3422 Hz and range B at 839 and 1695 Hz; (b) as run lies within 0.4%
+(range A) and 0.8% (range B) of that, so it stands for the best centring.
 
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
 | attempt | f0_a, tt / slow / fast  | f0_b, tt / slow / fast  | gain_a, tt / slow / fast| gain_b, tt / slow / fast|
 |         | (Hz)                    | (Hz)                    | (dB)                    | (dB)                    |
 +=========+=========================+=========================+=========================+=========================+
-| (a)     | 2537.8 / 1819.4 /       | 1263.6 / 909.9 /        | -5.31 / -5.43 / -5.27   | -5.65 / -5.78 / -5.66   |
-|         | **3706.6**              | **1834.1**              |                         |                         |
+| (a)     | 2576.7 / 1836.4 /       | 1269.3 / 912.7 /        | -5.52 / -5.71 / -5.46   | -6.01 / -6.18 / -6.02   |
+|         | **3782.1**              | **1844.5**              |                         |                         |
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
-| (b)     | 2304.0 / **1654.8** /   | 1154.6 / **832.0** /    | -5.37 / -5.49 / -5.35   | -5.68 / -5.81 / -5.69   |
-|         | **3360.9**              | **1674.5**              |                         |                         |
+| (b)     | 2334.7 / **1668.4** /   | 1158.9 / **834.1** /    | -5.61 / -5.79 / -5.57   | -6.05 / -6.22 / -6.07   |
+|         | **3418.6**              | **1682.4**              |                         |                         |
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
-| (c)     | 2329.6 / 1799.6 /       | 1168.4 / 905.2 /        | -5.36 / -5.48 / -5.35   | -5.67 / -5.81 / -5.69   |
-|         | 3076.2                  | 1536.9                  |                         |                         |
+| (c)     | 2360.8 / 1814.4 /       | 1173.1 / 907.6 /        | -5.60 / -5.77 / -5.58   | -6.05 / -6.22 / -6.06   |
+|         | 3125.0                  | 1543.5                  |                         |                         |
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
 
 +---------+---------------------+-------------------+---------------------+---------------------+
 | attempt | mc_f0_a (Hz)        | mc_f0_b (Hz)      | mc_gain_a (dB)      | mc_gain_b (dB)      |
 +=========+=====================+===================+=====================+=====================+
-| (a)     | 1777.8 to 1863.3    | 901.1 to 923.7    | -6.09 to -4.74      | -6.41 to -5.07      |
+| (a)     | 1811.3 to 1862.3    | 907.3 to 920.6    | -6.59 to -5.16      | -7.08 to -5.64      |
 +---------+---------------------+-------------------+---------------------+---------------------+
-| (b)     | **1621.2 to 1691.7**| **824.5 to 843.9**| -6.14 to -4.79      | -6.44 to -5.10      |
+| (b)     | **1648.5 to 1690.0**| **828.9 to 841.0**| -6.67 to -5.24      | -7.11 to -5.68      |
 +---------+---------------------+-------------------+---------------------+---------------------+
-| (c)     | 1762.3 to 1833.5    | 896.5 to 914.3    | -6.13 to -4.82      | -6.45 to -5.17      |
+| (c)     | 1794.9 to 1838.9    | 899.7 to 916.7    | -6.63 to -5.20      | -7.09 to -5.72      |
 +---------+---------------------+-------------------+---------------------+---------------------+
 
 Figures in bold miss the specification's limits (f0_a 1750 to 3250 Hz, f0_b 875 to 1625 Hz, gain
--7.5 to -4.5 dB). Attempt (a) misses f0 at fast by 14.1% in range A and 12.9% in range B. Attempt
+-7.5 to -4.5 dB). Attempt (a) misses f0 at fast by 16.4% in range A and 13.5% in range B. Attempt
 (b) misses both ends, and every mismatch sample misses. Attempt (c) meets every f0 and gain row,
-with 5.4% to spare at fast in range A and 2.8% at slow, and 0.7% in the worst mismatch sample at
-slow.
+with 3.8% to spare at fast and 3.7% at slow in range A, 5.0% and 3.7% in range B, and 2.6% in the
+worst mismatch sample at slow.
 
 The product keeps attempt (a). Attempt (c) is outside the specified network. Between (a) and (b),
 no capacitor value meets the f0 rows at both ends, and (b) would trade one missed corner for two and
@@ -181,7 +185,8 @@ false operating points with nets tens of volts outside the rails.
 
 The plain Newton iteration from the nodesets converged in none of the 84 runs checked, and every
 one went on to gmin stepping. ``ac_a``, ``ac_b`` and ``power`` therefore skip the plain iteration
-(``.option noopiter``) and start with gmin stepping from mid-rail on ``p``, ``x2``, ``q`` and ``iin``.
+(``.option noopiter``) and start with gmin stepping from mid-rail on ``p``, ``x2``, ``q`` and ``iin``,
+and on the six joints between the segments of R1 and R2 (``r1_1`` to ``r2_3``).
 After the operating point they check that ``vcm``, ``iin``, ``iout``, ``p``, ``x2`` and ``q`` lie
 between the rails. A point outside is solved once more with ``gminfactor=3``, and the run stops
 with an error if that point is outside too.
@@ -208,6 +213,16 @@ with an error if that point is outside too.
 +-----------------------------------------+----------------------------------+---------------------+
 | power at the six corners                | not run at the crossed corners   | all converge        |
 +-----------------------------------------+----------------------------------+---------------------+
+| ac_a, ac_b at slow_rc_low, 40 samples,  | sample 33 stopped with           | 40 of 40 in both,   |
+| default draw, extracted conveyor, the   | ``4.82754e+181, 2 out of range`` | and at              |
+| nodesets above without the joints       | in ``xres.xr1c`` in both, during | fast_hot_supply_low |
+|                                         | true gmin stepping               | and                 |
+|                                         |                                  | fast_cold_rc_low    |
++-----------------------------------------+----------------------------------+---------------------+
+
+The extracted conveyor changed the order of the mismatch draws, and one sample at slow_rc_low then
+ran away in the body of R1's third segment. A scratch rerun of that sample's deck with nodesets on
+the joints converged without an error, so every testbench that holds ``rnet`` now sets them.
 
 The crossed corners are in ``crossings/crossings.toml``, which includes ``signoff/pocalis.toml`` and
 adds three corners with their own ``xhigh_tcf`` from the card above.
@@ -234,8 +249,9 @@ The after figures come from
 ``signoff sim crossings/crossings.toml ac_a ac_b --corner slow,slow_rc_low --samples 40 --seed N -j 3``
 for N = 1 to 3, and
 ``signoff sim crossings/crossings.toml power --corner tt,slow,fast,slow_rc_low,fast_hot_supply_low,fast_cold_rc_low --samples 0 -j 3``.
-``make crossings`` repeats the mismatch runs at the crossed corners. The other testbenches have not
-been run at the crossed corners.
+Those runs held the schematic conveyor, before it was drawn. The after figure of the last row
+comes from ``make crossings`` on the extracted conveyor (doc/notes/crossings.rst), where the other
+testbenches were also run once at each crossed corner without mismatch.
 
 Design failures
 ---------------

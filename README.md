@@ -4,9 +4,9 @@ Pocalis is one channel of an analog filter bank for a hearing-aid chip on SKY130
 current-mode band-pass at 2.5 kHz (range A) or 1.25 kHz (range B) with Q = 1/2 and a passband
 current gain of 1/2, built from two DTMOS second-generation current conveyors, a res_xhigh_po
 resistor network and a switched cap_mim_m3_1 bank. It runs from 0.45 to 0.55 V over 0 to 70 C
-and draws about 0.5 uA at 0.5 V with its 50 nA reference. Every block is a transistor-level
-SPICE subcircuit. The conveyor `ccii` is drawn in Magic (`layout/ccii.tcl`), and the other blocks
-are not drawn yet.
+and draws about 0.8 uA at 0.5 V with its 50 nA reference. Every block is a transistor-level
+SPICE subcircuit. The conveyor `ccii` is drawn in Magic (`layout/ccii.tcl`), and every row of the
+specification simulates its extraction; the other blocks are not drawn yet.
 
 ```
                    vcm                               vcm
@@ -27,52 +27,67 @@ Iout/Iin = -s R1 C2 / ((1 + s R1 C1)(1 + s R2 C2)), with R1 = R2 = 2 Mohm and C1
 
 ## Results
 
-Schematic figures from `signoff run signoff/pocalis.toml`. The corners are tt (0.5 V, 27 C),
-slow (ss, 0.45 V, 0 C, R and C high) and fast (ff, 0.55 V, 70 C, R and C low).
+The corners are tt (0.5 V, 27 C), slow (ss, 0.45 V, 0 C, R and C high) and fast (ff, 0.55 V,
+70 C, R and C low). Every figure below except the class-AB record comes from the extracted
+conveyor of `make extracted` (the drawn `ccii`, Magic's capacitance and the drawn wells'
+junctions) with the schematic bias tree, resistor network and capacitor bank. Each was made by
+`signoff sim CONFIG BENCH --corner CORNER --samples N`, with the configuration, testbench and
+samples named in the last column; `signoff run` runs the same decks.
 
-| figure | limit | tt | slow | fast |
-|---|---|---|---|---|
-| range A f0 (Hz) | 1750 to 3250 | 2560 | 1840 | 3749 (missed) |
-| range B f0 (Hz) | 875 to 1625 | 1274 | 920 | 1851 (missed) |
-| f0 against the formula of the drawn R and C, A / B (%) | 10 at most, tt | 2.8 / 1.4 | | |
-| peak gain, A / B (dB) | -7.5 to -4.5 | -5.31 / -5.62 | -5.35 / -5.64 | -5.29 / -5.68 |
-| THD at 100 nA pp, A / B (%) | 5 at most | 0.42 / 0.12 | 12.9 / 9.2 (missed) | 1.6 / 1.1 |
-| transient gain at f0, A / B (dB) | -7.5 to -4.5 | -5.30 / -5.61 | -5.46 / -5.69 | -5.30 / -5.68 |
-| supply power, A / B (uW) | 1.5 at most, tt | 0.248 / 0.264 | | |
-| x-loop phase margin, CCII1 / CCII2 (deg) | 45 at least | 55.2 / 82.4 | run void (missed) | 55.8 / 78.5 |
-| rail regulator phase margin, CCII1 / CCII2 (deg) | 45 at least | 80.4 / 80.6 | run void (missed) | 86.7 / 84.7 |
-| power-up settling (ms) | 2 at most | 0.85 | 1.21 | 0.59 |
-| mismatch, 40 samples: f0 A / B (Hz) | as f0 | | 1831 to 1852 / 916 to 926 | |
-| mismatch, 40 samples: gain A / B (dB) | as gain | | -5.47 to -5.22 / -5.76 to -5.50 | |
-| noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.051 | 0.048 | 0.057 |
-| range A / B at 0.4 V, tt (Hz) | as f0 (stretch) | 2566 / 1272 | | |
+| figure | limit | tt | slow | fast | source, command |
+|---|---|---|---|---|---|
+| range A f0 (Hz) | 1750 to 3250 | 2577 | 1836 | 3782 (missed) | extracted, `signoff/pocalis.toml ac_a`, 0 |
+| range B f0 (Hz) | 875 to 1625 | 1269 | 913 | 1844 (missed) | extracted, `signoff/pocalis.toml ac_b`, 0 |
+| f0 against the formula of the drawn R and C, A / B (%) | 10 at most, tt | 3.5 / 1.0 | 2.1 / 0.6 | 3.4 / 0.1 | extracted, `ac_a`, `ac_b`, 0 |
+| peak gain, A / B (dB) | -7.5 to -4.5 | -5.52 / -6.01 | -5.71 / -6.18 | -5.46 / -6.02 | extracted, `ac_a`, `ac_b`, 0 |
+| THD at 100 nA pp, A / B (%) | 5 at most | 0.63 / 0.22 | 3.30 / 1.84 | 1.32 / 0.57 | extracted, `tran_a`, `tran_b`, 0 |
+| transient gain at f0, A / B (dB) | -7.5 to -4.5 | -5.55 / -6.03 | -5.81 / -6.29 | -5.44 / -5.99 | extracted, `tran_a`, `tran_b`, 0 |
+| supply power, A / B (uW) | 1.5 at most, tt | 0.390 / 0.401 | 0.326 / 0.326 | 0.501 / 1.065 | extracted, `power`, 0 |
+| x-loop margin, input / output conveyor (deg) | 45 at least | 59.2 / 89.8 | 77.3 / 93.0 | 54.6 / 79.8 | extracted, `stb`, 0 |
+| n rail regulator margin, input / output conveyor (deg) | 45 at least | 87.7 / 87.6 | 95.1 / 87.6 | 93.3 / 93.4 | extracted, `stb`, 0 |
+| p rail regulator margin, input / output conveyor (deg) | 45 at least where it regulates | 96.9 / 96.9 | no loop / 94.1 | no loop | extracted, `stb`, 0 |
+| class-AB bias loop margin, input / output conveyor (deg) | 45 at least | 75.7 / 75.7 | 69.1 / 69.1 | 87.7 / 87.7 | extracted, `stb`, 0 |
+| output conveyor's x-loop margin with its channel loads (deg) | 45 at least | 89.9 to 90.5 | 93.1 to 98.3 | 79.9 to 87.1 | extracted, `signoff/ccii.toml ccii_loop`, 0 |
+| power-up settling (ms) | 2 at most | 0.87 | 1.18 | 1.01 | extracted, `startup`, 0 |
+| switch gate after power-up, A / B (mV from its rail) | 20 at most | 0.002 / 0.73 | 0.002 / 0.33 | 0.082 / 8.9 | extracted, `startup`, 0 |
+| settling after a range change (ms) | 2 at most | 0 | 0 | 0 | extracted, `range_step`, 0 |
+| f0 over 40 mismatch samples, A / B (Hz) | as f0 | | 1811 to 1862 / 907 to 921 | | extracted, `ac_a`, `ac_b`, 40 |
+| peak gain over 40 mismatch samples, A / B (dB) | as gain | | -6.59 to -5.16 / -7.08 to -5.64 | | extracted, `ac_a`, `ac_b`, 40 |
+| noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.058 | 0.061 | 0.094 | extracted, `noise`, 0 |
+| f0 at 0.4 V, A / B (Hz) | as f0 (stretch, tt) | 2569 / 1262 | | | extracted, `ac_a`, `ac_b`, 0 |
+| quiescent current of m5 and m6, both conveyors (nA) | well below 50 | 24.9 | 25.2 | 24.9 to 25.0 | schematic, `records/records.toml ccii_ab --schematic`, 0 |
+| conveyor layout: DRC, LVS, area | clean, match | no violation, 64 devices match, 92761 um2 | | | drawn, `signoff run signoff/ccii.toml` |
 
-The phase margins are the lowest of both ranges with P at vcm and vcm +- 105 mV. The tt and
-fast values come from the `stb` run logs of the same run, because the slow run is void: with P
-at vcm + 105 mV the output conveyor's input pair has no drain headroom left at slow, and its x
-loop has no gain. The same headroom loss causes the THD at slow. The f0 rows at fast miss
-because the passives alone move f0 by 1.47 times at that corner. Every unmet row, and every part
-not built yet, is listed with its reason in `signoff/pending`.
+The phase margins are the lowest of both ranges with P at vcm and vcm +- 105 mV. The f0 rows at
+fast miss because the passives alone move f0 by 1.47 times at that corner (three attempts in
+`doc/notes/rnet.rst`). signoff judges every row as on the schematic, because the bias tree, the
+resistor network and the capacitor bank are not drawn yet, so every row stands in
+`signoff/pending` with its figures, together with every unmet row and every part not built yet.
+The crossed corners are in `doc/notes/crossings.rst`.
 
 ## Use
 
-    make          # the channel at typical in both ranges, one line of figures a testbench
-    make test     # unit tests of the measurement code, the whole sign-off run and the pending list
-    make layout   # draws the conveyor into build/layout from cells/ccii.spice
+    make              # the channel at typical in both ranges, one line of figures a testbench
+    make test         # draws and extracts the conveyor, runs the unit tests, every sign-off
+                      # configuration and prints the pending list
+    make layout       # draws the conveyor into build/layout from cells/ccii.spice
+    make extracted    # the layout, then the netlist that the rows simulate (build/extracted_own)
     make layout-png   # redraws doc/ccii_layout.png
+    make f0-attempts  # the three recorded f0 attempts of doc/notes/rnet.rst, on patched copies
+    make crossings    # ac_a and ac_b with 40 mismatch samples at the crossed corners
 
 `make test` ends on a line `N passed, N failed`. CI runs `.ci/run`, which installs what is
 missing and calls `make test`.
 
 ## Required tools
 
-- `signoff`, the sign-off command of this machine, run as `signoff run signoff/pocalis.toml`. Its
-  last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-  everything that failed is on `signoff/pending`.
+- `signoff`, the sign-off command of this machine, run as `signoff run signoff/pocalis.toml` and
+  `signoff run signoff/ccii.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed
+  off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 - ngspice 45, with the sky130A kit under `$PDK_ROOT`.
-- Tcl 8.6 with tcltest, for the measurement code and its tests.
-- Magic 8.3 with the kit's sky130A technology files, for `make layout`, and KLayout's Python
-  module (`$PYTHON_EXE`) for `make layout-png`.
+- Magic 8.3 with the kit's sky130A technology files, for `make layout` and `make extracted`.
+- Tcl 8.6 with tcltest, for the measurement code, its tests and `layout/wells.tcl`.
+- KLayout's Python module (`$PYTHON_EXE`), for `make layout-png` only.
 
 ## Layout of the repository
 
@@ -81,7 +96,8 @@ missing and calls `make test`.
 | `cells/` | `ccii`, `bias_tree`, `rnet`, `capbank` and the top cell `pocalis_ch` |
 | `benches/` | ngspice testbenches |
 | `tcl/` | measurement library and the post scripts of the AC and transient benches |
-| `layout/` | the Magic script of the conveyor, its LVS parameter file and the plot script |
+| `layout/` | the Magic script of the conveyor, the well junction script of its extraction and the plot script |
 | `signoff/` | `pocalis.toml`, `ccii.toml` for the drawn conveyor, the locked limits and `pending` |
 | `tests/` | tests of the measurement code, their generated cases, and the planted faults |
+| `crossings/`, `records/`, `variants/` | configurations and patches of the runs outside CI: crossed corners, the class-AB record, the f0 attempts |
 | `doc/` | design notes of each block and the design review |
