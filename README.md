@@ -60,9 +60,11 @@ samples named in the last column; `signoff run` runs the same decks.
 
 The phase margins are the lowest of both ranges with P at vcm and vcm +- 105 mV. The f0 rows at
 fast miss because the passives alone move f0 by 1.47 times at that corner (three attempts in
-`doc/notes/rnet.rst`). signoff judges every row as on the schematic, because the bias tree, the
-resistor network and the capacitor bank are not drawn yet, so every row stands in
-`signoff/pending` with its figures, together with every unmet row and every part not built yet.
+`doc/notes/rnet.rst`). `signoff run signoff/pocalis.toml` simulates the bias tree, the resistor
+network and the capacitor bank from their netlists, as they are not drawn yet, and says so in a
+note. In `signoff/ccii.toml` the same blocks around the drawn conveyor keep the row `ccii_pm` from
+counting as judged on layout, so it stands in `signoff/pending` with its figures, together with
+the f0 rows at fast and every part not built yet.
 The crossed corners are in `doc/notes/crossings.rst`.
 
 ## Use
