@@ -34,7 +34,7 @@ layout:
 extracted: layout
 	$(SIGNOFF) extract signoff/ccii.toml ccii -D own_extraction=
 	mkdir -p build/extracted_own
-	tclsh layout/wells.tcl cells/ccii.spice build/layout/ccii_wells.txt build/extracted/ccii.spice build/extracted_own/ccii.spice
+	tclsh layout/wells.tcl build/layout/ccii_wells.txt build/extracted/ccii.spice build/extracted_own/ccii.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/ccii.gds doc/ccii_layout.png

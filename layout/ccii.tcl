@@ -475,9 +475,11 @@ foreach net $ports {
 
 # drawn wells, for the junction sizes of the schematic
 set wells [open ccii_wells.txt w]
-puts $wells "# piece well width_um height_um area_um2 perimeter_um"
+puts $wells "# piece well net width_um height_um area_um2 perimeter_um"
 foreach piece [concat $top $bottom] {
     lassign $piece cell origin_x origin_y box pins kind name
+    # the well is the device's body: drain gate source body
+    set net [lindex [dict get $devices $name nets] 3]
     if {$kind eq "nw"} {
         lassign $box x0 y0 x1 y1
     } elseif {$kind eq "pw"} {
@@ -487,8 +489,8 @@ foreach piece [concat $top $bottom] {
     }
     set width [expr {$x1 - $x0}]
     set height [expr {$y1 - $y0}]
-    puts $wells [format "%s %s %.3f %.3f %.2f %.2f" $cell [expr {$kind eq "nw" ? "nwell" : "pwell"}] \
-        $width $height [expr {$width * $height}] [expr {2 * ($width + $height)}]]
+    puts $wells [format "%s %s %s %.3f %.3f %.2f %.2f" $cell [expr {$kind eq "nw" ? "nwell" : "pwell"}] \
+        $net $width $height [expr {$width * $height}] [expr {2 * ($width + $height)}]]
 }
 close $wells
 

@@ -1,15 +1,15 @@
 # Adds the well junctions and the resistors' temperature factor to Magic's netlist of ccii.
 #
-#   tclsh layout/wells.tcl SCHEMATIC WELLS MAGIC_NETLIST OUT
+#   tclsh layout/wells.tcl WELLS MAGIC_NETLIST OUT
 #
-# SCHEMATIC is cells/ccii.spice, WELLS the table that layout/ccii.tcl writes (piece, well, width,
-# height, area, perimeter), MAGIC_NETLIST the netlist of `signoff extract signoff/ccii.toml ccii`.
+# WELLS is the table that layout/ccii.tcl writes (piece, well, net, width, height, area,
+# perimeter), MAGIC_NETLIST the netlist of `signoff extract signoff/ccii.toml ccii`.
 #
 # Magic extracts a well as 0.12 fF/um2 of area capacitance and no junction, so its netlist lacks
 # the sidewall and most of the area of each well junction. Each drawn well gets one capacitor with
 # the zero-bias value of the kit's junction card: a p-well, which sits in the deep n-well on vdd,
 # the pw2dn card from its net to vdd, and an n-well, which sits in the substrate on vss, the ps2nw
-# card from its net to vss. The well's net is the body of its device in the schematic. The
+# card from its net to vss. The well's net, the body of its device, comes with the table. The
 # capacitor is the card's area and sidewall capacitance less the 0.12 fF/um2 that Magic has already
 # put between the same two nets. The junctions are reverse biased by 0 to 0.55 V, where the cards
 # give up to 20% less, so the zero-bias value is the larger load. They are capacitors and not the
@@ -30,19 +30,8 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 4} {fail "usage: tclsh layout/wells.tcl SCHEMATIC WELLS MAGIC_NETLIST OUT"}
-lassign $argv schematic wells magic out
-
-# body net of every transistor of the schematic
-set f [open $schematic]
-set body [dict create]
-while {[gets $f line] >= 0} {
-    if {[regexp {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__[np]fet} $line -> name d g s b]} {
-        dict set body $name $b
-    }
-}
-close $f
-if {[dict size $body] == 0} {fail "no transistor in $schematic"}
+if {[llength $argv] != 3} {fail "usage: tclsh layout/wells.tcl WELLS MAGIC_NETLIST OUT"}
+lassign $argv wells magic out
 
 # one junction a drawn well
 set junctions {}
@@ -50,13 +39,10 @@ set f [open $wells]
 set count 0
 while {[gets $f line] >= 0} {
     if {[string match "#*" $line] || [string trim $line] eq ""} continue
-    if {[llength $line] != 6} {fail "unparsed line in $wells: $line"}
-    lassign $line piece well width height area perim
-    if {![regexp {^ccii_(.+)_([0-9]+)$} $piece -> device n]} {fail "piece name $piece"}
-    if {![dict exists $body $device]} {fail "piece $piece has no device x$device in $schematic"}
+    if {[llength $line] != 7} {fail "unparsed line in $wells: $line"}
+    lassign $line piece well net width height area perim
     if {![info exists card($well)]} {fail "well type $well of $piece"}
     lassign $card($well) cj cjsw
-    set net [dict get $body $device]
     set c [expr {$area * ($cj - $magic_area) + $perim * $cjsw}]
     if {$c <= 0} {fail "piece $piece: junction capacitance $c fF"}
     set rail [expr {$well eq "pwell" ? "vdd" : "vss"}]
