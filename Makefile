@@ -7,6 +7,7 @@ TYPICAL := ac_a ac_b tran_a tran_b power
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+UNIT_TESTS := tests/meas.test tests/model.test
 
 .PHONY: all typical test unit signoff layout extracted layout-png clean
 
@@ -19,7 +20,7 @@ typical:
 	done
 
 unit:
-	tclsh tests/meas.test
+	@for suite in $(UNIT_TESTS); do tclsh $$suite || exit 1; done
 
 # the drawn conveyor, redrawn from cells/ccii.spice on every call
 layout:
@@ -39,19 +40,21 @@ extracted: layout
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/ccii.gds doc/ccii_layout.png
 
-signoff: extracted
+signoff: extracted cosim
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # unit tests, a whole sign-off run of every configuration and the pending list, then one summary line
-test: extracted
+test: extracted cosim
 	@passed=0; failed=0; \
-	unit_log=$$(mktemp); \
-	tclsh tests/meas.test 2>&1 | tee $$unit_log; \
-	unit_passed=$$(sed -n 's/.*Total[[:space:]]*[0-9]*[[:space:]]*Passed[[:space:]]*\([0-9]*\).*/\1/p' $$unit_log | tail -1); \
-	unit_failed=$$(sed -n 's/.*Failed[[:space:]]*\([0-9]*\).*/\1/p' $$unit_log | tail -1); \
-	rm -f $$unit_log; \
-	if [ -z "$$unit_passed" ] || [ -z "$$unit_failed" ]; then echo "unit tests printed no summary"; failed=$$((failed+1)); \
-	else passed=$$((passed+unit_passed)); failed=$$((failed+unit_failed)); fi; \
+	for suite in $(UNIT_TESTS); do \
+		unit_log=$$(mktemp); \
+		tclsh $$suite 2>&1 | tee $$unit_log; \
+		unit_passed=$$(sed -n 's/.*Total[[:space:]]*[0-9]*[[:space:]]*Passed[[:space:]]*\([0-9]*\).*/\1/p' $$unit_log | tail -1); \
+		unit_failed=$$(sed -n 's/.*Failed[[:space:]]*\([0-9]*\).*/\1/p' $$unit_log | tail -1); \
+		rm -f $$unit_log; \
+		if [ -z "$$unit_passed" ] || [ -z "$$unit_failed" ]; then echo "$$suite printed no summary"; failed=$$((failed+1)); \
+		else passed=$$((passed+unit_passed)); failed=$$((failed+unit_failed)); fi; \
+	done; \
 	for config in $(CONFIGS); do \
 		if $(SIGNOFF) run $$config; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
 	done; \
@@ -71,3 +74,33 @@ f0-attempts: extracted
 # ac_a and ac_b with 40 mismatch samples at the crossed corners, about 3 minutes
 crossings: extracted
 	$(SIGNOFF) sim crossings/crossings.toml ac_a ac_b --corner slow_rc_low,fast_hot_supply_low,fast_cold_rc_low --samples 40 -j 3 --out build/crossings
+
+.PHONY: cosim
+
+# the range logic that benches/range_step.sp runs in Icarus through d_cosim
+cosim:
+	mkdir -p build/logic
+	iverilog -g2012 -s range_ctl_cosim -o build/logic/range_ctl_cosim.vvp rtl/range_ctl.sv benches/range_ctl_cosim.sv
+
+.PHONY: plots
+
+# the datasheet plots in doc/, from fresh runs under build/plots on build/extracted_own
+plots: cosim
+	sh doc/plots/plots.sh
+
+.PHONY: model-thd
+
+# THD of the model at f0 against input level in both ranges, on the parameters of the model
+# bench at tt (run first if build/model_tt holds none); results in build/model_thd/thd.dat
+MODEL_PARAMETERS := build/model_tt/spec/model/tt/pocalis_bpf.par
+model-thd:
+	test -s $(MODEL_PARAMETERS) || $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt
+	tclsh model/records.tcl thd $(MODEL_PARAMETERS) build/model_thd
+
+.PHONY: model-spectrum
+
+# output spectrum of the model on 24 periods of the multi-tone input, the last 16 analysed,
+# at the 100 Hz grid to 10 kHz; results in build/model_spectrum/spectrum_a.dat and spectrum_b.dat
+model-spectrum:
+	test -s $(MODEL_PARAMETERS) || $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt
+	tclsh model/records.tcl spectrum $(MODEL_PARAMETERS) build/model_spectrum

@@ -90,6 +90,7 @@ let zload = mag(v(load) - v(vcm))/mag(vout#branch)
 noise v(load,vcm) isig dec 50 300 8k
 setplot noise1
 let density = (onoise_spectrum/ac1.zload)^2
+wrdata noise.dat sqrt(density)/mag(ac1.vout#branch/ac1.vin#branch)
 let total = integ(density)
 let n = length(total)
 let in_rms = sqrt(total[n-1])

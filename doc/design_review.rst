@@ -25,7 +25,8 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - blocks f0
      - Two-stage non-inverting driver. The AC benches measure the drawn capacitance with the
        switches off and on, so the formula does not follow the pin's polarity.
-     - ``ac_a``, ``ac_b`` (typ_f0 rows); fault ``single_inverter_driver`` (typ_f0_b reads 104%)
+     - ``ac_a``, ``ac_b`` (typ_f0 rows); fault ``single_inverter_driver`` (typ_f0_b reads 104%);
+       ``logic`` (range A from reset, the gain of each range through the model)
    * - R2
      - A plain pfet_01v8 pull-up is off at 0.45 V, the switch gate settles near 0.3 V at slow
        and Ron reaches hundreds of kohm.
@@ -96,7 +97,7 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - minor
      - The bottom plates stay within 0.1 mV of ground through the off switches, so P and Q move
        less than 2 mV at a change.
-     - ``range_step`` (step_settle)
+     - ``range_step`` (step_settle), with ``rng`` and ``settling`` from the range logic
    * - S1
      - The driver's input stage cannot pull high at slow, so the channel can power up in range B
        with ``rng`` low.
@@ -330,7 +331,8 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - The z stage is 0.97 of the x stage, which centres both ranges: -5.52 / -6.01 dB at tt and
        -6.59 to -5.16 / -7.08 to -5.64 dB over 40 samples at slow. The conveyor's current gain at
        1 kHz is then 0.964 to 0.995 against the plan's 1% (listed).
-     - gain_a, gain_b, mc_gain_a, mc_gain_b; ``ccii_op`` (ccii_alpha)
+     - gain_a, gain_b, mc_gain_a, mc_gain_b; ``ccii_op`` (ccii_alpha); fault
+       ``z_stage_extra_finger`` (one finger more on each z device: gain_a -3.39 to -3.09 dB)
    * - D12
      - The gain spreads by 1.4 dB over 40 samples at slow, and at ff, 70 C, 0.45 V with high
        passives sample 5 of 40 reads -4.39 dB in range A (``make crossings``). Reruns of sample
@@ -341,3 +343,35 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
        regulator is out of regulation (doc/notes/ccii.rst); larger mirrors cost the x loop's
        margin, and no run has tried them. The rows at slow hold; the crossing is listed.
      - mc_gain_a, mc_gain_b; ``make crossings``; signoff/pending (gain_mismatch_crossing)
+   * - D13
+     - The range logic clocked at 1 MHz with 3 ns edges in the ``range_step`` transient costs the
+       channel about 39 time points a clock period. 30 us took 31 s, so the 8.2 ms run would take
+       about 2.3 hours a corner.
+     - CI time
+     - The logic is clocked at 20 kHz in that run with 40 settling cycles, the same 2 ms. The
+       testbench and the flow run it at 1 MHz. Listed (range_step_clock).
+     - ``range_step`` (settling_ms); ``logic``; ``flow``
+   * - D14
+     - The adc_bridge in front of the co-simulated logic had an unknown band between its two
+       thresholds. A clock edge sampled inside it reached the logic as 0, x, 1, which Verilog
+       counts as two rising edges, and ``settling`` fell after 1.66 ms instead of 2 ms.
+     - bench
+     - One threshold at half the logic supply.
+     - ``range_step`` (settling_ms reads 2 ms)
+   * - D15
+     - The first model took every conveyor figure at 1 kHz and the follower gain as one. Against
+       the transistors it missed the multi-tone RMS error at slow (8.4%) and fast (9.1%) and the
+       peak gain at fast (5.8%).
+     - blocks model rows
+     - Gain sections, x impedance and the open z current fitted over a 100 Hz to 20 kHz block
+       sweep at the corner, the open follower gain added, and R1 returned to the fixture's vcm:
+       2.06 / 4.37 / 2.01% RMS at tt / slow / fast (doc/notes/model.rst).
+     - model_f0, model_gain, model_rms
+   * - D16
+     - A pulse on ``range_req`` across one clock edge moves the channel to the other range for
+       1 us and restarts the settling count. A release of ``rst_n`` inside the flops' recovery
+       window can load the count wrongly, so the first settling lasts 1985 to 2016 cycles.
+     - minor
+     - Not filtered in the block. The datasheet asks for a request free of such pulses and a
+       reset released synchronously to ``clk``.
+     - ``logic`` (pulse cases, reset during a change)

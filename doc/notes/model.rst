@@ -1,0 +1,397 @@
+Real-number model
+=================
+
+Design
+------
+
+``model/pocalis_bpf.sv`` is a real-number SystemVerilog model of one channel for Icarus
+(``iverilog -g2012``). It samples ``iin`` on its own clock, integrates the channel's node
+equations by the trapezoidal rule with the step prewarped at f0 (the bilinear transform) and
+drives ``iout``. Its states are the voltages of ``p`` and ``q``, the current in the output
+conveyor's x-port inductance, the Miller capacitor's voltage and the two states of each gain
+section, so a change of ``rng`` changes C1 and C2 and leaves the states continuous.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - type
+     - function
+   * - ``iin``
+     - input real
+     - current into x of the input conveyor, A
+   * - ``rng``
+     - input logic
+     - high selects range B
+   * - ``iout``
+     - output real
+     - current out of z of the output conveyor, A
+   * - ``PARAM_FILE``
+     - parameter string
+     - characterised parameter set; empty for the nominal design values
+
+Equations
+---------
+
+With ``iin`` into x1 and ``iout`` out of z2::
+
+    i1           = a1(s) iin
+    c1eff dvp/dt = -i1 - vp/r1eff
+    vt           = f2(s) vclip tanh(vp/vclip)
+    vx           = vt - zx(s) ix,           zx(s) = rx2 + s lx2/(1 + s lx2/rl2)
+    ix           = (vx - vq)/r2,            c2 dvq/dt = ix
+    iout         = a2(s) ix + yo(s) vx + ioff,   yo(s) = gx2 + s cm2/(1 + s rz2 cm2)
+
+    r1eff = 1/(1/r1 + gz1 + gy2),  c1eff = c1 + cz1 + cy2
+
+Each of ``a1``, ``f2`` and ``a2`` is a gain section k (1 + n1 s)/(1 + d1 s + d2 s^2). ``a1`` is
+the input conveyor's current gain. The output conveyor is described at its x port by the open
+follower gain ``f2`` and the x impedance ``zx``, and at z by the current gain ``a2`` on the x
+current and the z current per x volt with x open (``yo``), which is the current of the x stage's
+own output conductance and Miller branch that z copies. With every term at its nominal value
+this is the biquad -a1 a2 s r1eff c2 / ((1 + s r1eff c1eff)(1 + s r2 c2)). The prewarp frequency
+is 1/(2 pi sqrt(r1eff c1eff (r2 + rx2) c2)) of the selected range.
+
+The model's testbench writes each output sample with the time of the input sample it belongs
+to, so the comparisons carry no lag of the model's clock. An output held between samples in a
+mixed-signal simulation lags by half a sample (1 us, 2.2 deg at 6 kHz).
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - meaning
+     - nominal
+   * - ``a1``, ``a1_n1``, ``a1_d1``, ``a1_d2``
+     - input conveyor: -Iz/Ix with z held at the idle level of p, fitted over the sweep
+     - 1, 0, 0, 0
+   * - ``gz1``, ``cz1``
+     - input conveyor: z admittance at 1 kHz
+     - 0
+   * - ``gy2``, ``cy2``
+     - output conveyor: y admittance at the sweep point nearest 1 kHz
+     - 0
+   * - ``r1``, ``r2``
+     - resistor network, from the admittance of a copy at 1 kHz, R1 returning to the fixture's vcm
+     - 2 Mohm
+   * - ``c1_a``, ``c2_a``, ``c1_b``, ``c2_b``
+     - capacitor bank, from the admittance of a copy at 1 kHz in each range
+     - 31.8 pF, 63.6 pF
+   * - ``f2``, ``f2_n1``, ``f2_d1``, ``f2_d2``
+     - output conveyor: Vx/Vy with x open, fitted over the sweep
+     - 1, 0, 0, 0
+   * - ``rx2``, ``lx2``, ``rl2``
+     - output conveyor: x impedance with x into copies of R2 and C2, fitted over the sweep
+     - 0, 0, 0
+   * - ``gx2``, ``cm2``, ``rz2``
+     - output conveyor: Iz/Vx with x open, fitted over the sweep
+     - 0
+   * - ``a2``, ``a2_n1``, ``a2_d1``, ``a2_d2``
+     - output conveyor: (Iz - yo Vx)/Ix with x loaded, fitted over the sweep
+     - 1, 0, 0, 0
+   * - ``ioff``
+     - output conveyor: idle z current with y at the idle level of p
+     - 0
+   * - ``vclip``
+     - tanh fitted to the open follower's transfer over +-150 mV, sought up to vdd/2
+     - none
+   * - ``sample_hz``
+     - model sample rate
+     - 500 kHz
+
+The sweep is ``ac dec 20 100 20k`` (47 points). Each fit is the least-squares rational fit of
+``model::fit_rational`` (Sanathanan-Koerner iteration, 12 passes). A gain section keeps its
+second-order denominator when both poles lie in the left half plane and falls back to d2 = 0
+otherwise. The follower gain at fast is the one section that falls back. The x impedance and
+the open z current are fitted as (b0 + b1 s)/(1 + d1 s) and converted to the element values
+above. A fit with a pole in the right half plane or a non-positive element stops the run.
+
+Every parameter must be in a file, one ``name value`` a line (``#`` starts a comment). An unknown
+name, a missing parameter, a line that is no name and number or a section with a pole in the
+right half plane stops the simulation with ``$fatal``. Icarus 13 cannot pass a parameter of an enclosing module on to ``PARAM_FILE``, so the
+model's testbench (``model/pocalis_bpf_tb.sv``) takes the file as the macro ``PARAM_FILE``.
+
+Characterisation
+----------------
+
+``model/characterise.tcl`` is the command of the ``model`` bench in ``signoff/pocalis.toml``. At
+each corner it simulates, with the header and netlists that signoff supplies (the extracted
+conveyor):
+
+- the blocks (``blocks.sp``): copies of ``rnet`` and ``capbank`` driven by their own sources; the
+  input conveyor with x fed through the 100 Mohm and 1 pF source and z held at the idle level of
+  p; the output conveyor with y driven at that level, x into copies of R2 and C2 and z into the
+  channel's load, and a second copy with x open; one bias tree feeds all three. The idle level of
+  p is vcm plus the input conveyor's z current times R1. Both conveyors are swept over
+  ``ac dec 20 100 20k``. A slow triangle on y gives the open follower's transfer for ``vclip``.
+- the channel (``channel_a``, ``channel_b``): ``pocalis_ch`` with the testbenches' fixture, AC from
+  500 Hz to 20 kHz at 50 points a decade, then a 13 ms transient on the multi-tone input.
+- the model in Icarus on the parameter file it wrote, with a 10 nA sine at each frequency of the
+  AC sweep (1.5 ms to settle, then at least 1 ms of whole periods), and on the multi-tone record.
+
+f0 and the peak gain of both come from ``meas::bandpass``. The model's response at each tone is
+taken by a least-squares fit of a cosine, a sine and a constant to input and output. The
+figures are the worse of the two ranges: ``f0_err_pct`` and ``gain_err_pct`` (linear magnitude)
+against the transistor value, and ``rms_err_pct``, the RMS of model minus transistor output over
+the RMS of the transistor output in the last 10 ms period (3 to 13 ms). The script checks that
+the channel's input current matches the multi-tone record within 1% RMS.
+
+The multi-tone input (``tests/cases/make_multitone.tcl``, written into the run folder) holds 16
+tones from 300 Hz to 6 kHz, log spaced on a 100 Hz grid, with phases from seed 2437, scaled to
+100 nA peak to peak. The channel is driven by 16 SIN sources. The same input as a PWL source
+(``multitone.pwl``) is written too, but ngspice breaks its step at every corner and the transient
+takes four times as long.
+
+The run folder keeps ``pocalis_bpf.par``, the conveyor sweeps (``conveyor_in_sweep.dat``,
+``conveyor_out.dat``), ``ac_a.dat`` and ``ac_b.dat`` (transistors,
+``frequency hr hi``), ``model_ac_a.dat`` and ``model_ac_b.dat`` (model, same columns),
+``multitone_a.dat`` and ``multitone_b.dat`` (``time iin iout model`` on the transistor's 5 us grid)
+and ``summary.txt``.
+
+Results
+-------
+
+The limit is 5% for each figure at every corner. Two versions of the model were run, each at
+every corner with the command given.
+
+Attempt 1 took every conveyor figure at 1 kHz: the current gains as a magnitude with a phase
+lead, the output conveyor's x port as ``rx2 + s lx2`` with the follower gain taken as one, and its
+own x admittance from 1 and 4 kHz. Attempt 2 is the present model. It fits the gain sections, the
+x impedance and the open z current over the sweep, adds the open follower gain ``f2`` (0.983 at
+slow and 1.009 at fast, with 12 deg of lag at 5 kHz at slow), and returns R1 to the fixture's vcm
+as in the channel, which adds the 10 kohm of the vcm source to R1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - attempt 1, ``f0_err_pct``
+     - 0.839
+     - 2.97
+     - 4.998
+   * - attempt 1, ``gain_err_pct``
+     - 1.866
+     - 2.486
+     - 5.776 (missed)
+   * - attempt 1, ``rms_err_pct``
+     - 2.66
+     - 8.396 (missed)
+     - 9.126 (missed)
+   * - attempt 1, run time (s)
+     - 187
+     - 276
+     - 187
+   * - attempt 2, ``f0_err_pct``
+     - 0.146
+     - 0.2238
+     - 0.2507
+   * - attempt 2, ``gain_err_pct``
+     - 0.5634
+     - 0.7561
+     - 0.4953
+   * - attempt 2, ``rms_err_pct``
+     - 2.06
+     - 4.368
+     - 2.009
+   * - attempt 2, run time (s)
+     - 200
+     - 292
+     - 217
+
+Attempt 1 ran as ``signoff sim signoff/pocalis.toml model --corner CORNER --out
+build/h_model_CORNER``, attempt 2 as ``signoff sim signoff/pocalis.toml model --corner CORNER
+--out build/h_model2_CORNER_1``. The run times are those in ``summary.txt``.
+
+Details of attempt 2, from ``summary.txt`` of the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - f0, A / B, transistors (Hz)
+     - 2576.7 / 1269.3
+     - 1836.4 / 912.7
+     - 3782.1 / 1844.5
+   * - f0, A / B, model (Hz)
+     - 2572.9 / 1270.9
+     - 1832.8 / 914.8
+     - 3772.7 / 1844.6
+   * - peak gain, A / B, transistors (dB)
+     - -5.523 / -6.013
+     - -5.715 / -6.181
+     - -5.464 / -6.024
+   * - peak gain, A / B, model (dB)
+     - -5.573 / -6.036
+     - -5.781 / -6.187
+     - -5.507 / -6.055
+   * - RMS error on the multi-tone, A / B (%)
+     - 2.06 / 1.18
+     - 4.37 / 2.36
+     - 2.01 / 1.42
+
+The remaining RMS error is mostly not linear. A spectrum of model minus transistors over the
+last period of ``multitone_a.dat`` at slow puts 2.7% at the tones and 3.4% between them, where
+only the transistors' distortion lies. The model's ``vclip`` sits at the rails and carries none
+of it. At fast the two parts are 1.5% and 1.4%.
+
+Per-corner parameters of attempt 2, from ``pocalis_bpf.par`` of the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - tt
+     - slow
+     - fast
+   * - ``a1``
+     - 0.97261
+     - 0.97475
+     - 0.97136
+   * - ``a1_n1``, ``a1_d1`` (us)
+     - 7.898, 6.466
+     - 11.318, 9.904
+     - 5.908, 4.564
+   * - ``a1_d2`` (us^2)
+     - 9.321
+     - 15.163
+     - 7.196
+   * - ``f2``
+     - 0.99978
+     - 0.98298
+     - 1.00916
+   * - ``f2_n1``, ``f2_d1`` (us)
+     - 7.832, 11.785
+     - 10.246, 17.538
+     - -0.481, 2.458
+   * - ``f2_d2`` (us^2)
+     - 25.963
+     - 54.089
+     - 0.000
+   * - ``a2``
+     - 0.97144
+     - 0.97304
+     - 0.97113
+   * - ``a2_n1``, ``a2_d1`` (us)
+     - 5.398, 3.804
+     - 7.833, 6.120
+     - 4.139, 2.566
+   * - ``a2_d2`` (us^2)
+     - 1.172
+     - 0.742
+     - 0.331
+   * - ``r1``, ``r2`` (Mohm)
+     - 2.0001, 1.9901
+     - 2.4645, 2.4546
+     - 1.5416, 1.5317
+   * - ``gz1``, ``gy2`` (nS)
+     - 11.256, 0.012
+     - 12.706, -0.127
+     - 9.898, 0.157
+   * - ``cz1``, ``cy2`` (fF)
+     - 60.5, 331.0
+     - 64.7, 438.4
+     - 56.8, 340.7
+   * - ``c1_a`` = ``c2_a`` (pF)
+     - 32.124
+     - 36.064
+     - 28.396
+   * - ``c1_b`` = ``c2_b`` (pF)
+     - 63.639
+     - 71.435
+     - 56.257
+   * - ``rx2`` (kohm), ``lx2`` (H)
+     - 36.5, 4.291
+     - 61.5, 6.121
+     - 73.8, 3.677
+   * - ``rl2`` (Mohm)
+     - 1.043
+     - 0.925
+     - 1.215
+   * - ``gx2`` (nS), ``cm2`` (pF)
+     - 11.264, 2.815
+     - 12.557, 3.141
+     - 9.810, 2.588
+   * - ``rz2`` (Mohm)
+     - 1.121
+     - 1.283
+     - 0.643
+   * - ``ioff`` (nA)
+     - 0.4186
+     - 0.3185
+     - 0.4443
+   * - ``vclip`` (V)
+     - 0.250
+     - 0.225
+     - 0.275
+
+``f2_d2`` is zero at fast, where the second-order fit of the follower gain put a pole in the
+right half plane. ``vclip`` reached its bound of vdd/2 at every corner: the open follower stays
+within 2.5 mV of y over +-150 mV, so the soft limit stands for the rails only.
+
+Long records
+------------
+
+``make model-thd`` and ``make model-spectrum`` run the model alone on the tt parameters of the
+``model`` bench (``build/model_tt``, simulated first if absent) and write under
+``build/model_thd`` and ``build/model_spectrum``. They are not part of CI. The figures below come
+from one run of ``make model-thd`` followed by ``make model-spectrum`` on the present model, with
+``build/model_tt`` simulated afresh by the first (``model tt: f0_err_pct=0.146,
+gain_err_pct=0.5634, rms_err_pct=2.06``).
+
+``make model-thd`` drives a sine at the model's own f0 (the prewarp frequency, 2473 Hz in range
+A and 1252 Hz in range B at tt), settles 3 ms and takes THD over 20 periods to the 10th harmonic
+with ``meas::harmonics``. ``thd.dat`` holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input, nA peak to peak
+     - 20
+     - 50
+     - 100
+     - 200
+     - 300
+     - 500
+     - 1000
+     - 2000
+   * - THD, range A (%)
+     - 0.034
+     - 0.21
+     - 0.84
+     - 3.2
+     - 6.6
+     - 14.9
+     - 32.6
+     - 49.0
+   * - THD, range B (%)
+     - 0.033
+     - 0.21
+     - 0.82
+     - 3.1
+     - 6.4
+     - 14.5
+     - 31.6
+     - 47.4
+
+The distortion is that of the tanh at ``vclip`` = vdd/2 alone, so it is a bound placed at the
+rails, not a characterised clip. The transistors give 0.63% (A) and 0.22% (B) at 100 nA peak to
+peak (``tran_a``, ``tran_b`` at tt), so the model overstates the distortion at that level. Against
+the specification's 5% at 100 nA the model's record passes; between 200 and 300 nA peak to peak
+it crosses 5%, which no row judges.
+
+``make model-spectrum`` repeats the last period of the multi-tone input 24 times, drops the first
+8 periods and takes the amplitude at every multiple of 100 Hz to 10 kHz over the last 16
+(``spectrum_a.dat``, ``spectrum_b.dat``: ``frequency input output``, peak amplitudes). Every
+tone has 6.59 nA at the input. The largest output tone is 3.41 nA in range A (2700 Hz) and
+3.26 nA in range B (1200 Hz). The largest bin between the tones is 0.034 nA (A) and 0.031 nA
+(B), both at 1900 Hz, and all bins between the tones together are 0.093 nA (A) and 0.056 nA (B)
+RMS, against 18.6 nA RMS at the input.

@@ -6,7 +6,10 @@ current gain of 1/2, built from two DTMOS second-generation current conveyors, a
 resistor network and a switched cap_mim_m3_1 bank. It runs from 0.45 to 0.55 V over 0 to 70 C
 and draws about 0.8 uA at 0.5 V with its 50 nA reference. Every block is a transistor-level
 SPICE subcircuit. The conveyor `ccii` is drawn in Magic (`layout/ccii.tcl`), and every row of the
-specification simulates its extraction; the other blocks are not drawn yet.
+specification simulates its extraction; the other blocks are not drawn yet. The range logic
+`rtl/range_ctl.sv` (sky130hd, 1.8 V) selects the range, and a real-number SystemVerilog model
+`model/pocalis_bpf.sv` stands in for the channel in the chip's simulations. The datasheet is
+`doc/datasheet.rst`.
 
 ```
                    vcm                               vcm
@@ -50,21 +53,31 @@ samples named in the last column; `signoff run` runs the same decks.
 | output conveyor's x-loop margin with its channel loads (deg) | 45 at least | 89.9 to 90.5 | 93.1 to 98.3 | 79.9 to 87.1 | extracted, `signoff/ccii.toml ccii_loop`, 0 |
 | power-up settling (ms) | 2 at most | 0.87 | 1.18 | 1.01 | extracted, `startup`, 0 |
 | switch gate after power-up, A / B (mV from its rail) | 20 at most | 0.002 / 0.73 | 0.002 / 0.33 | 0.082 / 8.9 | extracted, `startup`, 0 |
-| settling after a range change (ms) | 2 at most | 0 | 0 | 0 | extracted, `range_step`, 0 |
+| settling after a range change, with the range logic acting (ms) | 2 at most | 0 | 0 | 0 | extracted, `range_step`, 0 |
 | f0 over 40 mismatch samples, A / B (Hz) | as f0 | | 1811 to 1862 / 907 to 921 | | extracted, `ac_a`, `ac_b`, 40 |
 | peak gain over 40 mismatch samples, A / B (dB) | as gain | | -6.59 to -5.16 / -7.08 to -5.64 | | extracted, `ac_a`, `ac_b`, 40 |
 | noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.058 | 0.061 | 0.094 | extracted, `noise`, 0 |
 | f0 at 0.4 V, A / B (Hz) | as f0 (stretch, tt) | 2569 / 1262 | | | extracted, `ac_a`, `ac_b`, 0 |
 | quiescent current of m5 and m6, both conveyors (nA) | well below 50 | 24.9 | 25.2 | 24.9 to 25.0 | schematic, `records/records.toml ccii_ab --schematic`, 0 |
+| model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.146 / 0.563 / 2.06 | 0.224 / 0.756 / 4.37 | 0.251 / 0.495 / 2.01 | model, extracted, `model`, 0 |
+| range logic: testbench failures / outputs unknown after reset | 0 | 0 / 0 | | | RTL, `logic` (no corner) |
+| range logic routed: violations / worst setup slack / worst hold slack (ns), slow and fast Liberty, 5% derate | 0 / 0 at least / 0 at least | 0 / 3.937 / 0.154 | | | routed, `flow` (no corner) |
 | conveyor layout: DRC, LVS, area | clean, match | no violation, 64 devices match, 92761 um2 | | | drawn, `signoff run signoff/ccii.toml` |
 
+The model rows compare the real-number model, with the parameters that the `model` testbench
+characterises at each corner, against the transistors in the same run (`doc/notes/model.rst`).
+The range logic's testbench, reset test and flow are described in `doc/notes/range_ctl.rst`; in
+`range_step` the logic runs in Icarus through `d_cosim`, clocked at 20 kHz with 40 settling
+cycles, because a 1 MHz clock would take that run about 2.3 hours a corner (listed).
 The phase margins are the lowest of both ranges with P at vcm and vcm +- 105 mV. The f0 rows at
 fast miss because the passives alone move f0 by 1.47 times at that corner (three attempts in
 `doc/notes/rnet.rst`). `signoff run signoff/pocalis.toml` simulates the bias tree, the resistor
 network and the capacitor bank from their netlists, as they are not drawn yet, and says so in a
 note. In `signoff/ccii.toml` the same blocks around the drawn conveyor keep the row `ccii_pm` from
 counting as judged on layout, so it stands in `signoff/pending` with its figures, together with
-the f0 rows at fast and every part not built yet.
+the f0 rows at fast and the four-channel bank, which is not built yet. The four planted faults
+(`[[fault]]` in both configurations) are a single-inverter range driver, a z stage one finger too
+wide, m5's well on vdd in the layout, and the range logic's second synchroniser flop bypassed.
 The crossed corners are in `doc/notes/crossings.rst`.
 
 ## Use
@@ -77,8 +90,13 @@ The crossed corners are in `doc/notes/crossings.rst`.
     make layout-png   # redraws doc/ccii_layout.png
     make f0-attempts  # the three recorded f0 attempts of doc/notes/rnet.rst, on patched copies
     make crossings    # ac_a and ac_b with 40 mismatch samples at the crossed corners
+    make cosim        # compiles the range logic for the d_cosim instance of range_step
+    make plots        # redraws the datasheet plots in doc/ from fresh runs (needs gnuplot)
+    make model-thd    # THD of the model against input level, both ranges
+    make model-spectrum  # output spectrum of the model on a long multi-tone record
 
-`make test` ends on a line `N passed, N failed`. CI runs `.ci/run`, which installs what is
+`make test` ends on a line `N passed, N failed`, counting each unit test and each sign-off
+configuration. CI runs `.ci/run`, which installs what is
 missing and calls `make test`.
 
 ## Required tools
@@ -90,6 +108,10 @@ missing and calls `make test`.
 - Magic 8.3 with the kit's sky130A technology files, for `make layout` and `make extracted`.
 - Tcl 8.6 with tcltest, for the measurement code, its tests and `layout/wells.tcl`.
 - KLayout's Python module (`$PYTHON_EXE`), for `make layout-png` only.
+- Icarus Verilog 13 and ngspice's Icarus co-simulation library (`ivlng.so`), for the model, the
+  range logic's testbench and the `range_step` testbench.
+- OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys, for `flow/run.sh`.
+- gnuplot (Debian's `gnuplot-nox`), for `make plots` only; CI makes no plots.
 
 ## Layout of the repository
 
@@ -99,7 +121,9 @@ missing and calls `make test`.
 | `benches/` | ngspice testbenches |
 | `tcl/` | measurement library and the post scripts of the AC and transient benches |
 | `layout/` | the Magic script of the conveyor, the well junction script of its extraction and the plot script |
+| `model/` | the real-number model, its characterisation bench and the long model records |
+| `rtl/`, `tb/`, `flow/` | the range logic, its testbench and reset test, its OpenROAD flow script |
 | `signoff/` | `pocalis.toml`, `ccii.toml` for the drawn conveyor, the locked limits and `pending` |
-| `tests/` | tests of the measurement code, their generated cases, and the planted faults |
+| `tests/` | tests of the measurement code and the model, their generated cases, the multi-tone generator and the planted faults |
 | `crossings/`, `records/`, `variants/` | configurations and patches of the runs outside CI: crossed corners, the class-AB record, the f0 attempts |
-| `doc/` | design notes of each block and the design review |
+| `doc/` | the datasheet and its plots (`doc/plots/` draws them), design notes of each block and the design review |
