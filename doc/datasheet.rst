@@ -393,7 +393,7 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - ``signoff run signoff/ccii.toml``
 
 The centre frequency is the geometric mean of the two frequencies 0.5 dB below the peak. The peak
-gain is |Iout/Iin| at its maximum, and the output current is in antiphase with the input at f0
+gain is the largest magnitude of Iout/Iin, and the output current is in antiphase with the input at f0
 (positive into ``iin`` and out of ``iout``). The phase margins are the lowest of both ranges with
 p at ``vcm`` and ``vcm`` +- 105 mV. The centre frequency misses its limits at fast in both ranges,
 because the passives alone move it by 1.47 times at that corner against 0.72 times at slow, a
@@ -458,13 +458,13 @@ conveyor's layout is drawn by ``make layout-png``.
      - content
      - testbench, corners
    * - ``doc/ac_response.png``
-     - |Iout/Iin| of both ranges from 500 Hz to 20 kHz
+     - magnitude of Iout/Iin in both ranges from 500 Hz to 20 kHz
      - ``ac_a``, ``ac_b``, tt, slow, fast
    * - ``doc/tran_f0.png``
      - input and output current at f0, 100 nA peak to peak, range A
      - ``tran_a``, tt
    * - ``doc/noise_input.png``
-     - output noise density divided by |Iout/Iin|
+     - output noise density divided by the magnitude of Iout/Iin
      - ``noise``, tt
    * - ``doc/range_step.png``
      - p, q, the switch gate, ``rng`` and ``settling`` over a change to range B and back
