@@ -99,7 +99,7 @@ model-thd:
 
 .PHONY: model-spectrum
 
-# output spectrum of the model on 24 periods of the multi-tone input, the last 16 analysed,
+# output spectrum of the model on 25 periods of the multi-tone input, periods 9 to 24 analysed,
 # at the 100 Hz grid to 10 kHz; results in build/model_spectrum/spectrum_a.dat and spectrum_b.dat
 model-spectrum:
 	test -s $(MODEL_PARAMETERS) || $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt

@@ -74,7 +74,8 @@ if {$mode eq "thd"} {
     if {[catch {exec tclsh [file join $root tests cases make_multitone.tcl] $folder} message]} {
         fail "multi-tone input: $message"
     }
-    # 24 periods of the 10 ms record from its last period, the first 8 dropped for settling
+    # 25 periods of the 10 ms record from its last period: the first 8 settle, the next 16 are
+    # analysed, and the last gives the window its closing samples
     lassign [meas::read_table multitone.dat {time iin}] time input
     set window [meas::read_values multitone_window.dat {start stop}]
     set period [expr {[dict get $window stop] - [dict get $window start]}]
@@ -84,7 +85,7 @@ if {$mode eq "thd"} {
     set one [lrange $input $first [expr {$first + $points - 1}]]
     set stim [open long.dat w]
     puts $stim "time iin"
-    for {set k 0} {$k < 24} {incr k} {
+    for {set k 0} {$k < 25} {incr k} {
         set j 0
         foreach value $one {
             puts $stim [format "%.9e %.9e" [expr {($k*$points + $j)*$step}] $value]
@@ -95,27 +96,21 @@ if {$mode eq "thd"} {
     foreach range {a b} {
         run_logged long_$range.log vvp -n model.vvp +stim=long.dat +out=long_$range.dat +rng=[expr {$range eq "b"}]
         lassign [meas::read_table long_$range.dat {time iin iout}] mtime minput moutput
+        # every multiple of the record's 100 Hz grid to 10 kHz, over the last 16 periods
         set begin [expr {8*$period}]
-        set index [expr {[lsearch -sorted -real -bisect $mtime [expr {$begin - $step/2}]] + 1}]
-        set t [lrange $mtime $index end]
-        set y [lrange $moutput $index end]
-        set x [lrange $minput $index end]
+        if {[catch {
+            set input_bins [meas::harmonics $mtime $minput [expr {1/$period}] $begin 16 100]
+            set output_bins [meas::harmonics $mtime $moutput [expr {1/$period}] $begin 16 100]
+        } message]} {
+            fail "spectrum of range $range: $message"
+        }
         set channel [open spectrum_$range.dat w]
-        puts $channel "# model/records.tcl spectrum on $parameters, [llength $t] samples from $begin s"
+        puts $channel "# model/records.tcl spectrum on $parameters, 16 periods from $begin s"
         puts $channel "frequency input output"
-        for {set bin 1} {$bin <= 100} {incr bin} {
-            set f [expr {$bin/$period}]
-            set amplitudes {}
-            foreach values_list [list $x $y] {
-                set re 0.0
-                set im 0.0
-                foreach ti $t v $values_list {
-                    set re [expr {$re + $v*cos(2*$pi*$f*$ti)}]
-                    set im [expr {$im + $v*sin(2*$pi*$f*$ti)}]
-                }
-                lappend amplitudes [expr {2*hypot($re, $im)/[llength $t]}]
-            }
-            puts $channel [format "%.1f %.6e %.6e" $f {*}$amplitudes]
+        set bin 0
+        foreach input_amplitude $input_bins output_amplitude $output_bins {
+            incr bin
+            puts $channel [format "%.1f %.6e %.6e" [expr {$bin/$period}] $input_amplitude $output_amplitude]
         }
         close $channel
         puts "spectrum_$range.dat written"

@@ -388,9 +388,10 @@ peak (``tran_a``, ``tran_b`` at tt), so the model overstates the distortion at t
 the specification's 5% at 100 nA the model's record passes; between 200 and 300 nA peak to peak
 it crosses 5%, which no row judges.
 
-``make model-spectrum`` repeats the last period of the multi-tone input 24 times, drops the first
-8 periods and takes the amplitude at every multiple of 100 Hz to 10 kHz over the last 16
-(``spectrum_a.dat``, ``spectrum_b.dat``: ``frequency input output``, peak amplitudes). Every
+``make model-spectrum`` repeats the last period of the multi-tone input 25 times, drops the first
+8 periods and takes the amplitude at every multiple of 100 Hz to 10 kHz over the next 16 with
+``meas::harmonics`` (``spectrum_a.dat``, ``spectrum_b.dat``: ``frequency input output``, peak
+amplitudes). Every
 tone has 6.59 nA at the input. The largest output tone is 3.41 nA in range A (2700 Hz) and
 3.26 nA in range B (1200 Hz). The largest bin between the tones is 0.034 nA (A) and 0.031 nA
 (B), both at 1900 Hz, and all bins between the tones together are 0.093 nA (A) and 0.056 nA (B)
