@@ -16,14 +16,21 @@
 # kit's diode elements because the sign-off match of an extracted netlist counts diodes, and
 # neither the layout's devices nor the schematic have one.
 #
+# The cards are taken at ss, where both junctions are largest, so the value bounds every corner
+# from above. The p-well card is the combined models' pw2dn, which the simulations load: its area
+# term at ss is sw_pw_dnw_cj = 0.3824 + 0.0807 fF/um2, and its sidewall is 0.3743 fF/um scaled by
+# the same factor (sw_func_pw_dnw_cj = 1.211). The combined models have no ps2nw card, so the
+# n-well takes the ngspice card's cj and cjsw with the ss factors of corners/ss/nonfet.spice
+# (ajunction_mult 1.1178, pjunction_mult 1.0401).
+#
 # The drawn res_xhigh_po segments carry their nominal length. The schematic scales its lengths by
 # the instance parameter tcf, which every instance sets to the corner's xhigh_tcf (tc1 of the body
 # restored, see doc/notes/rnet.rst), and so does this netlist.
 
 set magic_area 0.12
-# zero-bias capacitance of the cards at tt: area fF/um2, sidewall fF/um
-set card(pwell) {0.3824 0.3743}
-set card(nwell) {0.0900 0.5822}
+# zero-bias capacitance of the cards at ss: area fF/um2, sidewall fF/um
+set card(pwell) [list [expr {0.3824 + 0.0807}] [expr {0.3743 * (0.3824 + 0.0807) / 0.3824}]]
+set card(nwell) [list [expr {0.09155 * 1.1178}] [expr {0.5822 * 1.0401}]]
 
 proc fail {message} {
     puts stderr "wells: $message"
