@@ -67,7 +67,8 @@ clean:
 
 .PHONY: f0-attempts crossings
 
-# the three recorded f0 attempts of doc/notes/rnet.rst on patched copies, about 4 minutes
+# the three recorded f0 attempts of doc/notes/rnet.rst on patched copies, written to
+# variants/f0_attempt_a.txt to _c.txt, which the f0 rows at fast name; about 12 minutes
 f0-attempts: extracted
 	tclsh variants/f0_attempts.tcl
 
