@@ -67,6 +67,7 @@ module pocalis_bpf #(parameter string PARAM_FILE = "") (
   real loop_next [0:3];
   real loop_drive [0:1];
   logic range_b;
+  bit   range_unknown = 1'b0;
 
   initial iout = 0.0;
 
@@ -221,10 +222,19 @@ module pocalis_bpf #(parameter string PARAM_FILE = "") (
 
   // one sample
 
+  // An unknown rng (an unreset range logic) keeps the last range's states running and drives
+  // iout to NaN, so that whatever takes the output cannot pass it off as range A.
   task automatic advance;
     real i1_next, vt_next, il_next, vq_next, ia2, miller;
     real rhs [0:1];
-    if ((rng === 1'b1) != range_b) set_range();
+    if (rng !== 1'b0 && rng !== 1'b1) begin
+      if (!range_unknown)
+        $error("pocalis_bpf: rng is %b at %0t, the output is NaN until it is 0 or 1", rng, $time);
+      range_unknown = 1'b1;
+    end else begin
+      range_unknown = 1'b0;
+      if ((rng === 1'b1) != range_b) set_range();
+    end
 
     section(INPUT_GAIN, iin, i1_next);
     vp = ((c1eff/step - 0.5/r1eff)*vp - 0.5*(i1 + i1_next))/(c1eff/step + 0.5/r1eff);
@@ -255,7 +265,7 @@ module pocalis_bpf #(parameter string PARAM_FILE = "") (
     vx_last = vx;
 
     section(OUTPUT_GAIN, ix, ia2);
-    iout = ia2 + gx2*vx + miller + ioff;
+    iout = range_unknown ? $bitstoreal(64'h7ff8000000000000) : ia2 + gx2*vx + miller + ioff;
   endtask
 
   initial begin

@@ -6,7 +6,8 @@
 //   +tones=FILE  rows "frequency"; each tone of amplitude +amp (default 10 nA) runs for +settle
 //                seconds (default 1.5 ms), then a whole number of periods of at least +record
 //                seconds (default 1 ms) are written as "frequency time iin iout"
-//   +rng=1       range B, +out=FILE the output
+//   +rng=1       range B, +rng=x or +rng=z an unknown range, +known=SECONDS range A from then on
+//   +out=FILE    the output
 module pocalis_bpf_tb;
 
   real iin = 0.0;
@@ -27,6 +28,14 @@ module pocalis_bpf_tb;
   int out;
 
   localparam real PI = 3.14159265358979323846;
+
+  initial begin
+    real known;
+    if ($value$plusargs("known=%f", known)) begin
+      #(known*1.0e9);
+      rng = 1'b0;
+    end
+  end
 
   task automatic read_columns(input string path, input int width, output int rows);
     int fd, line_number, count;
@@ -80,6 +89,8 @@ module pocalis_bpf_tb;
 
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "no +out=FILE");
     if ($test$plusargs("rng=1")) rng = 1'b1;
+    if ($test$plusargs("rng=x")) rng = 1'bx;
+    if ($test$plusargs("rng=z")) rng = 1'bz;
     if (!$value$plusargs("amp=%f", amplitude)) amplitude = 10.0e-9;
     if (!$value$plusargs("settle=%f", settle)) settle = 1.5e-3;
     if (!$value$plusargs("record=%f", record)) record = 1.0e-3;

@@ -341,6 +341,49 @@ test file-6 {a pole in the right half plane stops the model} -body {
     fatal_message [regsub -line {^a2_d1 0$} [regsub -line {^a2_d2 0$} $biquad "a2_d2 -1e-11"] "a2_d1 1e-6"]
 } -match glob -result {*right half plane*}
 
+# unknown range
+
+# Runs the nominal model on a 1 kHz tone and returns the number of $error messages, of NaN
+# outputs and of numeric outputs after 1 ms.
+proc unknown_range {args} {
+    set tones [write_file tones-[incr ::run_count].dat "frequency\n1000\n"]
+    set out [file join $::scratch unknown-$::run_count.dat]
+    catch {exec vvp -n $::nominal_image +tones=$tones +out=$out +settle=0 +record=2e-3 {*}$args 2>@1} log
+    set errors [regexp -all -line {^ERROR:.*rng is} $log]
+    set nan 0
+    set numeric 0
+    foreach line [lrange [split [meas::slurp $out] \n] 1 end] {
+        if {[llength $line] != 4} {
+            continue
+        }
+        set value [lindex $line 3]
+        if {[string is double -strict $value] && $value == $value} {
+            if {[lindex $line 1] > 1e-3} {
+                incr numeric
+            }
+        } elseif {[string match -nocase *nan* $value]} {
+            incr nan
+        }
+    }
+    list $errors [expr {$nan > 0}] [expr {$numeric > 0}]
+}
+
+test unknown-1 {rng at x: one error and a NaN output} -body {
+    unknown_range +rng=x
+} -result {1 1 0}
+
+test unknown-2 {rng at z: one error and a NaN output} -body {
+    unknown_range +rng=z
+} -result {1 1 0}
+
+test unknown-3 {rng known from 1 ms: one error, then numbers again} -body {
+    unknown_range +rng=x +known=0.8e-3
+} -result {1 1 1}
+
+test unknown-4 {rng at 0: no error and no NaN} -body {
+    unknown_range +rng=0
+} -result {0 0 1}
+
 # tone fit
 
 proc tone_record {name rows} {
