@@ -109,7 +109,6 @@ set blocks [string cat {model blocks with their neighbours' bias
 .include @NETLIST@
 .param load_length=13.59
 .param vp_dc={vdd/2}
-.param swing=@SWING@
 } $supplies {
 xbias vdd 0 iref vbn vbnc vbp vbpc bias_tree
 
@@ -122,7 +121,7 @@ xcc1 vdd 0 vcm x1 x1 z1 vbn vbp rgn1 rgn1 rgp1 rgp1 cq1 cq1 ccii tcf={xhigh_tcf}
 vz1 z1 0 {vp_dc} ac 0
 
 * output conveyor with r2 and c2
-vp pdrive 0 dc {vp_dc} ac 0 pwl(0 {vp_dc} 0.1m {vp_dc} 0.6m {vp_dc+swing} 1.6m {vp_dc-swing} 2.1m {vp_dc})
+vp pdrive 0 dc {vp_dc} ac 0
 vy2 pdrive y2 0
 xcc2 vdd 0 y2 x2 x2 z2 vbn vbp rgn2 rgn2 rgp2 rgp2 cq2 cq2 ccii tcf={xhigh_tcf}
 vx2 x2 x2load 0
@@ -233,12 +232,6 @@ let yy_re = real(yy)
 let yy_im = imag(yy)
 wrdata conveyor_out.dat follower_re follower_im own_re own_im zx_re zx_im gain2_re gain2_im yy_re yy_im
 alter vp ac = 0
-
-* follower transfer of the open copy for the soft limit, a slow triangle on y
-tran 5u 2.1m 0 5u
-let vy = v(pdrive)
-let vx = v(x3)
-wrdata follower.dat vy vx
 .endc
 .end
 }]
@@ -298,8 +291,7 @@ wrdata tran.dat iin iout
 
 proc blocks_run {} {
     global blocks f_block sweep env
-    set swing [expr {min(0.15, $env(SIGNOFF_VDD)/2 - 0.02)}]
-    run_deck blocks [string map [list @F_BLOCK@ $f_block @SWEEP@ $sweep @SWING@ $swing] $blocks]
+    run_deck blocks [string map [list @F_BLOCK@ $f_block @SWEEP@ $sweep] $blocks]
 }
 
 proc parameters {} {
@@ -316,7 +308,6 @@ proc parameters {} {
     if {$freq1 ne $frequency || [llength $frequency] < 20} {
         fail "conveyor sweeps: [llength $freq1] and [llength $frequency] frequencies, expected the same 20 or more"
     }
-    lassign [meas::read_table follower.dat {time vy vx}] - vy vx
 
     foreach name {c1_a c2_a} {
         set a [dict get $passives $name]
@@ -342,8 +333,6 @@ proc parameters {} {
     set a2 [model::fit_section $frequency $gain2_re $gain2_im "output conveyor current gain"]
     lassign [model::fit_inductive $frequency $zx_re $zx_im "output conveyor x impedance"] rx2 lx2 rl2
     lassign [model::fit_miller $frequency $own_re $own_im "output conveyor own z current"] gx2 cm2 rz2
-    # no follower swings past a rail, so the limit is sought up to half the supply
-    set clip [model::fit_clip $vy $vx [lindex $vy 0] [lindex $vx 0] [expr {$::env(SIGNOFF_VDD)/2}]]
 
     set values [dict create]
     foreach prefix {a1 f2 a2} {
@@ -363,7 +352,6 @@ proc parameters {} {
         dict set values $name [set $name]
     }
     dict set values ioff [dict get $idle ioff]
-    dict set values vclip $clip
     dict set values sample_hz $sample_hz
     foreach name {a1 f2 a2 r1 c1_a r2 c2_a} {
         if {!([dict get $values $name] > 0)} {

@@ -173,40 +173,6 @@ proc model::read_parameters {path} {
     return $values
 }
 
-# Half-width of the soft limit v = vclip tanh(u/vclip) that fits a follower's DC transfer best,
-# both taken from the idle point, searched between 10 mV and highest.
-proc model::fit_clip {input output idle_input idle_output {highest 2.0}} {
-    if {[llength $input] != [llength $output] || [llength $input] < 5} {
-        throw {MEAS POINTS} "the DC sweep has [llength $input] inputs and [llength $output] outputs, at least 5 are needed"
-    }
-    set low [expr {log(0.01)}]
-    if {!($highest > 0.01)} {
-        throw {MEAS ARGUMENT} "the highest clip level must exceed 10 mV, not $highest"
-    }
-    set high [expr {log($highest)}]
-    set ratio [expr {(sqrt(5.0) - 1)/2}]
-    for {set k 0} {$k < 80} {incr k} {
-        set a [expr {$high - $ratio*($high - $low)}]
-        set b [expr {$low + $ratio*($high - $low)}]
-        if {[clip_residual $a $input $output $idle_input $idle_output]
-                < [clip_residual $b $input $output $idle_input $idle_output]} {
-            set high $b
-        } else {
-            set low $a
-        }
-    }
-    expr {exp(($low + $high)/2)}
-}
-
-proc model::clip_residual {log_clip input output idle_input idle_output} {
-    set clip [expr {exp($log_clip)}]
-    set sum 0.0
-    foreach u $input v $output {
-        set sum [expr {$sum + ($v - $idle_output - $clip*tanh(($u - $idle_input)/$clip))**2}]
-    }
-    return $sum
-}
-
 # Least-squares fit of (b0 + b1 s + ... + bn s^n)/(1 + d1 s + ... + dm s^m) to a complex
 # response, by Sanathanan-Koerner iteration: each pass solves the linearised problem weighted
 # by the last denominator. Returns {b0 .. bn} {d1 .. dm} in seconds.

@@ -5,7 +5,7 @@
 //
 //   i1           = a1(s) iin                                     z current of the input conveyor
 //   c1eff dvp/dt = -i1 - vp/r1eff                                p, r1eff = r1 || 1/gz1 || 1/gy2
-//   vt           = f2(s) vclip tanh(vp/vclip)                    follower of the output conveyor
+//   vt           = f2(s) vp                                      follower of the output conveyor
 //   vx           = vt - zx(s) ix,  zx(s) = rx2 + s lx2/(1 + s lx2/rl2)
 //   ix           = (vx - vq)/r2,   c2 dvq/dt = ix                x2 into r2 and c2
 //   iout         = a2(s) ix + yo(s) vx + ioff,  yo(s) = gx2 + s cm2/(1 + s rz2 cm2)
@@ -14,7 +14,8 @@
 // value this is the biquad -a1 a2 s r1eff c2 / ((1 + s r1eff c1eff)(1 + s r2 c2)). It is
 // integrated by the trapezoidal rule with the step prewarped at f0, which is the bilinear
 // transform, and every state is a node voltage, a branch current or a section's output and its
-// derivative, so the states carry over a range change.
+// derivative, so the states carry over a range change. The model is linear: it carries neither
+// the channel's distortion nor a limit at the rails.
 module pocalis_bpf #(parameter string PARAM_FILE = "") (
   input  real  iin,
   input  logic rng,
@@ -25,7 +26,7 @@ module pocalis_bpf #(parameter string PARAM_FILE = "") (
   localparam int INPUT_GAIN = 0;
   localparam int FOLLOWER = 1;
   localparam int OUTPUT_GAIN = 2;
-  localparam int PARAMETERS = 31;
+  localparam int PARAMETERS = 30;
 
   // nominal design values, replaced by a characterised set from PARAM_FILE
   real gain [0:SECTIONS-1] = '{1.0, 1.0, 1.0};
@@ -49,7 +50,6 @@ module pocalis_bpf #(parameter string PARAM_FILE = "") (
   real cm2 = 0.0;
   real rz2 = 0.0;
   real ioff = 0.0;
-  real vclip = 0.0;
   real sample_hz = 500.0e3;
 
   // the testbench reads these
@@ -111,7 +111,6 @@ module pocalis_bpf #(parameter string PARAM_FILE = "") (
     else if (name == "cm2") cm2 = value;
     else if (name == "rz2") rz2 = value;
     else if (name == "ioff") ioff = value;
-    else if (name == "vclip") vclip = value;
     else if (name == "sample_hz") sample_hz = value;
     else
       $fatal(1, "%s: unknown parameter %s", PARAM_FILE, name);
@@ -192,10 +191,6 @@ module pocalis_bpf #(parameter string PARAM_FILE = "") (
     loop_drive[1] = 0.5*step*loop_b[1];
   endtask
 
-  function automatic real clip(input real v);
-    return vclip > 0.0 ? vclip*$tanh(v/vclip) : v;
-  endfunction
-
   // One sample of k (1 + n1 s)/(1 + d1 s + d2 s^2) on u. The states are x, the input through
   // the poles alone, and its derivative v, so the output is k (x + n1 v).
   task automatic section(input int i, input real u, output real y);
@@ -240,7 +235,7 @@ module pocalis_bpf #(parameter string PARAM_FILE = "") (
     vp = ((c1eff/step - 0.5/r1eff)*vp - 0.5*(i1 + i1_next))/(c1eff/step + 0.5/r1eff);
     i1 = i1_next;
 
-    section(FOLLOWER, clip(vp), vt_next);
+    section(FOLLOWER, vp, vt_next);
     rhs[0] = (1.0 + 0.5*step*loop_a[0])*il + 0.5*step*loop_a[1]*vq + loop_drive[0]*(vt + vt_next);
     rhs[1] = 0.5*step*loop_a[2]*il + (1.0 + 0.5*step*loop_a[3])*vq + loop_drive[1]*(vt + vt_next);
     il_next = loop_next[0]*rhs[0] + loop_next[1]*rhs[1];

@@ -70,7 +70,6 @@ gx2 0
 cm2 0
 rz2 0
 ioff 0
-vclip 0
 sample_hz 500e3
 }
 set biquad_f0 [expr {1/(2*$pi*sqrt(50e-6*40e-6))}]
@@ -189,7 +188,6 @@ gx2 20e-9
 cm2 3e-12
 rz2 1e6
 ioff 0
-vclip 0
 sample_hz 500e3
 }
 
@@ -327,7 +325,7 @@ test file-2 {an unknown name stops the model} -body {
 
 test file-3 {a missing parameter stops the model} -body {
     fatal_message [regsub -line {^ioff 0$} $biquad ""]
-} -match glob -result {*30 parameters, expected 31*}
+} -match glob -result {*29 parameters, expected 30*}
 
 test file-4 {a value that is no number stops the model} -body {
     fatal_message [regsub -line {^r1 1e6$} $biquad "r1 big"]
@@ -494,22 +492,16 @@ test values-4 {a missing parameter file fails} -body {
     error_code {model::read_parameters [file join $scratch no_such.par]}
 } -result {MEAS FILE}
 
-# soft limit fit
+# linearity
 
-test clip-1 {the fit finds the half-width of a tanh} -body {
-    set input {}
-    set output {}
-    for {set j -30} {$j <= 30} {incr j} {
-        set u [expr {0.25 + $j*0.005}]
-        lappend input $u
-        lappend output [expr {0.248 + 0.1*tanh(($u - 0.25)/0.1)}]
+test linear-1 {the gain at 2 uA peak to peak is that at 20 nA} -body {
+    set gains {}
+    foreach amplitude {10e-9 1e-6} {
+        lassign [model::tone_gains [run_tones $biquad_image [list $biquad_f0] +amp=$amplitude]] - real imaginary
+        lappend gains [expr {hypot([lindex $real 0], [lindex $imaginary 0])}]
     }
-    model::fit_clip $input $output 0.25 0.248
-} -match relative -result {0.1 1e-4}
-
-test clip-2 {a sweep of two points fails} -body {
-    error_code {model::fit_clip {0.1 0.2} {0.1 0.2} 0.15 0.15}
-} -result {MEAS POINTS}
+    expr {[lindex $gains 1]/[lindex $gains 0] - 1}
+} -match absolute -result {0 1e-9}
 
 file delete -force $scratch
 tcltest::cleanupTests

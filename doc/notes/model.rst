@@ -37,7 +37,7 @@ With ``iin`` into x1 and ``iout`` out of z2::
 
     i1           = a1(s) iin
     c1eff dvp/dt = -i1 - vp/r1eff
-    vt           = f2(s) vclip tanh(vp/vclip)
+    vt           = f2(s) vp
     vx           = vt - zx(s) ix,           zx(s) = rx2 + s lx2/(1 + s lx2/rl2)
     ix           = (vx - vq)/r2,            c2 dvq/dt = ix
     iout         = a2(s) ix + yo(s) vx + ioff,   yo(s) = gx2 + s cm2/(1 + s rz2 cm2)
@@ -95,9 +95,6 @@ Parameters
    * - ``ioff``
      - output conveyor: idle z current with y at the idle level of p
      - 0
-   * - ``vclip``
-     - tanh fitted to the open follower's transfer over +-150 mV, sought up to vdd/2
-     - none
    * - ``sample_hz``
      - model sample rate
      - 500 kHz
@@ -126,7 +123,7 @@ conveyor):
   p; the output conveyor with y driven at that level, x into copies of R2 and C2 and z into the
   channel's load, and a second copy with x open; one bias tree feeds all three. The idle level of
   p is vcm plus the input conveyor's z current times R1. Both conveyors are swept over
-  ``ac dec 20 100 20k``. A slow triangle on y gives the open follower's transfer for ``vclip``.
+  ``ac dec 20 100 20k``.
 - the channel (``channel_a``, ``channel_b``): ``pocalis_ch`` with the testbenches' fixture, AC from
   500 Hz to 20 kHz at 50 points a decade, then a 13 ms transient on the multi-tone input.
 - the model in Icarus on the parameter file it wrote, with a 10 nA sine at each frequency of the
@@ -240,8 +237,8 @@ Details of attempt 2, from ``summary.txt`` of the same runs:
 
 The remaining RMS error is mostly not linear. A spectrum of model minus transistors over the
 last period of ``multitone_a.dat`` at slow puts 2.7% at the tones and 3.4% between them, where
-only the transistors' distortion lies. The model's ``vclip`` sits at the rails and carries none
-of it. At fast the two parts are 1.5% and 1.4%.
+only the transistors' distortion lies, which the model does not carry (see Distortion). At fast
+the two parts are 1.5% and 1.4%.
 
 Per-corner parameters of attempt 2, from ``pocalis_bpf.par`` of the same runs:
 
@@ -328,7 +325,7 @@ Per-corner parameters of attempt 2, from ``pocalis_bpf.par`` of the same runs:
      - 0.4186
      - 0.3185
      - 0.4443
-   * - ``vclip`` (V)
+   * - ``vclip`` (V), removed in attempt 3
      - 0.250
      - 0.225
      - 0.275
@@ -337,56 +334,33 @@ Per-corner parameters of attempt 2, from ``pocalis_bpf.par`` of the same runs:
 right half plane. ``vclip`` reached its bound of vdd/2 at every corner: the open follower stays
 within 2.5 mV of y over +-150 mV, so the soft limit stands for the rails only.
 
-Long records
-------------
+Distortion
+----------
 
-``make model-thd`` and ``make model-spectrum`` run the model alone on the tt parameters of the
-``model`` bench (``build/model_tt``, simulated first if absent) and write under
-``build/model_thd`` and ``build/model_spectrum``. They are not part of CI. The figures below come
-from one run of ``make model-thd`` followed by ``make model-spectrum`` on the present model, with
-``build/model_tt`` simulated afresh by the first (``model tt: f0_err_pct=0.146,
-gain_err_pct=0.5634, rms_err_pct=2.06``).
+The model is linear. It carries neither the channel's distortion nor a limit at the rails: its
+THD is zero at every level, and its output grows with the input without bound. A simulation
+that needs the channel's distortion, its input range or its behaviour near the rails must use the
+transistors. The channel's THD against level and its input range at each corner are recorded
+from transistor runs by ``make thd-level`` (``records/thd_level.txt``) and given in the datasheet.
 
-``make model-thd`` drives a sine at the model's own f0 (the prewarp frequency, 2473 Hz in range
-A and 1252 Hz in range B at tt), settles 3 ms and takes THD over 20 periods to the 10th harmonic
-with ``meas::harmonics``. ``thd.dat`` holds:
+Attempt 2 ended the follower in a tanh, ``vclip tanh(vp/vclip)``, with ``vclip`` fitted to the
+open follower's DC transfer over +-150 mV by a search up to vdd/2. The search ended on that
+limit at every corner without a warning, because the open follower stays within 2.5 mV of y over
+the sweep, so the tanh stood for the rails and not for the follower. Its THD at 100 nA peak to
+peak was 0.84% in range A at tt against the transistors' 0.63%, and about a third of the
+transistors' 3.30% at slow, and the datasheet plotted it as the channel's. At slow the
+transistors' distortion comes mostly from the output conveyor's follower over the swing of P,
+where its two input halves hand over (``doc/notes/ccii.rst``), so it follows the conveyor's
+design rather than a rail limit. Attempt 3 removed the tanh, its parameter and the follower's
+DC sweep from the characterisation (30 parameters).
 
-.. list-table::
-   :header-rows: 1
+Long record
+-----------
 
-   * - input, nA peak to peak
-     - 20
-     - 50
-     - 100
-     - 200
-     - 300
-     - 500
-     - 1000
-     - 2000
-   * - THD, range A (%)
-     - 0.034
-     - 0.21
-     - 0.84
-     - 3.2
-     - 6.6
-     - 14.9
-     - 32.6
-     - 49.0
-   * - THD, range B (%)
-     - 0.033
-     - 0.21
-     - 0.82
-     - 3.1
-     - 6.4
-     - 14.5
-     - 31.6
-     - 47.4
-
-The distortion is that of the tanh at ``vclip`` = vdd/2 alone, so it is a bound placed at the
-rails, not a characterised clip. The transistors give 0.63% (A) and 0.22% (B) at 100 nA peak to
-peak (``tran_a``, ``tran_b`` at tt), so the model overstates the distortion at that level. Against
-the specification's 5% at 100 nA the model's record passes; between 200 and 300 nA peak to peak
-it crosses 5%, which no row judges.
+``make model-spectrum`` runs the ``model`` bench afresh at tt into ``build/model_tt``, so that
+no parameter file of an older model or conveyor is used, and then the model alone on its
+parameters under ``build/model_spectrum``. It is not part of CI. The figures below come from a
+run of attempt 2, with the tanh at vdd/2, and have not been rerun on attempt 3.
 
 ``make model-spectrum`` repeats the last period of the multi-tone input 25 times, drops the first
 8 periods and takes the amplitude at every multiple of 100 Hz to 10 kHz over the next 16 with
