@@ -7,7 +7,7 @@ TYPICAL := ac_a ac_b tran_a tran_b power
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-UNIT_TESTS := tests/meas.test tests/model.test
+UNIT_TESTS := tests/meas.test tests/model.test tests/thd_level.test
 
 .PHONY: all typical test unit signoff layout extracted layout-png clean
 
@@ -88,19 +88,23 @@ cosim:
 plots: cosim
 	sh doc/plots/plots.sh
 
-.PHONY: model-thd
+.PHONY: thd-level
 
-# THD of the model at f0 against input level in both ranges, on the parameters of the model
-# bench at tt (run first if build/model_tt holds none); results in build/model_thd/thd.dat
-MODEL_PARAMETERS := build/model_tt/spec/model/tt/pocalis_bpf.par
-model-thd:
-	test -s $(MODEL_PARAMETERS) || $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt
-	tclsh model/records.tcl thd $(MODEL_PARAMETERS) build/model_thd
+# THD of the channel on transistors at f0 against input level (100 to 300 nA pp), both ranges,
+# tt, slow and fast, with the input range at 5% THD; about 40 minutes at two runs at a time
+THD_JOBS ?= 2
+thd-level: extracted
+	tclsh tcl/thd_level.tcl $(THD_JOBS)
 
 .PHONY: model-spectrum
 
 # output spectrum of the model on 25 periods of the multi-tone input, periods 9 to 24 analysed,
-# at the 100 Hz grid to 10 kHz; results in build/model_spectrum/spectrum_a.dat and spectrum_b.dat
-model-spectrum:
-	test -s $(MODEL_PARAMETERS) || $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt
+# at the 100 Hz grid to 10 kHz; results in build/model_spectrum/spectrum_a.dat and spectrum_b.dat.
+# The model bench runs afresh at tt every time, so that no parameter file of an older conveyor
+# or model is used.
+MODEL_PARAMETERS := build/model_tt/spec/model/tt/pocalis_bpf.par
+model-spectrum: extracted
+	rm -rf build/model_tt
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+	test -s $(MODEL_PARAMETERS)
 	tclsh model/records.tcl spectrum $(MODEL_PARAMETERS) build/model_spectrum

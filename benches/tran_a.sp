@@ -13,8 +13,9 @@ rref vdd iref 1g
 vrng rngdrive 0 0
 rrng rngdrive rng 1k
 
-* input current source, 100 Mohm and 1 pF, 100 nA peak to peak
-isig 0 src dc 0 ac 1 sin(0 50n 2500)
+* input current source, 100 Mohm and 1 pF, 100 nA peak to peak unless in_pp is given
+.param in_pp=100n
+isig 0 src dc 0 ac 1 sin(0 {in_pp/2} 2500)
 rsrc src vcm 100meg
 csrc src vcm 1p
 vin src iin 0
@@ -80,7 +81,9 @@ let tstop = 15.01*period
 let tmax = period/800
 print freq > stim.dat
 print settle >> stim.dat
-alter @isig[sin] = [ 0 50n $&freq ]
+let sine = @isig[sin]
+let amplitude = sine[1]
+alter @isig[sin] = [ 0 $&amplitude $&freq ]
 tran $&tstep $&tstop 0 $&tmax
 
 linearize vin#branch vout#branch

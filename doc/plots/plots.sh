@@ -79,15 +79,10 @@ plot_step() {
 	draw step.gp doc/range_step.png -e "run='$runs/step/spec/range_step/tt'"
 }
 
+# from the committed record; make thd-level simulates it afresh (about 40 minutes)
 plot_thd() {
-	simulate model tt model
-	if [ "$fresh" = yes ]; then
-		mkdir -p "$runs/thd"
-		tclsh model/records.tcl thd "$runs/model/spec/model/tt/pocalis_bpf.par" "$runs/thd" > "$runs/thd.log" 2>&1 ||
-			{ echo "plots: model/records.tcl thd failed, see $runs/thd.log" >&2; exit 1; }
-	fi
-	need "$runs/thd/thd.dat"
-	draw thd.gp doc/model_thd.png -e "run='$runs/thd'"
+	need records/thd_level.txt
+	draw thd.gp doc/thd_level.png -e "record='records/thd_level.txt'"
 }
 
 plot_multitone() {

@@ -1,13 +1,20 @@
 load "doc/plots/style.gp"
 
-set title "THD of the model at its f_0 against input level, tt"
+set title "THD at f_0 against input level, transistors (make thd-level, records/thd_level.txt)"
 set xlabel "Input (nA peak to peak)"
 set ylabel "THD (%)"
 set logscale xy
-set xrange [10:2000]
+set xrange [90:330]
+set xtics (100, 150, 200, 300)
 set format y "%g"
-set key top left
+set key top left box opaque
 
-plot sprintf("%s/thd.dat", run) using (strcol(1) eq "a" ? $3 : NaN):4 with linespoints lt 1 pt 7 ps 0.6 title "range A", \
-     "" using (strcol(1) eq "b" ? $3 : NaN):4 with linespoints lt 2 pt 7 ps 0.6 title "range B", \
-     5 with lines lt 0 lc rgb "#808080" title "5 %, the limit at 100 nA pp"
+# corner range input_pp_na thd_pct gain_db; comment lines are skipped
+pick(corner, range) = (strcol(1) eq corner && strcol(2) eq range) ? $4 : NaN
+plot record using 3:(pick("tt", "a")) with linespoints lt 1 pt 7 ps 0.6 title "A, tt", \
+     "" using 3:(pick("tt", "b")) with linespoints lt 1 dt 2 pt 6 ps 0.6 title "B, tt", \
+     "" using 3:(pick("slow", "a")) with linespoints lt 2 pt 7 ps 0.6 title "A, slow", \
+     "" using 3:(pick("slow", "b")) with linespoints lt 2 dt 2 pt 6 ps 0.6 title "B, slow", \
+     "" using 3:(pick("fast", "a")) with linespoints lt 3 pt 7 ps 0.6 title "A, fast", \
+     "" using 3:(pick("fast", "b")) with linespoints lt 3 dt 2 pt 6 ps 0.6 title "B, fast", \
+     5 with lines lt 0 lc rgb "#808080" title "5 %"
