@@ -54,6 +54,13 @@ aout [rng_d settling_d] [rng_logic settling] logic_out
 * settling into one gate input
 csettling settling 0 2f
 
+* Time points at the logic's four output edges (1 MHz clock edges at 0.5 us past each
+* microsecond). ivlng cannot step Icarus back, and an output found inside an analog step that
+* ngspice then shortens gave a time reversal error at slow. With these breakpoints no output
+* falls inside a step.
+vmark mark 0 pwl(0 0 1.0025m 0 3.0025m 0 4.6025m 0 6.6025m 0 8.2m 0)
+rmark mark 0 1k
+
 * output stage on the logic supply, then the line to the channel
 xrngbuf rng_logic 0 0 vlogic vlogic rngbuf sky130_fd_sc_hd__buf_2
 rrng rngbuf rng 1k
