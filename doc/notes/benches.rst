@@ -73,10 +73,18 @@ Testbenches
        drop of the gate below ``vdd`` in range B over the same window. The driver needs some
        microseconds to follow the ramp at slow, so the window starts after it.
    * - ``range_step``
-     - operating point in range A, ``rng`` to B at 0.2 ms and back to A at 4.2 ms, end at 8.2 ms.
-     - ``step_settle_ms``, the longer of the two times until ``p`` and ``q`` stay within 2 mV of
-       their mean over the last 0.1 ms of that range. ``gate_b_mv`` (drop below ``vdd``) and
-       ``gate_a_mv`` (gate level) are the worst values over the last millisecond of each range.
+     - three copies of the channel, each with its own source, load, ``vcm`` and ``iref``, under a
+       1768 Hz sine of 100 nA pp from time zero. The driven copy takes ``rng`` from the range
+       logic in Icarus (1 MHz clock inside the co-simulated module, 2000 settling cycles) through
+       sky130_fd_sc_hd__buf_2 and 1 kOhm, with the range requested at 1 ms and released at
+       4.6 ms; the other two are held in range A and range B through 1 kOhm. End at 8.2 ms.
+     - ``step_settle_ms``, the longer of the two times from the edge of ``rng`` at the pin until
+       the driven output stays within 1% of the output amplitude of the copy held in the new
+       range (the amplitude over the last millisecond of that range). ``floor_pct`` is the
+       largest difference from the copy held in A before the first change, which must stay
+       below 0.2%. ``gate_b_mv`` (drop below ``vdd``) and ``gate_a_mv`` (gate level) are the
+       worst values over the last millisecond of each range, ``settling_ms`` the longer time
+       for which ``settling`` stays asserted after a change of ``rng``.
    * - ``noise``
      - range A. ``.noise`` of the voltage across the load from 300 Hz to 8 kHz, and an AC run on the
        same points.
@@ -86,6 +94,11 @@ Testbenches
 A deck stops with an ngspice error when a measure that later lines use finds nothing, or when a
 drawn passive or the idle power reads zero or negative. Every measure result is set to zero before
 its ``meas`` and tested afterwards, because a failed ``meas`` keeps its old value.
+
+In the first run of the present ``range_step`` the measure of the floor was written on an
+expression, ``max abs(diff_a)``, which ``meas`` does not take, so it failed and kept its start
+value of zero, and the floor check passed without a figure. The differences are now vectors of
+their own, and every such start value is one that fails its check (the floor starts at 1 A).
 
 The noise testbench measures R1 and R2 on a copy of ``rnet`` at the operating point, sets two plain
 resistors to those values and injects their short-circuit noise current across R1 and R2 through
@@ -99,6 +112,10 @@ Measured figures
 The figures of every testbench at tt, slow and fast, on the extracted conveyor, are in the
 results table of ``README.md`` with the command of each run. Two of them need a word. The start-up
 gate figures start 0.1 ms after the ramp, so that they judge the settled switch gate and not the
-ramp itself. In ``range_step`` neither step moves ``p`` or ``q`` by more
-than 2 mV, so ``step_settle_ms`` reads 0: the bottom plates of the switched capacitors sit within
-0.1 mV of ground in range A (held by the off switches).
+ramp itself. The tone of ``range_step`` lies at the geometric mean of the two centre
+frequencies, where both ranges pass it at the same gain, 0.5 dB below the peak, but 39 deg apart
+in phase. The output therefore keeps its amplitude over a change, and the difference from the
+held copy is the decay of the states alone. The earlier version of this bench had no input
+signal, so ``p`` and ``q`` moved less than 0.03 mV at a change and ``step_settle_ms`` read 0: a
+check that could not fail. The deck stops if the two ranges give the same output, if the held
+copies carry no tone, or if the driven channel is off the copy held in A before the change.

@@ -30,6 +30,12 @@ section, so a change of ``rng`` changes C1 and C2 and leaves the states continuo
      - parameter string
      - characterised parameter set; empty for the nominal design values
 
+While ``rng`` is x or z, as from a range logic that has not been reset, the model keeps its
+states running in the last known range, drives ``iout`` to NaN and reports ``$error`` once each
+time ``rng`` becomes unknown. It goes on as soon as ``rng`` is 0 or 1 again. Before this, an
+unknown ``rng`` gave range A without a message. ``tests/model.test`` (``unknown-1`` to
+``unknown-4``) runs the model in Icarus with ``rng`` at x, at z, at x until 0.8 ms and at 0.
+
 Equations
 ---------
 

@@ -196,3 +196,27 @@ The worst setup path is the 5 ns bound from ``range_req`` to ``req_meta`` at the
 whose input delay carries the 0.46 ns clock arrival of the reference flop. The worst hold path is
 ``req_meta`` to ``req_sync`` at the fast corner. The block has 15 flops and 118
 cells with taps and fillers, 861 um2 of cells in a 3416 um2 core. The run takes about 2 minutes.
+
+In the channel's transient
+--------------------------
+
+``benches/range_step.sp`` runs the logic in Icarus through ngspice's ``d_cosim`` (``make cosim``
+compiles ``benches/range_ctl_cosim.sv`` with ``rtl/range_ctl.sv``). The wrapper makes the 1 MHz
+clock itself, with its first rising edge at 0.5 us, and keeps the 2000 settling cycles, so the
+logic runs as in the product. ``rst_n`` and ``range_req`` come from SPICE sources with 3 ns edges
+through 1 kOhm and one adc_bridge threshold at half the logic supply. ``rng`` leaves through a
+dac_bridge, the transistor-level sky130_fd_sc_hd__buf_2 on the logic supply and 1 kOhm, and
+``settling`` into 2 fF.
+
+Icarus runs up to each analog time point, and only a change of an output shortens the analog
+step, so the clock costs the transient no time points. An earlier version fed the clock from a
+SPICE source with 3 ns edges. That cost about 39 time points a clock period, 2.3 hours a corner
+at 1 MHz, and the logic was clocked at 20 kHz with 40 settling cycles instead.
+
+The first run with the clock inside the wrapper failed at slow. At 6.6025 ms, where ``settling``
+falls, Icarus had already advanced to the output edge when ngspice cut the analog step short of
+it, and ivlng, which cannot step Icarus back, printed a time reversal error, which voids the
+run. The figures of that run were those of the fixed one. The deck now places analog time
+points at the four output edges of the logic (1.0025, 3.0025, 4.6025 and 6.6025 ms), so that no
+output falls inside a step. A logic whose edges move, for example with another request time,
+needs the same points moved, or the run may stop with that error.
