@@ -56,6 +56,53 @@ quiescent current (25 nA) is set from ``iref`` by a replica loop. The blocks are
 ``doc/notes/``: ``ccii.rst``, ``bias_tree.rst``, ``rnet.rst``, ``capbank.rst`` and
 ``range_ctl.rst``. The model is described in ``doc/notes/model.rst``.
 
+Conveyor
+~~~~~~~~
+
+The specification asks for an eight-transistor CCII: a pseudo-differential DTMOS pair (m1, m2)
+with its mirror load (m3, m4), and a class-AB x stage (m5, m6, with m6 closing the x loop) copied
+by the z stage (m7, m8). The drawn ``ccii`` keeps that core and adds devices around it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - conveyor ``ccii`` (``cells/ccii.spice``)
+     - transistors
+   * - in all
+     - 47
+   * - of them, the specified core
+     - 8
+
+The added devices are a second, PMOS pair with its loads so that the input is complementary, a
+replica regulator on the source rail of each pair, level-shifted mirror loads on the NMOS pair
+with the mirrors that return the y-side currents to node a, the floating battery that drives m5
+and m7 from a, and a replica of one output stage with a sense loop that sets the class-AB
+quiescent current from ``iref``. Two earlier cells with fewer added functions missed rows of the
+specification (``doc/notes/ccii.rst``, ``doc/design_review.rst`` F1 and F2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - what it missed, and why
+     - run
+   * - first cut: one NMOS pair on a regulated rail, class-A x and z stages against 62 nA sinks
+       (58 transistors, 40 of them the unit strings of the two sinks)
+     - THD 12.9% (A) and 9.2% (B) at slow against 5%, because the pair lost its drain headroom
+       with p above vcm + 60 mV (5.8 mV left at vcm + 105 mV, current gain 0.80), and the slow
+       stability run had no loop to measure. Rx was 26 to 50 kOhm at tt and 1.4 MOhm at slow. The
+       sinks drew most of the cell's 156 to 176 nA at tt.
+     - ``signoff run signoff/pocalis.toml``, schematic, that cell
+   * - first class-AB attempt: m6 and m8 as copies of m1 on the pair's rail
+     - THD 18% to 26% at tt, because the output's signal current flowed in the pair's rail and
+       its regulator could not hold it (50 mV of ripple at f0)
+     - scratch transient runs, not committed
+
+The complementary pair keeps every pair device above 4kT/q at slow over vcm +- 105 mV, and the
+class-AB stage idles at 24.9 to 25.2 nA over the corners and swings 4.7 to 64 nA over the 100 nA
+peak-to-peak signal with no output current in a pair's rail (``signoff sim records/records.toml
+ccii_ab --schematic``).
+
 Pins
 ----
 
@@ -144,6 +191,82 @@ Operating conditions
 The corners of every figure below are tt (0.5 V, 27 C, typical passives), slow (ss, 0.45 V,
 0 C, resistors and capacitors high) and fast (ff, 0.55 V, 70 C, resistors and capacitors low).
 
+Test conditions
+---------------
+
+Every figure of the channel comes from a testbench with the source and load below, which stand
+for the chip's front end and the next stage. The benches are in ``benches/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - connection in every testbench
+   * - ``iin``
+     - current source with 100 MOhm in parallel with 1 pF to ``vcm``
+   * - ``iout``
+     - 100 kOhm res_xhigh_po (0.35 um by 13.59 um) in parallel with 1 pF to ``vcm``
+   * - ``vcm``
+     - ``vdd``/2 through 10 kOhm, with 10 pF to ground
+   * - ``iref``
+     - 50 nA from ``vdd`` into the pin, with 1 GOhm in parallel
+   * - ``rng``
+     - a static level through 1 kOhm; in ``range_step`` the range logic through
+       sky130_fd_sc_hd__buf_2 on the logic supply and 1 kOhm
+
+The signal is a sine of 100 nA peak to peak at f0 in ``tran_a`` and ``tran_b``, of 100 to 300 nA
+peak to peak in ``make thd-level``, a 1768 Hz sine of 100 nA peak to peak in ``range_step``, and
+the 16-tone input of 100 nA peak to peak in ``model``. The AC benches drive a unit AC current.
+
+Power-up
+--------
+
+The channel has no power-up sequencer. The order below is the one that has been simulated, and
+the rules after it follow from the circuit.
+
+1. ``vdd``, ``vcm`` and ``iref`` rise together. The ``startup`` testbench ramps all three from
+   zero in 10 us with ``rng`` at its level from 1 us, and the channel settles within 0.87 /
+   1.18 / 1.01 ms at tt / slow / fast (2 ms at most) in both ranges (``signoff sim
+   signoff/pocalis.toml startup``, extracted conveyor).
+2. The logic supply may rise before or after ``vdd``. ``rng`` drives only the gates of the range
+   driver's first inverter, whose 1.8 V oxide takes the full logic supply with ``vdd`` at zero
+   (from the devices' rating, not simulated).
+3. ``rst_n`` is held low until the logic supply is up and released synchronously to ``clk``.
+   Reset selects range A and asserts ``settling`` for 2000 cycles, which covers the channel's own
+   power-up when reset is released once ``vdd``, ``vcm`` and ``iref`` are up.
+
+``vcm`` and ``iref`` should not be driven while ``vdd`` is at zero. The gates of the input
+conveyor's DTMOS pair are their wells, so a ``vcm`` above ``vdd`` forward-biases the NMOS pair's
+p-wells into their deep n-well on ``vdd``. This case has not been simulated. The channel's output
+is valid once the last of ``vdd``, ``vcm`` and ``iref`` has settled for the time above.
+
+Before the logic is reset, ``rng`` may sit at either level, move between them, or rest anywhere in
+between while the logic supply ramps. The channel then runs in whichever range it sees, and its
+output is not valid. With ``rng`` between the rails the driver's first inverter conducts from
+``vdd`` to ground, at most @XOVER@ nA at tt / slow / fast (``pins_dc``, below). In simulation the
+model drives ``iout`` to NaN and reports ``$error`` while ``rng`` is unknown.
+
+Pin levels
+----------
+
+The signal pins sit near ``vcm`` and carry no DC current of the channel's own beyond the idle
+output current. The figures come from ``signoff sim records/records.toml pins_dc --corner
+CORNER --samples 0`` on the extracted conveyor, range A, with the testbenches' source and load.
+A DC current into ``iin`` flows through the input conveyor into R1 and moves ``p`` by 2 MOhm times
+the current. It does not reach ``iout``, because C2 blocks it, but ``p`` must stay within ``vcm``
++- 105 mV, the swing over which the conveyors are verified, together with its signal swing
+(about 70 mV peak at f0 for 100 nA peak to peak). The ``iout`` window is the range of the pin's
+voltage, forced by a source, over which the idle output current moves by less than 1 nA, which
+is set by the z stage's output resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+@PINS@
 Electrical characteristics
 --------------------------
 
@@ -293,16 +416,17 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - 20 at most
      - extracted
      - ``startup``, 0
-   * - settling after a range change (ms)
-     - 0
-     - 0
-     - 0
+   * - output settled after a range change under a 1768 Hz sine of 100 nA pp, logic at 1 MHz
+       (ms)
+     - 0.332
+     - 0.418
+     - 0.649
      - 2 at most
      - extracted
      - ``range_step``, 0
    * - switch gate from its rail after a range change, A / B (mV)
-     - 0.0006 / 0.33
-     - 0.0019 / 0.73
+     - 0.0016 / 0.33
+     - 0.0021 / 0.73
      - 0.082 / 8.9
      - 20 at most
      - extracted
@@ -415,11 +539,52 @@ so the source of the request must be free of such pulses. ``rst_n`` is asserted 
 and must be released synchronously to ``clk``. The block is 15 flops, 861 um2 of sky130hd cells.
 Its testbench, reset test and flow settings are described in ``doc/notes/range_ctl.rst``.
 
-In the ``range_step`` testbench the logic runs in Icarus through ngspice's ``d_cosim`` and drives
-the channel's ``rng`` pin through a sky130_fd_sc_hd__buf_2 at transistor level on the logic supply
-and 1 kOhm. There it is clocked at 20 kHz with 40 settling cycles, which keeps the 2 ms of
-``settling``, because each clock edge costs the channel's transient about 20 time points and a run
-at 1 MHz would take about 2.3 hours a corner. The testbench and the flow time the logic at 1 MHz.
+In the ``range_step`` testbench the logic runs in Icarus through ngspice's ``d_cosim`` at its
+1 MHz clock with 2000 settling cycles, and drives the channel's ``rng`` pin through a
+sky130_fd_sc_hd__buf_2 at transistor level on the logic supply and 1 kOhm. ``rst_n`` and
+``range_req`` come from sources with 3 ns edges through 1 kOhm. The clock is made inside the
+co-simulated module, where it costs the channel's transient no time points.
+
+Range change
+~~~~~~~~~~~~
+
+A change of ``range_req`` reaches ``rng`` at the third rising clock edge, 2 to 3 us later. The
+channel's output then moves to the new range's response with the time constants of the filter,
+and ``settling`` stays asserted for 2 ms. The table gives the time from the edge of ``rng`` at
+the pin until the output stays within 1% of its amplitude of a channel held in the new range,
+under a 1768 Hz sine of 100 nA peak to peak (``signoff sim signoff/pocalis.toml range_step
+--corner CORNER --samples 0``, extracted conveyor). The tone lies at the geometric mean of the two
+centre frequencies, where both ranges pass it at the same gain but 39 deg apart in phase, so only
+the settling of the filter's states is seen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - limit
+   * - output settled after A to B (ms)
+     - 0.418
+     - 0.649
+     - 0.332
+     -
+   * - output settled after B to A (ms)
+     - 0.346
+     - 0.418
+     - 0.287
+     -
+   * - ``step_settle``, the longer (ms)
+     - 0.418
+     - 0.649
+     - 0.332
+     - 2 at most
+   * - ``settling`` asserted after a change (ms)
+     - 2
+     - 2
+     - 2
+     - 2
 
 Model
 -----
@@ -430,9 +595,14 @@ SystemVerilog simulation. It has ``real`` ports ``iin`` and ``iout`` in amperes,
 channel's node equations by the trapezoidal rule prewarped at f0, which is the bilinear transform.
 Each conveyor's current gain, the output conveyor's follower gain, its x impedance and the current
 that its z copies from its own x stage are low-order sections fitted to block sweeps, the
-resistors and capacitors are those of the resistor network and capacitor bank, and the output
-ends in a tanh limit at the rails. With ``PARAM_FILE`` empty it takes the nominal design values
-(R = 2 MOhm, C = 31.8 pF, unit gains), which serve logic simulations that need no corner.
+resistors and capacitors are those of the resistor network and capacitor bank. The model is
+linear: it has no distortion and no limit at the rails, so its THD is zero at every level, and
+it says nothing about the input range. The channel's distortion and input range are those of the
+transistor runs in this datasheet. With ``PARAM_FILE`` empty it takes the nominal design values
+(R = 2 MOhm, C = 31.8 pF, unit gains), which serve logic simulations that need no corner. While
+``rng`` is unknown (x or z) the model drives ``iout`` to NaN and reports one ``$error`` each time
+``rng`` becomes unknown, so a range logic that has not been reset shows up in the chip's
+simulation.
 
 The parameter set of a corner is written by the ``model`` testbench (``model/characterise.tcl``)
 from block runs at that corner on the extracted conveyor, as ``pocalis_bpf.par`` in its run
@@ -440,41 +610,46 @@ folder. The same testbench runs the channel on transistors and the model in Icar
 stimuli and prints the three comparisons of the table above. The multi-tone input holds 16 tones
 from 300 Hz to 6 kHz with fixed random phases, 100 nA peak to peak in all
 (``tests/cases/make_multitone.tcl``). The remaining RMS error is mostly the transistors'
-distortion, which the model does not carry below the rails. ``doc/notes/model.rst`` gives the
-equations, the parameters of each corner and the long records of ``make model-thd`` and
-``make model-spectrum``.
+distortion, which the model does not carry. ``doc/notes/model.rst`` gives the equations, the
+parameters of each corner and the long record of ``make model-spectrum``.
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` (``doc/plots/plots.sh``), which runs the testbenches
-named below with ``signoff sim`` at the corners given and draws from their data with gnuplot. The
-conveyor's layout is drawn by ``make layout-png``.
+Every plot is drawn with gnuplot by ``doc/plots/plots.sh``, which ``make plots`` runs for all of
+them and which takes the names of single plots (``sh doc/plots/plots.sh step thd``). Each
+simulated plot comes from a fresh ``signoff sim signoff/pocalis.toml BENCH --corner CORNERS
+--samples 0`` run on the extracted conveyor of ``make extracted`` (``make cosim`` too for
+``range_step``), into ``build/plots``. The THD plot is drawn from the committed record
+``records/thd_level.txt``, which ``make thd-level`` simulates afresh. The conveyor's layout is
+drawn by ``make layout-png``.
 
 .. list-table::
    :header-rows: 1
 
    * - plot
      - content
-     - testbench, corners
+     - source, command
    * - ``doc/ac_response.png``
      - magnitude of Iout/Iin in both ranges from 500 Hz to 20 kHz
-     - ``ac_a``, ``ac_b``, tt, slow, fast
+     - ``ac_a``, ``ac_b`` at tt, slow, fast; ``sh doc/plots/plots.sh ac``
    * - ``doc/tran_f0.png``
      - input and output current at f0, 100 nA peak to peak, range A
-     - ``tran_a``, tt
+     - ``tran_a`` at tt; ``sh doc/plots/plots.sh tran``
    * - ``doc/noise_input.png``
      - output noise density divided by the magnitude of Iout/Iin
-     - ``noise``, tt
+     - ``noise`` at tt; ``sh doc/plots/plots.sh noise``
    * - ``doc/range_step.png``
-     - p, q, the switch gate, ``rng`` and ``settling`` over a change to range B and back
-     - ``range_step``, tt
-   * - ``doc/model_thd.png``
-     - THD of the model at its f0 against input level, both ranges
-     - ``model`` at tt, then ``model/records.tcl thd``
+     - output of the driven channel and of the copy held in B, their difference from the copy
+       held in the new range, and ``rng``, ``settling`` and the switch gate, over a change to
+       range B and back under the 1768 Hz tone
+     - ``range_step`` at tt; ``sh doc/plots/plots.sh step``
+   * - ``doc/thd_level.png``
+     - THD at f0 against input level on transistors, both ranges, tt, slow and fast
+     - ``records/thd_level.txt`` from ``make thd-level``; ``sh doc/plots/plots.sh thd``
    * - ``doc/multitone.png``
      - output current of the transistors and of the model on the multi-tone input, range A
-     - ``model``, tt
+     - ``model`` at tt; ``sh doc/plots/plots.sh multitone``
    * - ``doc/ccii_layout.png``
      - the drawn conveyor
      - ``make layout-png``
@@ -483,7 +658,7 @@ conveyor's layout is drawn by ``make layout-png``.
 .. image:: tran_f0.png
 .. image:: noise_input.png
 .. image:: range_step.png
-.. image:: model_thd.png
+.. image:: thd_level.png
 .. image:: multitone.png
 .. image:: ccii_layout.png
 

@@ -6,6 +6,8 @@ and a second set of cases followed. The first build was then reviewed from its n
 (F1 to F6), and the conveyor that replaced its output and input stages was given, with the
 specification and this record, to a reviewer who took no part in it (V1 to V12). Each case below
 is judged against the circuit as built, and cases found while designing are added at the end.
+The built channel was then reviewed again from a clean run, its netlists, the model and the
+datasheet; K6 to K10 are the cases of that review on the benches, the model and the datasheet.
 Figures come from ``signoff sim signoff/pocalis.toml BENCH`` at the corner named, with the
 extracted conveyor of ``make extracted``, or from the configuration named, unless the schematic
 (``--schematic``) or a scratch run is named.
@@ -348,8 +350,8 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
        channel about 39 time points a clock period. 30 us took 31 s, so the 8.2 ms run would take
        about 2.3 hours a corner.
      - CI time
-     - The logic is clocked at 20 kHz in that run with 40 settling cycles, the same 2 ms. The
-       testbench and the flow run it at 1 MHz. Listed (range_step_clock).
+     - The logic was clocked at 20 kHz in that run with 40 settling cycles, the same 2 ms, and
+       listed. Superseded by K7: the clock is now made inside the co-simulated module.
      - ``range_step`` (settling_ms); ``logic``; ``flow``
    * - D14
      - The adc_bridge in front of the co-simulated logic had an unknown band between its two
@@ -375,3 +377,53 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - Not filtered in the block. The datasheet asks for a request free of such pulses and a
        reset released synchronously to ``clk``.
      - ``logic`` (pulse cases, reset during a change)
+   * - K6
+     - ``step_settle`` could not fail. ``range_step`` ran with no input signal, so ``p`` and ``q``
+       moved less than 0.03 mV at a change and the row read 0 ms.
+     - a check that cannot fail
+     - A 1768 Hz sine of 100 nA pp from the bench's source runs through both changes. At the
+       geometric mean of the two centre frequencies both ranges pass it at the same gain, 39 deg
+       apart. Two copies of the channel with their own fixtures are held in A and in B, and the
+       settling time is the time until the driven output stays within 1% of the held copy's
+       amplitude. The deck stops if the ranges give the same output, a held copy has no tone, or
+       the driven and held copies differ by 0.2% before the change (4e-6% in the runs):
+       0.418 / 0.649 / 0.332 ms at tt / slow / fast, the longer of A to B and B to A.
+     - step_settle in ``range_step``
+   * - K7
+     - The reason listed for clocking the logic at 20 kHz in ``range_step`` did not hold: a clock
+       made inside the Verilog costs the transient no time points.
+     - a listed exception that need not stand
+     - The co-simulated wrapper makes the 1 MHz clock and keeps 2000 settling cycles; ``rst_n``
+       and ``range_req`` still cross from SPICE sources and ``rng`` leaves through
+       sky130_fd_sc_hd__buf_2 and 1 kOhm. settling_ms reads 2 at every corner; the three-copy
+       run takes 283 / 298 / 266 s at tt / slow / fast. At slow the first run stopped on ivlng's time
+       reversal error at an output edge, fixed by time points at the logic's four output edges
+       (doc/notes/range_ctl.rst). The pending row range_step_clock is removed.
+     - ``range_step`` (settling_ms, step_settle)
+   * - K8
+     - The model's tanh clip was fitted by a search that ended on its upper limit (vdd/2) at every
+       corner, so the model's THD (0.84% at 100 nA pp, range A, tt) was high at tt and a third of
+       the transistors' at slow, and the datasheet plotted it as the channel's.
+     - misleading model
+     - The clip is removed: the model is linear and its note and the datasheet say so. The THD
+       against level in the datasheet comes from transistors: ``make thd-level`` runs ``tran_a``
+       and ``tran_b`` at 100, 150, 200 and 300 nA pp at tt, slow and fast into
+       ``records/thd_level.txt``. ``make model-thd`` is gone; ``make model-spectrum`` reruns the
+       ``model`` bench every time. The model bench's RMS row without the clip: @RMS@.
+     - ``tests/model.test`` (linear-1); ``tests/thd_level.test``; model_rms; ``make thd-level``
+   * - K9
+     - An unknown ``rng`` (x or z) gave range A in the model without a message.
+     - hides an unreset range logic
+     - ``iout`` is NaN while ``rng`` is unknown, with one ``$error`` each time it becomes unknown;
+       the states run on in the last range.
+     - ``tests/model.test`` (unknown-1 to unknown-4)
+   * - K10
+     - The datasheet left out the test source and load, the input range, the DC limits of ``iin``
+       and ``iout``, the power-up order, a driven range-change timing, and that the conveyor has
+       47 transistors around the specified eight-transistor core.
+     - integrator
+     - Sections added, each figure with its run: test conditions, input range from
+       ``make thd-level``, pin levels from ``signoff sim records/records.toml pins_dc``, power-up,
+       range change from ``range_step``, and the conveyor's transistor count with the figures of
+       the first cut and the first class-AB attempt that forced the added devices.
+     - ``doc/datasheet.rst``; ``records/thd_level.txt``; ``pins_dc``

@@ -4,7 +4,7 @@ set output output
 
 data = sprintf("%s/step.dat", run)
 
-set multiplot layout 3,1 title "Range change A to B and back under a 1768 Hz tone of 100 nA pp, logic at 1 MHz, tt"
+set multiplot layout 3,1 title "Range change A to B and back, 1768 Hz tone of 100 nA pp, logic at 1 MHz (range\\_step, extracted, tt)"
 set xrange [0:8.2]
 set format x ""
 set lmargin 10

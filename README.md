@@ -53,7 +53,7 @@ samples named in the last column; `signoff run` runs the same decks.
 | output conveyor's x-loop margin with its channel loads (deg) | 45 at least | 89.9 to 90.5 | 93.1 to 98.3 | 79.9 to 87.1 | extracted, `signoff/ccii.toml ccii_loop`, 0 |
 | power-up settling (ms) | 2 at most | 0.87 | 1.18 | 1.01 | extracted, `startup`, 0 |
 | switch gate after power-up, A / B (mV from its rail) | 20 at most | 0.002 / 0.73 | 0.002 / 0.33 | 0.082 / 8.9 | extracted, `startup`, 0 |
-| settling after a range change, with the range logic acting (ms) | 2 at most | 0 | 0 | 0 | extracted, `range_step`, 0 |
+| output settled after a range change under a 1768 Hz tone, range logic at 1 MHz (ms) | 2 at most | 0.418 | 0.649 | 0.332 | extracted, `range_step`, 0 |
 | f0 over 40 mismatch samples, A / B (Hz) | as f0 | | 1811 to 1862 / 907 to 921 | | extracted, `ac_a`, `ac_b`, 40 |
 | peak gain over 40 mismatch samples, A / B (dB) | as gain | | -6.59 to -5.16 / -7.08 to -5.64 | | extracted, `ac_a`, `ac_b`, 40 |
 | noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.058 | 0.061 | 0.094 | extracted, `noise`, 0 |
@@ -67,8 +67,10 @@ samples named in the last column; `signoff run` runs the same decks.
 The model rows compare the real-number model, with the parameters that the `model` testbench
 characterises at each corner, against the transistors in the same run (`doc/notes/model.rst`).
 The range logic's testbench, reset test and flow are described in `doc/notes/range_ctl.rst`; in
-`range_step` the logic runs in Icarus through `d_cosim`, clocked at 20 kHz with 40 settling
-cycles, because a 1 MHz clock would take that run about 2.3 hours a corner (listed).
+`range_step` the logic runs in Icarus through `d_cosim` at its 1 MHz clock, made inside the
+co-simulated module, with 2000 settling cycles. That bench drives a 1768 Hz tone of 100 nA pp
+through both range changes and takes the settling time from the difference between the driven
+channel and copies held in the new range.
 The phase margins are the lowest of both ranges with P at vcm and vcm +- 105 mV. The f0 rows at
 fast miss because the passives alone move f0 by 1.47 times at that corner (three attempts in
 `doc/notes/rnet.rst`). `signoff run signoff/pocalis.toml` simulates the bias tree, the resistor
@@ -92,7 +94,8 @@ The crossed corners are in `doc/notes/crossings.rst`.
     make crossings    # ac_a and ac_b with 40 mismatch samples at the crossed corners
     make cosim        # compiles the range logic for the d_cosim instance of range_step
     make plots        # redraws the datasheet plots in doc/ from fresh runs (needs gnuplot)
-    make model-thd    # THD of the model against input level, both ranges
+    make thd-level    # THD on transistors at 100 to 300 nA pp, three corners, both ranges, with
+                      # the input range at 5% THD, into records/thd_level.txt (about 40 minutes)
     make model-spectrum  # output spectrum of the model on a long multi-tone record
 
 `make test` ends on a line `N passed, N failed`, counting each unit test and each sign-off
