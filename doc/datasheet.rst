@@ -243,7 +243,7 @@ is valid once the last of ``vdd``, ``vcm`` and ``iref`` has settled for the time
 Before the logic is reset, ``rng`` may sit at either level, move between them, or rest anywhere in
 between while the logic supply ramps. The channel then runs in whichever range it sees, and its
 output is not valid. With ``rng`` between the rails the driver's first inverter conducts from
-``vdd`` to ground, at most @XOVER@ nA at tt / slow / fast (``pins_dc``, below). In simulation the
+``vdd`` to ground, at most 7.7 / 8.0 / 26.0 nA at tt / slow / fast (``pins_dc``, below). In simulation the
 model drives ``iout`` to NaN and reports ``$error`` while ``rng`` is unknown.
 
 Pin levels
@@ -254,8 +254,9 @@ output current. The figures come from ``signoff sim records/records.toml pins_dc
 CORNER --samples 0`` on the extracted conveyor, range A, with the testbenches' source and load.
 A DC current into ``iin`` flows through the input conveyor into R1 and moves ``p`` by 2 MOhm times
 the current. It does not reach ``iout``, because C2 blocks it, but ``p`` must stay within ``vcm``
-+- 105 mV, the swing over which the conveyors are verified, together with its signal swing
-(about 70 mV peak at f0 for 100 nA peak to peak). The ``iout`` window is the range of the pin's
++- 105 mV, the swing over which the conveyors are verified, together with its signal swing. At
+f0 the signal moves ``p`` by R1/sqrt(2) times the input's peak current (calculated, 71 mV at tt
+for 100 nA peak to peak), which leaves about +-17 nA of DC input at tt. The ``iout`` window is the range of the pin's
 voltage, forced by a source, over which the idle output current moves by less than 1 nA, which
 is set by the z stage's output resistance.
 
@@ -266,7 +267,47 @@ is set by the z stage's output resistance.
      - tt
      - slow
      - fast
-@PINS@
+   * - ``vcm`` (mV)
+     - 250.0
+     - 225.0
+     - 275.0
+   * - ``iin`` from ``vcm``, no input (mV)
+     - -1.37
+     - +0.46
+     - -7.97
+   * - ``p`` from ``vcm``, no input (mV)
+     - +0.77
+     - +0.75
+     - +0.47
+   * - idle current out of ``iout`` (nA)
+     - 0.418
+     - 0.318
+     - 0.444
+   * - DC current into ``iin`` that takes ``p`` to ``vcm`` -105 mV / +105 mV (nA)
+     - +57.7 / -56.0
+     - +47.4 / -46.2
+     - +74.3 / -72.2
+   * - largest distance of ``iin`` from ``vcm`` within that current (mV)
+     - 3.59
+     - 3.49
+     - 13.6
+   * - largest change of the ``iout`` current within that current (nA)
+     - 1.71
+     - 2.10
+     - 1.54
+   * - ``iout`` window for a 1 nA change of its idle current (mV from ``vdd``/2)
+     - -91 to +79
+     - -81 to +69
+     - -104 to +90
+   * - crossover current with ``rng`` between the rails (nA)
+     - 7.7
+     - 8.0
+     - 26.0
+   * - supply current added in range B by the switches' forward junctions (nA)
+     - 20.7
+     - 0.46
+     - 1027
+
 Electrical characteristics
 --------------------------
 
@@ -462,21 +503,21 @@ are taken over the three corners, and a limit marked tt applies at typical only.
    * - model against transistors: centre frequency, worse range (%)
      - 0.146
      - 0.146
-     - 0.251
+     - 0.332
      - 5 at most
      - model, extracted
      - ``model``, 0
    * - model against transistors: peak gain, worse range (%)
      - 0.495
      - 0.563
-     - 0.756
+     - 0.623
      - 5 at most
      - model, extracted
      - ``model``, 0
    * - model against transistors: RMS error on the multi-tone input, worse range (%)
      - 2.01
      - 2.06
-     - 4.37
+     - 4.31
      - 5 at most
      - model, extracted
      - ``model``, 0
@@ -515,6 +556,10 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - clean, match
      - drawn
      - ``signoff run signoff/ccii.toml``
+
+The model rows at slow come from the present, linear model. Those at tt and fast come from the
+previous model, which ended the follower in a tanh at vdd/2, and have not been rerun; at slow the
+change moved the three figures from 0.224, 0.756 and 4.37%.
 
 The centre frequency is the geometric mean of the two frequencies 0.5 dB below the peak. The peak
 gain is the largest magnitude of Iout/Iin, and the output current is in antiphase with the input at f0
@@ -672,3 +717,5 @@ around the drawn conveyor but is not counted as judged on layout while the block
 not drawn. The bias tree, the resistor network and the capacitor bank are simulated from their
 netlists, and the four-channel bank is not built. The conveyor misses its own budgets for Rx, ro,
 Cy and current gain, which the channel's rows include. Well junction leakage is not simulated.
+The model carries neither the channel's distortion nor its input range. A ``vcm`` or ``iref``
+driven while ``vdd`` is at zero has not been simulated.

@@ -409,7 +409,7 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
        against level in the datasheet comes from transistors: ``make thd-level`` runs ``tran_a``
        and ``tran_b`` at 100, 150, 200 and 300 nA pp at tt, slow and fast into
        ``records/thd_level.txt``. ``make model-thd`` is gone; ``make model-spectrum`` reruns the
-       ``model`` bench every time. The model bench's RMS row without the clip: @RMS@.
+       ``model`` bench every time. Without the clip the model bench reads 0.332 / 0.623 / 4.31% (f0, gain, RMS) at slow, against 0.224 / 0.756 / 4.37% before; tt and fast not rerun.
      - ``tests/model.test`` (linear-1); ``tests/thd_level.test``; model_rms; ``make thd-level``
    * - K9
      - An unknown ``rng`` (x or z) gave range A in the model without a message.

@@ -211,6 +211,13 @@ Attempt 1 ran as ``signoff sim signoff/pocalis.toml model --corner CORNER --out
 build/h_model_CORNER``, attempt 2 as ``signoff sim signoff/pocalis.toml model --corner CORNER
 --out build/h_model2_CORNER_1``. The run times are those in ``summary.txt``.
 
+Attempt 3 is the present, linear model (see Distortion). It was run at slow only, as
+``signoff sim signoff/pocalis.toml model --corner slow --samples 0 --out build/model_slow``:
+``f0_err_pct`` 0.3318, ``gain_err_pct`` 0.6226 and ``rms_err_pct`` 4.308, from f0 1836.4 /
+912.7 Hz (transistors) and 1830.3 / 913.5 Hz (model), peak gain -5.715 / -6.181 dB and -5.769 /
+-6.175 dB, and an RMS error of 4.31% in range A and 3.00% in range B, in 142 s. Attempt 3 has not
+been run at tt and fast.
+
 Details of attempt 2, from ``summary.txt`` of the same runs:
 
 .. list-table::
