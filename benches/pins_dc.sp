@@ -112,10 +112,17 @@ end
 let iout_window_low_mv = vecmax(below*vz - 10*(1 - below))*1e3
 let iout_window_high_mv = -vecmax(-above*vz - 10*(1 - above))*1e3
 
-* supply current of xgate above its value with rng low, the crossover current of the range
-* driver's first inverter
+* supply current of xgate above the larger of its values with rng low and with rng at the logic
+* supply, the crossover current of the range driver's first inverter; range B's own current (the
+* switches' forward junctions) is in both
 let supply = -vddg#branch
-let rng_crossover_na = (vecmax(supply) - supply[0])*1e9
+let last = length(supply) - 1
+let settled = supply[0]
+if supply[last] gt settled
+  let settled = supply[last]
+end
+let rng_crossover_na = (vecmax(supply) - settled)*1e9
+let rng_b_extra_na = (supply[last] - supply[0])*1e9
 if vecmax(v(rng_g)) lt 1.5
   echo "error: the rng sweep did not reach the logic supply"
   quit 1
@@ -124,6 +131,6 @@ end
 print vcm_mv iin_offset_mv p_offset_mv iout_idle_na
 print iin_min_na iin_max_na iin_move_mv iout_move_na
 print iout_window_low_mv iout_window_high_mv
-print rng_crossover_na
+print rng_crossover_na rng_b_extra_na
 .endc
 .end
