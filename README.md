@@ -122,11 +122,11 @@ missing and calls `make test`.
 |---|---|
 | `cells/` | `ccii`, `bias_tree`, `rnet`, `capbank` and the top cell `pocalis_ch` |
 | `benches/` | ngspice testbenches |
-| `tcl/` | measurement library and the post scripts of the AC and transient benches |
+| `tcl/` | measurement library, the post scripts of the AC and transient benches and the driver of `make thd-level` |
 | `layout/` | the Magic script of the conveyor, the well junction script of its extraction and the plot script |
 | `model/` | the real-number model, its characterisation bench and the long model records |
 | `rtl/`, `tb/`, `flow/` | the range logic, its testbench and reset test, its OpenROAD flow script |
 | `signoff/` | `pocalis.toml`, `ccii.toml` for the drawn conveyor, the locked limits and `pending` |
 | `tests/` | tests of the measurement code and the model, their generated cases, the multi-tone generator and the planted faults |
-| `crossings/`, `records/`, `variants/` | configurations and patches of the runs outside CI: crossed corners, the class-AB record, the f0 attempts |
+| `crossings/`, `records/`, `variants/` | configurations, records and patches of the runs outside CI: crossed corners, the class-AB record, the pin levels, the THD-against-level record of `make thd-level`, the f0 attempts |
 | `doc/` | the datasheet and its plots (`doc/plots/` draws them), design notes of each block and the design review |
