@@ -1,13 +1,14 @@
 load "doc/plots/style.gp"
 
-set title "THD at f_0 against input level, transistors (make thd-level, records/thd_level.txt)"
+set title "THD at f_0 against input level, transistors, extracted (make thd-level, records/thd\\_level.txt)"
 set xlabel "Input (nA peak to peak)"
 set ylabel "THD (%)"
 set logscale xy
 set xrange [90:330]
 set xtics (100, 150, 200, 300)
 set format y "%g"
-set key top left box opaque
+set yrange [0.1:20]
+set key bottom right box opaque
 
 # corner range input_pp_na thd_pct gain_db; comment lines are skipped
 pick(corner, range) = (strcol(1) eq corner && strcol(2) eq range) ? $4 : NaN
