@@ -218,6 +218,68 @@ The signal is a sine of 100 nA peak to peak at f0 in ``tran_a`` and ``tran_b``, 
 peak to peak in ``make thd-level``, a 1768 Hz sine of 100 nA peak to peak in ``range_step``, and
 the 16-tone input of 100 nA peak to peak in ``model``. The AC benches drive a unit AC current.
 
+Input range
+-----------
+
+The channel's distortion grows with the input level, and the input range is the largest input at
+f0 for 5% THD. The table gives THD at f0 on transistors from 100 to 300 nA peak to peak with the
+testbenches' source and load, from ``make thd-level``, which runs ``signoff sim
+signoff/pocalis.toml tran_a tran_b --corner tt,slow,fast --samples 0 --at
+in_pp=100n,150n,200n,300n`` on the extracted conveyor and writes ``records/thd_level.txt``. The
+input range is interpolated between the two levels around 5%, with THD taken as a power of the
+level. Where 300 nA peak to peak stays below 5% the range is given as above 300 nA and is not
+extrapolated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, range
+     - THD at 100 nA pp (%)
+     - 150 nA pp
+     - 200 nA pp
+     - 300 nA pp
+     - input range at 5% THD (nA pp)
+   * - tt, A
+     - 0.63
+     - 1.48
+     - 3.21
+     - 7.62
+     - 246, interpolated
+   * - tt, B
+     - 0.22
+     - 0.52
+     - 1.30
+     - 4.19
+     - above 300
+   * - slow, A
+     - 3.31
+     - 4.49
+     - 5.86
+     - 10.2
+     - 169, interpolated
+   * - slow, B
+     - 1.84
+     - 2.31
+     - 3.05
+     - 6.29
+     - 264, interpolated
+   * - fast, A
+     - 1.32
+     - 2.02
+     - 2.96
+     - 5.61
+     - 279, interpolated
+   * - fast, B
+     - 0.57
+     - 0.97
+     - 1.56
+     - 3.30
+     - above 300
+
+Over all corners the input range is 169 nA peak to peak, set by range A at slow. The gain at f0
+falls by 1.3 dB (A) and 0.9 dB (B) at slow between 100 and 300 nA peak to peak, and changes by
+less than 0.25 dB at tt and fast (same record).
+
 Power-up
 --------
 
@@ -501,22 +563,22 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - extracted
      - ``ac_a``, ``ac_b``, 0, ``--at vdd=0.4``
    * - model against transistors: centre frequency, worse range (%)
-     - 0.146
-     - 0.146
+     - 0.217
+     - 0.217
      - 0.332
      - 5 at most
      - model, extracted
      - ``model``, 0
    * - model against transistors: peak gain, worse range (%)
-     - 0.495
-     - 0.563
+     - 0.460
+     - 0.493
      - 0.623
      - 5 at most
      - model, extracted
      - ``model``, 0
    * - model against transistors: RMS error on the multi-tone input, worse range (%)
-     - 2.01
-     - 2.06
+     - 0.773
+     - 0.773
      - 4.31
      - 5 at most
      - model, extracted
@@ -557,9 +619,9 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - drawn
      - ``signoff run signoff/ccii.toml``
 
-The model rows at slow come from the present, linear model. Those at tt and fast come from the
-previous model, which ended the follower in a tanh at vdd/2, and have not been rerun; at slow the
-change moved the three figures from 0.224, 0.756 and 4.37%.
+The model rows come from the present, linear model. The previous model ended the follower in a
+tanh at vdd/2 and read 2.06 / 4.37 / 2.01% RMS at tt / slow / fast, against 0.773 / 4.31 / 1.38%
+now.
 
 The centre frequency is the geometric mean of the two frequencies 0.5 dB below the peak. The peak
 gain is the largest magnitude of Iout/Iin, and the output current is in antiphase with the input at f0

@@ -409,7 +409,8 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
        against level in the datasheet comes from transistors: ``make thd-level`` runs ``tran_a``
        and ``tran_b`` at 100, 150, 200 and 300 nA pp at tt, slow and fast into
        ``records/thd_level.txt``. ``make model-thd`` is gone; ``make model-spectrum`` reruns the
-       ``model`` bench every time. Without the clip the model bench reads 0.332 / 0.623 / 4.31% (f0, gain, RMS) at slow, against 0.224 / 0.756 / 4.37% before; tt and fast not rerun.
+       ``model`` bench every time. Without the clip the RMS row reads 0.773 / 4.31 / 1.38% at tt / slow / fast, against
+       2.06 / 4.37 / 2.01% before. The input range at 5% THD is 169 nA pp (range A, slow).
      - ``tests/model.test`` (linear-1); ``tests/thd_level.test``; model_rms; ``make thd-level``
    * - K9
      - An unknown ``rng`` (x or z) gave range A in the model without a message.

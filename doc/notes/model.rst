@@ -211,12 +211,40 @@ Attempt 1 ran as ``signoff sim signoff/pocalis.toml model --corner CORNER --out
 build/h_model_CORNER``, attempt 2 as ``signoff sim signoff/pocalis.toml model --corner CORNER
 --out build/h_model2_CORNER_1``. The run times are those in ``summary.txt``.
 
-Attempt 3 is the present, linear model (see Distortion). It was run at slow only, as
-``signoff sim signoff/pocalis.toml model --corner slow --samples 0 --out build/model_slow``:
-``f0_err_pct`` 0.3318, ``gain_err_pct`` 0.6226 and ``rms_err_pct`` 4.308, from f0 1836.4 /
-912.7 Hz (transistors) and 1830.3 / 913.5 Hz (model), peak gain -5.715 / -6.181 dB and -5.769 /
--6.175 dB, and an RMS error of 4.31% in range A and 3.00% in range B, in 142 s. Attempt 3 has not
-been run at tt and fast.
+Attempt 3 is the present, linear model (see Distortion), run as ``signoff sim
+signoff/pocalis.toml model --corner CORNER --samples 0 --out build/model_CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - attempt 3, ``f0_err_pct``
+     - 0.2171
+     - 0.3318
+     - 0.2884
+   * - attempt 3, ``gain_err_pct``
+     - 0.4925
+     - 0.6226
+     - 0.4601
+   * - attempt 3, ``rms_err_pct``
+     - 0.7727
+     - 4.308
+     - 1.384
+   * - attempt 3, RMS error, A / B (%)
+     - 0.77 / 0.38
+     - 4.31 / 3.00
+     - 1.38 / 0.79
+   * - attempt 3, run time (s)
+     - 110
+     - 142
+     - 89
+
+Without the tanh the RMS error falls at tt and fast, where the tanh at vdd/2 added distortion
+that the transistors do not have, and stays near 4.3% in range A at slow, where the transistors'
+own distortion is the largest (3.3% THD at 100 nA pp).
 
 Details of attempt 2, from ``summary.txt`` of the same runs:
 

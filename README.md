@@ -44,6 +44,7 @@ samples named in the last column; `signoff run` runs the same decks.
 | f0 against the formula of the drawn R and C, A / B (%) | 10 at most, tt | 3.5 / 1.0 | 2.1 / 0.6 | 3.4 / 0.1 | extracted, `ac_a`, `ac_b`, 0 |
 | peak gain, A / B (dB) | -7.5 to -4.5 | -5.52 / -6.01 | -5.71 / -6.18 | -5.46 / -6.02 | extracted, `ac_a`, `ac_b`, 0 |
 | THD at 100 nA pp, A / B (%) | 5 at most | 0.63 / 0.22 | 3.30 / 1.84 | 1.32 / 0.57 | extracted, `tran_a`, `tran_b`, 0 |
+| input range, largest input at f0 for 5% THD, A / B (nA pp) | | 246 / above 300 | 169 / 264 | 279 / above 300 | extracted, `make thd-level` (`records/thd_level.txt`), interpolated between 100, 150, 200 and 300 nA pp |
 | transient gain at f0, A / B (dB) | -7.5 to -4.5 | -5.55 / -6.03 | -5.81 / -6.29 | -5.44 / -5.99 | extracted, `tran_a`, `tran_b`, 0 |
 | supply power, A / B (uW) | 1.5 at most, tt | 0.390 / 0.401 | 0.326 / 0.326 | 0.501 / 1.065 | extracted, `power`, 0 |
 | x-loop margin, input / output conveyor (deg) | 45 at least | 59.2 / 89.8 | 77.3 / 93.0 | 54.6 / 79.8 | extracted, `stb`, 0 |
@@ -59,7 +60,7 @@ samples named in the last column; `signoff run` runs the same decks.
 | noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.058 | 0.061 | 0.094 | extracted, `noise`, 0 |
 | f0 at 0.4 V, A / B (Hz) | as f0 (stretch, tt) | 2569 / 1262 | | | extracted, `ac_a`, `ac_b`, 0 |
 | quiescent current of m5 and m6, both conveyors (nA) | well below 50 | 24.9 | 25.2 | 24.9 to 25.0 | schematic, `records/records.toml ccii_ab --schematic`, 0 |
-| model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.146 / 0.563 / 2.06 | 0.332 / 0.623 / 4.31 | 0.251 / 0.495 / 2.01 | model, extracted, `model`, 0; tt and fast from the model before its tanh was removed |
+| model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.217 / 0.493 / 0.773 | 0.332 / 0.623 / 4.31 | 0.288 / 0.460 / 1.38 | model, extracted, `model`, 0 |
 | range logic: testbench failures / outputs unknown after reset | 0 | 0 / 0 | | | RTL, `logic` (no corner) |
 | range logic routed: violations / worst setup slack / worst hold slack (ns), slow and fast Liberty, 5% derate | 0 / 0 at least / 0 at least | 0 / 3.937 / 0.154 | | | routed, `flow` (no corner) |
 | conveyor layout: DRC, LVS, area | clean, match | no violation, 64 devices match, 92761 um2 | | | drawn, `signoff run signoff/ccii.toml` |
