@@ -400,14 +400,13 @@ Long record
 
 ``make model-spectrum`` runs the ``model`` bench afresh at tt into ``build/model_tt``, so that
 no parameter file of an older model or conveyor is used, and then the model alone on its
-parameters under ``build/model_spectrum``. It is not part of CI. The figures below come from a
-run of attempt 2, with the tanh at vdd/2, and have not been rerun on attempt 3.
+parameters under ``build/model_spectrum``. It is not part of CI. The figures below come from one
+run of ``make model-spectrum`` on attempt 3 (``model tt: f0_err_pct=0.2171, gain_err_pct=0.4925,
+rms_err_pct=0.7727``).
 
 ``make model-spectrum`` repeats the last period of the multi-tone input 25 times, drops the first
 8 periods and takes the amplitude at every multiple of 100 Hz to 10 kHz over the next 16 with
 ``meas::harmonics`` (``spectrum_a.dat``, ``spectrum_b.dat``: ``frequency input output``, peak
-amplitudes). Every
-tone has 6.59 nA at the input. The largest output tone is 3.41 nA in range A (2700 Hz) and
-3.26 nA in range B (1200 Hz). The largest bin between the tones is 0.034 nA (A) and 0.031 nA
-(B), both at 1900 Hz, and all bins between the tones together are 0.093 nA (A) and 0.056 nA (B)
-RMS, against 18.6 nA RMS at the input.
+amplitudes). Every tone has 6.59 nA at the input, 18.6 nA RMS in all. The largest output tone is
+3.47 nA in range A (2700 Hz) and 3.29 nA in range B (1200 Hz). Every bin between the tones is
+below 1e-10 nA, as a linear model gives. Attempt 2, with its tanh, put up to 0.034 nA there.
