@@ -92,7 +92,8 @@ specification (``doc/notes/ccii.rst``, ``doc/design_review.rst`` F1 and F2):
        with p above vcm + 60 mV (5.8 mV left at vcm + 105 mV, current gain 0.80), and the slow
        stability run had no loop to measure. Rx was 26 to 50 kOhm at tt and 1.4 MOhm at slow. The
        sinks drew most of the cell's 156 to 176 nA at tt.
-     - ``signoff run signoff/pocalis.toml``, schematic, that cell
+     - ``signoff run signoff/pocalis.toml`` on that cell's schematic (its pending list, in the
+       history of ``signoff/pending``)
    * - first class-AB attempt: m6 and m8 as copies of m1 on the pair's rail
      - THD 18% to 26% at tt, because the output's signal current flowed in the pair's rail and
        its regulator could not hold it (50 mV of ripple at f0)
@@ -305,8 +306,8 @@ is valid once the last of ``vdd``, ``vcm`` and ``iref`` has settled for the time
 Before the logic is reset, ``rng`` may sit at either level, move between them, or rest anywhere in
 between while the logic supply ramps. The channel then runs in whichever range it sees, and its
 output is not valid. With ``rng`` between the rails the driver's first inverter conducts from
-``vdd`` to ground, at most 7.7 / 8.0 / 26.0 nA at tt / slow / fast (``pins_dc``, below). In simulation the
-model drives ``iout`` to NaN and reports ``$error`` while ``rng`` is unknown.
+``vdd`` to ground, at most 7.7 / 8.0 / 26.0 nA at tt / slow / fast (``pins_dc``, below). In
+simulation the model drives ``iout`` to NaN and reports ``$error`` while ``rng`` is unknown.
 
 Pin levels
 ----------
@@ -314,13 +315,13 @@ Pin levels
 The signal pins sit near ``vcm`` and carry no DC current of the channel's own beyond the idle
 output current. The figures come from ``signoff sim records/records.toml pins_dc --corner
 CORNER --samples 0`` on the extracted conveyor, range A, with the testbenches' source and load.
-A DC current into ``iin`` flows through the input conveyor into R1 and moves ``p`` by 2 MOhm times
-the current. It does not reach ``iout``, because C2 blocks it, but ``p`` must stay within ``vcm``
-+- 105 mV, the swing over which the conveyors are verified, together with its signal swing. At
-f0 the signal moves ``p`` by R1/sqrt(2) times the input's peak current (calculated, 71 mV at tt
-for 100 nA peak to peak), which leaves about +-17 nA of DC input at tt. The ``iout`` window is the range of the pin's
-voltage, forced by a source, over which the idle output current moves by less than 1 nA, which
-is set by the z stage's output resistance.
+A DC current into ``iin`` flows through the input conveyor into R1 and moves ``p`` by about R1
+times the current. It does not reach ``iout``, because C2 blocks it, but ``p`` must stay within
+``vcm`` +- 105 mV, the swing over which the conveyors are verified, together with its signal
+swing. At f0 the signal moves ``p`` by R1/sqrt(2) times the input's peak current (calculated,
+71 mV at tt for 100 nA peak to peak), which leaves about +-17 nA of DC input at tt. The ``iout``
+window is the range of the pin's voltage, forced by a source, over which the idle output current
+moves by less than 1 nA, which is set by the z stage's output resistance.
 
 .. list-table::
    :header-rows: 1
