@@ -100,6 +100,19 @@ expression, ``max abs(diff_a)``, which ``meas`` does not take, so it failed and 
 value of zero, and the floor check passed without a figure. The differences are now vectors of
 their own, and every such start value is one that fails its check (the floor starts at 1 A).
 
+Two benches outside the sign-off configuration serve the datasheet. ``pins_dc``
+(``records/records.toml``) ramps the current into ``iin`` from 0 to -100 nA and on to +100 nA,
+the voltage forced on ``iout`` of a second copy from ``vdd``/2 to ground and on to ``vdd``, and
+``rng`` of a third copy from ground to the logic supply, each over 60 ms. A first version used
+``.dc`` sweeps, but with ``noopiter`` every point of a sweep starts with gmin stepping, and the
+tt run had not finished after ten minutes; the ramps take 80 s. Its first crossover figure was
+taken above the supply current with ``rng`` low, so at fast it held range B's 1.03 uA of switch
+junction current; it is now taken above the larger of the two settled currents. ``make
+thd-level`` runs ``tran_a`` and ``tran_b`` with their ``in_pp`` parameter at 100, 150, 200 and
+300 nA pp through ``signoff sim --at`` and gathers signoff's ``values.csv`` with
+``tcl/thd_level.tcl``, whose tests (``tests/thd_level.test``) caught an integer division in the
+interpolation of the input range.
+
 The noise testbench measures R1 and R2 on a copy of ``rnet`` at the operating point, sets two plain
 resistors to those values and injects their short-circuit noise current across R1 and R2 through
 current-controlled current sources. The load's own thermal noise is left out, since the kit's model
