@@ -94,7 +94,8 @@ The crossed corners are in `doc/notes/crossings.rst`.
     make f0-attempts  # the three recorded f0 attempts of doc/notes/rnet.rst, on patched copies
     make crossings    # ac_a and ac_b with 40 mismatch samples at the crossed corners
     make cosim        # compiles the range logic for the d_cosim instance of range_step
-    make plots        # redraws the datasheet plots in doc/ from fresh runs (needs gnuplot)
+    make plots        # redraws the datasheet plots in doc/ from fresh runs, the THD plot from
+                      # records/thd_level.txt (needs gnuplot)
     make thd-level    # THD on transistors at 100 to 300 nA pp, three corners, both ranges, with
                       # the input range at 5% THD, into records/thd_level.txt (about 40 minutes)
     make model-spectrum  # output spectrum of the model on a long multi-tone record
