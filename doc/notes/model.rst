@@ -157,15 +157,16 @@ and ``summary.txt``.
 Results
 -------
 
-The limit is 5% for each figure at every corner. Two versions of the model were run, each at
+The limit is 5% for each figure at every corner. Three versions of the model were run, each at
 every corner with the command given.
 
 Attempt 1 took every conveyor figure at 1 kHz: the current gains as a magnitude with a phase
 lead, the output conveyor's x port as ``rx2 + s lx2`` with the follower gain taken as one, and its
-own x admittance from 1 and 4 kHz. Attempt 2 is the present model. It fits the gain sections, the
+own x admittance from 1 and 4 kHz. Attempt 2 fits the gain sections, the
 x impedance and the open z current over the sweep, adds the open follower gain ``f2`` (0.983 at
 slow and 1.009 at fast, with 12 deg of lag at 5 kHz at slow), and returns R1 to the fixture's vcm
-as in the channel, which adds the 10 kohm of the vcm source to R1.
+as in the channel, which adds the 10 kohm of the vcm source to R1. Attempt 3, the present model,
+is attempt 2 without the tanh (see Distortion).
 
 .. list-table::
    :header-rows: 1
