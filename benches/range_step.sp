@@ -55,10 +55,12 @@ aout [rng_d settling_d] [rng_logic settling] logic_out
 csettling settling 0 2f
 
 * Time points at the logic's four output edges (1 MHz clock edges at 0.5 us past each
-* microsecond). ivlng cannot step Icarus back, and an output found inside an analog step that
-* ngspice then shortens gave a time reversal error at slow. With these breakpoints no output
-* falls inside a step.
-vmark mark 0 pwl(0 0 1.0025m 0 3.0025m 0 4.6025m 0 6.6025m 0 8.2m 0)
+* microsecond), with two more before each so that the step into an edge is short. ivlng cannot
+* step Icarus back, and an output found inside an analog step that ngspice then shortened gave
+* a time reversal error at slow.
+.param e1=1.0025m e2=3.0025m e3=4.6025m e4=6.6025m
+vmark mark 0 pwl(0 0 {e1-2u} 0 {e1-0.2u} 0 {e1} 0 {e2-2u} 0 {e2-0.2u} 0 {e2} 0
++ {e3-2u} 0 {e3-0.2u} 0 {e3} 0 {e4-2u} 0 {e4-0.2u} 0 {e4} 0 8.2m 0)
 rmark mark 0 1k
 
 * output stage on the logic supply, then the line to the channel

@@ -396,7 +396,7 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - The co-simulated wrapper makes the 1 MHz clock and keeps 2000 settling cycles; ``rst_n``
        and ``range_req`` still cross from SPICE sources and ``rng`` leaves through
        sky130_fd_sc_hd__buf_2 and 1 kOhm. settling_ms reads 2 at every corner; the three-copy
-       run takes 283 / 298 / 266 s at tt / slow / fast. At slow the first run stopped on ivlng's time
+       run takes 283 / 291 / 236 s at tt / slow / fast. At slow the first run stopped on ivlng's time
        reversal error at an output edge, fixed by time points at the logic's four output edges
        (doc/notes/range_ctl.rst). The pending row range_step_clock is removed.
      - ``range_step`` (settling_ms, step_settle)

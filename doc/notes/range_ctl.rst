@@ -217,6 +217,7 @@ The first run with the clock inside the wrapper failed at slow. At 6.6025 ms, wh
 falls, Icarus had already advanced to the output edge when ngspice cut the analog step short of
 it, and ivlng, which cannot step Icarus back, printed a time reversal error, which voids the
 run. The figures of that run were those of the fixed one. The deck now places analog time
-points at the four output edges of the logic (1.0025, 3.0025, 4.6025 and 6.6025 ms), so that no
-output falls inside a step. A logic whose edges move, for example with another request time,
+points at the four output edges of the logic (1.0025, 3.0025, 4.6025 and 6.6025 ms), and 2 us
+and 0.2 us before each so that the step into an edge is short, so that no output falls inside a
+step. A logic whose edges move, for example with another request time,
 needs the same points moved, or the run may stop with that error.
