@@ -70,7 +70,6 @@ gx2 0
 cm2 0
 rz2 0
 ioff 0
-vclip 0
 sample_hz 500e3
 }
 set biquad_f0 [expr {1/(2*$pi*sqrt(50e-6*40e-6))}]
@@ -189,7 +188,6 @@ gx2 20e-9
 cm2 3e-12
 rz2 1e6
 ioff 0
-vclip 0
 sample_hz 500e3
 }
 
@@ -327,7 +325,7 @@ test file-2 {an unknown name stops the model} -body {
 
 test file-3 {a missing parameter stops the model} -body {
     fatal_message [regsub -line {^ioff 0$} $biquad ""]
-} -match glob -result {*30 parameters, expected 31*}
+} -match glob -result {*29 parameters, expected 30*}
 
 test file-4 {a value that is no number stops the model} -body {
     fatal_message [regsub -line {^r1 1e6$} $biquad "r1 big"]
@@ -340,6 +338,49 @@ test file-5 {trailing text stops the model} -body {
 test file-6 {a pole in the right half plane stops the model} -body {
     fatal_message [regsub -line {^a2_d1 0$} [regsub -line {^a2_d2 0$} $biquad "a2_d2 -1e-11"] "a2_d1 1e-6"]
 } -match glob -result {*right half plane*}
+
+# unknown range
+
+# Runs the nominal model on a 1 kHz tone and returns the number of $error messages, of NaN
+# outputs and of numeric outputs after 1 ms.
+proc unknown_range {args} {
+    set tones [write_file tones-[incr ::run_count].dat "frequency\n1000\n"]
+    set out [file join $::scratch unknown-$::run_count.dat]
+    catch {exec vvp -n $::nominal_image +tones=$tones +out=$out +settle=0 +record=2e-3 {*}$args 2>@1} log
+    set errors [regexp -all -line {^ERROR:.*rng is} $log]
+    set nan 0
+    set numeric 0
+    foreach line [lrange [split [meas::slurp $out] \n] 1 end] {
+        if {[llength $line] != 4} {
+            continue
+        }
+        set value [lindex $line 3]
+        if {[string is double -strict $value] && $value == $value} {
+            if {[lindex $line 1] > 1e-3} {
+                incr numeric
+            }
+        } elseif {[string match -nocase *nan* $value]} {
+            incr nan
+        }
+    }
+    list $errors [expr {$nan > 0}] [expr {$numeric > 0}]
+}
+
+test unknown-1 {rng at x: one error and a NaN output} -body {
+    unknown_range +rng=x
+} -result {1 1 0}
+
+test unknown-2 {rng at z: one error and a NaN output} -body {
+    unknown_range +rng=z
+} -result {1 1 0}
+
+test unknown-3 {rng known from 1 ms: one error, then numbers again} -body {
+    unknown_range +rng=x +known=0.8e-3
+} -result {1 1 1}
+
+test unknown-4 {rng at 0: no error and no NaN} -body {
+    unknown_range +rng=0
+} -result {0 0 1}
 
 # tone fit
 
@@ -451,22 +492,16 @@ test values-4 {a missing parameter file fails} -body {
     error_code {model::read_parameters [file join $scratch no_such.par]}
 } -result {MEAS FILE}
 
-# soft limit fit
+# linearity
 
-test clip-1 {the fit finds the half-width of a tanh} -body {
-    set input {}
-    set output {}
-    for {set j -30} {$j <= 30} {incr j} {
-        set u [expr {0.25 + $j*0.005}]
-        lappend input $u
-        lappend output [expr {0.248 + 0.1*tanh(($u - 0.25)/0.1)}]
+test linear-1 {the gain at 2 uA peak to peak is that at 20 nA} -body {
+    set gains {}
+    foreach amplitude {10e-9 1e-6} {
+        lassign [model::tone_gains [run_tones $biquad_image [list $biquad_f0] +amp=$amplitude]] - real imaginary
+        lappend gains [expr {hypot([lindex $real 0], [lindex $imaginary 0])}]
     }
-    model::fit_clip $input $output 0.25 0.248
-} -match relative -result {0.1 1e-4}
-
-test clip-2 {a sweep of two points fails} -body {
-    error_code {model::fit_clip {0.1 0.2} {0.1 0.2} 0.15 0.15}
-} -result {MEAS POINTS}
+    expr {[lindex $gains 1]/[lindex $gains 0] - 1}
+} -match absolute -result {0 1e-9}
 
 file delete -force $scratch
 tcltest::cleanupTests

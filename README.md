@@ -44,6 +44,7 @@ samples named in the last column; `signoff run` runs the same decks.
 | f0 against the formula of the drawn R and C, A / B (%) | 10 at most, tt | 3.5 / 1.0 | 2.1 / 0.6 | 3.4 / 0.1 | extracted, `ac_a`, `ac_b`, 0 |
 | peak gain, A / B (dB) | -7.5 to -4.5 | -5.52 / -6.01 | -5.71 / -6.18 | -5.46 / -6.02 | extracted, `ac_a`, `ac_b`, 0 |
 | THD at 100 nA pp, A / B (%) | 5 at most | 0.63 / 0.22 | 3.30 / 1.84 | 1.32 / 0.57 | extracted, `tran_a`, `tran_b`, 0 |
+| input range, largest input at f0 for 5% THD, A / B (nA pp) | | 246 / above 300 | 169 / 264 | 279 / above 300 | extracted, `make thd-level` (`records/thd_level.txt`), interpolated between 100, 150, 200 and 300 nA pp |
 | transient gain at f0, A / B (dB) | -7.5 to -4.5 | -5.55 / -6.03 | -5.81 / -6.29 | -5.44 / -5.99 | extracted, `tran_a`, `tran_b`, 0 |
 | supply power, A / B (uW) | 1.5 at most, tt | 0.390 / 0.401 | 0.326 / 0.326 | 0.501 / 1.065 | extracted, `power`, 0 |
 | x-loop margin, input / output conveyor (deg) | 45 at least | 59.2 / 89.8 | 77.3 / 93.0 | 54.6 / 79.8 | extracted, `stb`, 0 |
@@ -53,13 +54,13 @@ samples named in the last column; `signoff run` runs the same decks.
 | output conveyor's x-loop margin with its channel loads (deg) | 45 at least | 89.9 to 90.5 | 93.1 to 98.3 | 79.9 to 87.1 | extracted, `signoff/ccii.toml ccii_loop`, 0 |
 | power-up settling (ms) | 2 at most | 0.87 | 1.18 | 1.01 | extracted, `startup`, 0 |
 | switch gate after power-up, A / B (mV from its rail) | 20 at most | 0.002 / 0.73 | 0.002 / 0.33 | 0.082 / 8.9 | extracted, `startup`, 0 |
-| settling after a range change, with the range logic acting (ms) | 2 at most | 0 | 0 | 0 | extracted, `range_step`, 0 |
+| output settled after a range change under a 1768 Hz tone, range logic at 1 MHz (ms) | 2 at most | 0.418 | 0.649 | 0.332 | extracted, `range_step`, 0 |
 | f0 over 40 mismatch samples, A / B (Hz) | as f0 | | 1811 to 1862 / 907 to 921 | | extracted, `ac_a`, `ac_b`, 40 |
 | peak gain over 40 mismatch samples, A / B (dB) | as gain | | -6.59 to -5.16 / -7.08 to -5.64 | | extracted, `ac_a`, `ac_b`, 40 |
 | noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.058 | 0.061 | 0.094 | extracted, `noise`, 0 |
 | f0 at 0.4 V, A / B (Hz) | as f0 (stretch, tt) | 2569 / 1262 | | | extracted, `ac_a`, `ac_b`, 0 |
 | quiescent current of m5 and m6, both conveyors (nA) | well below 50 | 24.9 | 25.2 | 24.9 to 25.0 | schematic, `records/records.toml ccii_ab --schematic`, 0 |
-| model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.146 / 0.563 / 2.06 | 0.224 / 0.756 / 4.37 | 0.251 / 0.495 / 2.01 | model, extracted, `model`, 0 |
+| model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.217 / 0.493 / 0.773 | 0.332 / 0.623 / 4.31 | 0.288 / 0.460 / 1.38 | model, extracted, `model`, 0 |
 | range logic: testbench failures / outputs unknown after reset | 0 | 0 / 0 | | | RTL, `logic` (no corner) |
 | range logic routed: violations / worst setup slack / worst hold slack (ns), slow and fast Liberty, 5% derate | 0 / 0 at least / 0 at least | 0 / 3.937 / 0.154 | | | routed, `flow` (no corner) |
 | conveyor layout: DRC, LVS, area | clean, match | no violation, 64 devices match, 92761 um2 | | | drawn, `signoff run signoff/ccii.toml` |
@@ -67,8 +68,10 @@ samples named in the last column; `signoff run` runs the same decks.
 The model rows compare the real-number model, with the parameters that the `model` testbench
 characterises at each corner, against the transistors in the same run (`doc/notes/model.rst`).
 The range logic's testbench, reset test and flow are described in `doc/notes/range_ctl.rst`; in
-`range_step` the logic runs in Icarus through `d_cosim`, clocked at 20 kHz with 40 settling
-cycles, because a 1 MHz clock would take that run about 2.3 hours a corner (listed).
+`range_step` the logic runs in Icarus through `d_cosim` at its 1 MHz clock, made inside the
+co-simulated module, with 2000 settling cycles. That bench drives a 1768 Hz tone of 100 nA pp
+through both range changes and takes the settling time from the difference between the driven
+channel and copies held in the new range.
 The phase margins are the lowest of both ranges with P at vcm and vcm +- 105 mV. The f0 rows at
 fast miss because the passives alone move f0 by 1.47 times at that corner (three attempts in
 `doc/notes/rnet.rst`). `signoff run signoff/pocalis.toml` simulates the bias tree, the resistor
@@ -91,8 +94,10 @@ The crossed corners are in `doc/notes/crossings.rst`.
     make f0-attempts  # the three recorded f0 attempts of doc/notes/rnet.rst, on patched copies
     make crossings    # ac_a and ac_b with 40 mismatch samples at the crossed corners
     make cosim        # compiles the range logic for the d_cosim instance of range_step
-    make plots        # redraws the datasheet plots in doc/ from fresh runs (needs gnuplot)
-    make model-thd    # THD of the model against input level, both ranges
+    make plots        # redraws the datasheet plots in doc/ from fresh runs, the THD plot from
+                      # records/thd_level.txt (needs gnuplot)
+    make thd-level    # THD on transistors at 100 to 300 nA pp, three corners, both ranges, with
+                      # the input range at 5% THD, into records/thd_level.txt (about 40 minutes)
     make model-spectrum  # output spectrum of the model on a long multi-tone record
 
 `make test` ends on a line `N passed, N failed`, counting each unit test and each sign-off
@@ -119,11 +124,11 @@ missing and calls `make test`.
 |---|---|
 | `cells/` | `ccii`, `bias_tree`, `rnet`, `capbank` and the top cell `pocalis_ch` |
 | `benches/` | ngspice testbenches |
-| `tcl/` | measurement library and the post scripts of the AC and transient benches |
+| `tcl/` | measurement library, the post scripts of the AC and transient benches and the driver of `make thd-level` |
 | `layout/` | the Magic script of the conveyor, the well junction script of its extraction and the plot script |
 | `model/` | the real-number model, its characterisation bench and the long model records |
 | `rtl/`, `tb/`, `flow/` | the range logic, its testbench and reset test, its OpenROAD flow script |
 | `signoff/` | `pocalis.toml`, `ccii.toml` for the drawn conveyor, the locked limits and `pending` |
 | `tests/` | tests of the measurement code and the model, their generated cases, the multi-tone generator and the planted faults |
-| `crossings/`, `records/`, `variants/` | configurations and patches of the runs outside CI: crossed corners, the class-AB record, the f0 attempts |
+| `crossings/`, `records/`, `variants/` | configurations, records and patches of the runs outside CI: crossed corners, the class-AB record, the pin levels, the THD-against-level record of `make thd-level`, the f0 attempts |
 | `doc/` | the datasheet and its plots (`doc/plots/` draws them), design notes of each block and the design review |
