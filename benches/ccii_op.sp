@@ -1,9 +1,8 @@
 ccii operating point and small-signal figures with its output-conveyor loads
 * One ccii as the output conveyor of the channel: y driven at vcm + y_offset,
-* x into r2 and c2, z into the 100 kohm load. Each case prints rx_ohm,
-* ro_x_mohm, ro_z_mohm, iy_na, cy_pf, alpha, iq_na and pair_vds_mv, the
-* smallest drain-source voltage of the n and p pair halves. y also drives the
-* second copy used for ro_x, so cy_pf and iy_na count two conveyors' y pins.
+* x into r2 and c2, z into the 100 kohm load. y is stepped over vcm +- 105 mV in
+* 15 mV steps. y also drives the second copy used for ro_x, so cy_pf and iy_na
+* count two conveyors' y pins.
 
 .param load_length=13.59
 .param y_offset=0
@@ -17,6 +16,8 @@ cmid vcm 0 10p
 iref vdd iref 50n
 rref vdd iref 1g
 vy ydrive 0 {vdd/2 + y_offset}
+* 4kT/q at the run's temperature, for the replicas' headroom
+bkt kt4 0 v={4*1.380649e-23*(temper + 273.15)/1.602176634e-19}
 vysense ydrive y 0 ac 0
 
 xbias vdd 0 iref vbn vbnc vbp vbpc bias_tree
@@ -49,9 +50,13 @@ ix 0 x dc 0 ac 0
 
 .control
 set num_threads=1
-save vdd x y z q xo xdut.bn xdut.bnr xdut.vsn xdut.bp xdut.bpr xdut.vsp vysense#branch vzsense#branch vcc#branch
+save vdd x y z q xo kt4 xdut.bn xdut.bnr xdut.vsn xdut.bp xdut.bpr xdut.vsp xdut.rdn xdut.rdp
++ vysense#branch vzsense#branch vcc#branch
 
-foreach offset 0 0.105 -0.105
+let follow_worst = 0
+let track_worst = 1
+let replica_worst = 1e6
+foreach offset -0.105 -0.09 -0.075 -0.06 -0.045 -0.03 -0.015 0 0.015 0.03 0.045 0.06 0.075 0.09 0.105
   alterparam y_offset=$offset
   reset
   op
@@ -78,8 +83,36 @@ foreach offset 0 0.105 -0.105
   let n_vds = min(v(xdut.bn), v(xdut.bnr)) - v(xdut.vsn)
   let p_vsd = v(xdut.vsp) - max(v(xdut.bp), v(xdut.bpr))
   let pair_vds_mv = min(n_vds, p_vsd)*1000
+  let replica_n_mv = (v(xdut.rdn) - v(xdut.vsn))*1000
+  let replica_p_mv = (v(xdut.vsp) - v(xdut.rdp))*1000
+  let replica_mv = min(replica_n_mv, replica_p_mv)
+  let replica_margin = replica_mv - v(kt4)*1000
+  if replica_margin < replica_worst
+    let replica_worst = replica_margin
+  end
   echo "case y_offset=$offset"
-  print iy_na iq_na vx_offset_mv pair_vds_mv
+  print iy_na iq_na vx_offset_mv pair_vds_mv replica_n_mv replica_p_mv
+
+  * follower gain and rail tracking at 10 hz
+  alter vysense ac = 1
+  ac lin 1 10 10
+  let follow = mag(v(x)/v(y))
+  let track_n = mag(v(xdut.vsn)/v(y))
+  let track_p = mag(v(xdut.vsp)/v(y))
+  let track = max(track_n, track_p)
+  print follow track_n track_p
+  if abs(follow - 1) > follow_worst
+    let follow_worst = abs(follow - 1)
+  end
+  if track < track_worst
+    let track_worst = track
+  end
+
+  * y input capacitance
+  ac lin 1 1k 1k
+  let cy_pf = imag(-vysense#branch)/(2*pi*1k)*1e12
+  print cy_pf
+  alter vysense ac = 0
 
   * rx and current gain
   alter ix ac = 1
@@ -87,28 +120,27 @@ foreach offset 0 0.105 -0.105
   let rx_ohm = mag(v(x))
   let alpha = mag(vzsense#branch)
   print rx_ohm alpha
-
-  * y input capacitance
   alter ix ac = 0
-  alter vysense ac = 1
-  ac lin 1 1k 1k
-  let cy_pf = imag(-vysense#branch)/(2*pi*1k)*1e12
-  print cy_pf
-  alter vysense ac = 0
 
   * z output resistance
   alter vzsense ac = 1
   ac lin 1 100 100
   let ro_z_mohm = 1/mag(vzsense#branch)/1e6
   print ro_z_mohm
+  alter vzsense ac = 0
 
   * x output resistance, loop open for ac and x unloaded
-  alter vzsense ac = 0
   alter ixo ac = 1
   ac lin 1 1 1
   let ro_x_mohm = mag(v(xo))/1e6
   alter ixo ac = 0
   print ro_x_mohm
 end
+
+* worst cases over the steps of y
+let follow_err_pct = follow_worst*100
+let track_min = track_worst
+let replica_margin_mv = replica_worst
+print follow_err_pct track_min replica_margin_mv
 .endc
 .end

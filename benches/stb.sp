@@ -73,7 +73,7 @@ save vdd iout q p vcm sl1 dl1 sl2 dl2 slr1 dlr1 slr2 dlr2 slp1 dlp1 slp2 dlp2 sl
 + vl1#branch vl2#branch vlr1#branch vlr2#branch vlp1#branch vlp2#branch vlab1#branch vlab2#branch
 
 foreach level 0 1
-  foreach offset 0 0.105 -0.105
+  foreach offset 0 0.105 -0.105 -0.075 -0.06 -0.03 0.03 0.06
     alterparam range_level=$level
 
     * p offset: r1 from two operating points, then the current that moves p by the offset
@@ -116,6 +116,8 @@ foreach level 0 1
     echo "case range_level=$level p_offset=$offset"
     print vp_mv
 
+    set held1 = 0
+    set held2 = 0
     foreach loop 1 2 r1 r2 p1 p2 ab1 ab2
       alter vl{$loop} ac = 1
       ac dec 20 10 100meg
@@ -135,6 +137,10 @@ foreach level 0 1
       let loop_phase = 180/pi*cph(loop_gain)
       strcmp loop_is_x1 $loop 1
       strcmp loop_is_x2 $loop 2
+      strcmp loop_is_rail1 $loop r1
+      strcmp loop_is_rail1p $loop p1
+      strcmp loop_is_rail2 $loop r2
+      strcmp loop_is_rail2p $loop p2
       if loop_mag[0] <= 1
         if $loop_is_x1 = 0 or $loop_is_x2 = 0
           echo "error: x loop $loop has no gain at 10 Hz, the conveyor does not follow in this case"
@@ -152,11 +158,28 @@ foreach level 0 1
           quit 1
         end
         let pm{$loop}_deg = 180 + phase_u
+        if $loop_is_rail1 = 0 or $loop_is_rail1p = 0
+          set held1 = 1
+        end
+        if $loop_is_rail2 = 0 or $loop_is_rail2p = 0
+          set held2 = 1
+        end
         let ugf{$loop}_khz = fu/1000
         print pm{$loop}_deg ugf{$loop}_khz
       end
       destroy $vrun
       destroy $curplot
+    end
+
+    * A conveyor whose rails both fail to regulate has no loop that holds its pair current,
+    * so its rail rows get a figure that fails them.
+    foreach conveyor 1 2
+      if $held{$conveyor} = 0
+        echo "error: neither rail regulator of conveyor $conveyor regulates in this case"
+        let pmr{$conveyor}_deg = 0
+        let pmp{$conveyor}_deg = 0
+        print pmr{$conveyor}_deg pmp{$conveyor}_deg
+      end
     end
   end
 end

@@ -6,66 +6,84 @@
 .subckt ccii vdd vss y x xf z vbn vbp rgn rgfn rgp rgfp cq cqf tcf=1
 
 * n pair on rail vsn, dtmos in isolated p-wells
-* 50 um at about 8 nA a side keeps the pair alive down to vcm at ss, 0 C
-xm1n bn xf vsn xf sky130_fd_pr__nfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.6 pd=100.6
-xm2n bnr y vsn y sky130_fd_pr__nfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.6 pd=100.6
+* The n dtmos gate voltage follows the width, not the length, at ss, 0 C. 200 um at about 5 nA
+* leaves room for the p half to regulate as well between vcm - 60 mV and vcm + 30 mV at slow.
+xm1n bn xf vsn xf sky130_fd_pr__nfet_01v8_lvt w=200 l=1 as=58.0 ad=58.0 ps=400.58 pd=400.58
+xm2n bnr y vsn y sky130_fd_pr__nfet_01v8_lvt w=200 l=1 as=58.0 ad=58.0 ps=400.58 pd=400.58
 
-* n rail regulator: fifth-size replica of m2n, pass device and its compensation
-* the long feed gives nearly the same current at all three corners
-xmrn rgn y vsn y sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xirn rgn vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=1.3 l=8 as=0.377 ad=0.377 ps=3.18 pd=3.18
-xmpn vsn rgfn vss rgfn sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcrn rgfn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* n rail regulator, folded
+* The replica's drain rdn is held about 50 to 80 mV below vdd by the common-gate device, so the
+* replica keeps 4kT/q at ff, 70 C with y at vcm + 105 mV. The feed less the replica current flows
+* through it into rgn, where a sink takes a fixed part, and rgn drives the pass gate. xlkn adds
+* the zero-bias leakage of a p dtmos to the feed, which raises the n current at fast only.
+xmrn rdn y vsn y sky130_fd_pr__nfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xirn rdn vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=1.3 l=8 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xlkn rdn vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xcgn rgn vbp rdn vbp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xisn_r rgn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmpn vsn rgfn vss rgfn sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcrn rgn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * p pair on rail vsp, dtmos in their own n-wells
-xm1p bp xf vsp xf sky130_fd_pr__pfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.6 pd=100.6
-xm2p bpr y vsp y sky130_fd_pr__pfet_01v8_lvt w=50 l=2 as=14.5 ad=14.5 ps=100.6 pd=100.6
+xm1p bp xf vsp xf sky130_fd_pr__pfet_01v8_lvt w=100 l=1 as=29.0 ad=29.0 ps=200.58 pd=200.58
+xm2p bpr y vsp y sky130_fd_pr__pfet_01v8_lvt w=100 l=1 as=29.0 ad=29.0 ps=200.58 pd=200.58
 
-* p rail regulator, fed through a 20 nA source
-* At ff, 70 C the pass gate cannot rise above vsp, so the pass device stays on and the
-* source caps the p half at 20 nA, where it works as a tailed pair.
-xmrp rgp y vsp y sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xirp rgp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmpp vsp rgfp lim rgfp sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xlim lim vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 as=1.856 ad=1.856 ps=13.38 pd=13.38
-xcrp rgfp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* p rail regulator, folded as the n one
+* At ff, 70 C the p dtmos conducts about 2.7 nA per 10 um at zero gate voltage, so with the feed
+* alone the p rail settles below y and the replica's drain runs out of room. The leakage of a
+* zero-biased p dtmos, mirrored into rdp, adds to the replica's current at fast only and keeps
+* its source above y. The pass device is long because at fast its gate can rise only to within
+* about 40 mV of vdd.
+xmrp rdp y vsp y sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xirp rdp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 as=0.696 ad=0.696 ps=5.38 pd=5.38
+xlkp lk vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xlkd lk lk vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlkm rdp lk vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcgp rgp vbn rdp vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xisp_r rgp vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmpp vsp rgfp vdd rgfp sky130_fd_pr__pfet_01v8_lvt w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xcrp rgp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * n pair loads, level-shifted pmos mirrors
 * The mirror gate is driven from the drain through an nmos follower, so the drain sits the
-* follower's vgs above a plain diode: about 0.17 V at ss, 0 C, where m1n needs the headroom
-* with y at vcm + 105 mV, and a few tens of mV at ff, 70 C.
-xm3n bn gbn vdd gbn sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xmdn vdd bn gbn bn sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xisn gbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm4n a gbn vdd gbn sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xm3nr bnr gbnr vdd gbnr sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xmdnr vdd bnr gbnr bnr sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xisnr gbnr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm4nr k gbnr vdd gbnr sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+* follower's vgs above a plain diode and m1n keeps its headroom with y at vcm + 105 mV. The
+* short mirror devices and the wide follower keep the mirror input itself out of its linear
+* region at ff, 70 C. m3n also carries the p half's y-side current from m4pr.
+xm3n bn gbn vdd gbn sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmdn vdd bn gbn bn sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xisn gbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm4n a gbn vdd gbn sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xm3nr bnr gbnr vdd gbnr sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmdnr vdd bnr gbnr bnr sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xisnr gbnr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm4nr k gbnr vdd gbnr sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmk k k vss k sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xmkm a k vss k sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * p pair loads, nmos diodes and mirrors
-xm3p bp bp vss bp sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xm4p a bp vss bp sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xm3pr bpr bpr vss bpr sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xm4pr h bpr vss bpr sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xmh h h vdd h sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xmhm a h vdd h sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+* m4pr returns the p half's y-side current through the n half's x-side mirror, so every mirror
+* output into a sits near the voltage of its input.
+xm3p bp bp vss bp sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm4p a bp vss bp sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm3pr bpr bpr vss bpr sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm4pr bn bpr vss bpr sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* twins of the output mirrors, into z
+* Their net current is the pair's output into a, which is the miller capacitor's current, so z
+* gets back what the x stage carries for the compensation.
+xm4nz z gbn vdd gbn sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmkmz z k vss k sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm4pz z bp vss bp sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * output stages, m6 and m8 on a, m5 and m7 on the battery node g5
 * m5 keeps w/l = 4 because at ff, 70 C its gate must stay more than 0.1 V below vdd at the
 * quiescent current. The areas are a compromise between the z-to-x match and the load on a:
 * with the input conveyor's x left open by its current source, the output pole is set by the
 * capacitance of a and x. m5 loads a only through cs, so it can be the larger.
-* The z stage is 0.97 of the x stage. At f0 the x stage also carries the Miller capacitor's
-* current and vx/ro, which z does not, so a full-size z stage gave the channel 0.75 to 1.1 dB of
-* gain above 1/2, and 40 mismatch samples at slow reached -4.497 dB. 0.97 in each conveyor takes
-* about 0.5 dB off and centres the mismatch spread of both ranges between the gain limits.
 xm5 x g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xm6 x a vss a sky130_fd_pr__nfet_01v8_lvt w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58
-xm7 z g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=15.52 l=4 as=4.501 ad=4.501 ps=31.62 pd=31.62
-xm8 z a vss a sky130_fd_pr__nfet_01v8_lvt w=29.1 l=3 as=8.439 ad=8.439 ps=58.78 pd=58.78
+xm7 z g5 vdd g5 sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm8 z a vss a sky130_fd_pr__nfet_01v8_lvt w=30 l=3 as=8.7 ad=8.7 ps=60.58 pd=60.58
 
 * class-ab battery from a to g5
 * 20 Mohm carries the bias loop's current ip - in, and the same currents are returned at a
@@ -110,11 +128,12 @@ xcq7 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq8 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * x loop miller compensation with nulling resistor
-* 2.2 pF and about 1.7 Mohm: the input conveyor's x is open, so its output pole is set by the
-* capacitance of a (0.65 pF drawn, a quarter of it well junction) and x; 1.8 pF with 1.1 Mohm left
-* 38 deg at fast on the extracted cell. Two units, as the kit's MIM is at most 30 um a side.
+* 3.3 pF and about 1.7 Mohm: the input conveyor's x is open, so its output pole is set by the
+* capacitance of a and x. The boosted pair currents at fast raise the crossing, and 2.2 pF left
+* 45 deg there on the schematic. Three units, as the kit's MIM is at most 30 um a side.
 xcm1 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 xcm2 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xcm3 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={300*tcf}
 
 .ends ccii
