@@ -6,27 +6,29 @@
 .subckt ccii vdd vss y x xf z vbn vbp rgn rgfn rgp rgfp cq cqf tcf=1
 
 * n pair on rail vsn, dtmos in isolated p-wells
-* The n dtmos gate voltage follows the width, not the length, at ss, 0 C. 200 um at about 5 nA
-* leaves room for the p half to regulate as well between vcm - 60 mV and vcm + 30 mV at slow.
-xm1n bn xf vsn xf sky130_fd_pr__nfet_01v8_lvt w=200 l=1 as=58.0 ad=58.0 ps=400.58 pd=400.58
-xm2n bnr y vsn y sky130_fd_pr__nfet_01v8_lvt w=200 l=1 as=58.0 ad=58.0 ps=400.58 pd=400.58
+* At ss, 0 C the n dtmos gate voltage follows the width, not the length. 100 um at about 7 nA
+* and the p pair at about 7 nA in 150 um leave both rails about 30 mV of room at vcm at slow,
+* so both halves regulate between about vcm - 30 mV and vcm + 20 mV.
+xm1n bn xf vsn xf sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 as=29.0 ad=29.0 ps=200.58 pd=200.58
+xm2n bnr y vsn y sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 as=29.0 ad=29.0 ps=200.58 pd=200.58
 
 * n rail regulator, folded
-* The replica's drain rdn is held about 50 to 80 mV below vdd by the common-gate device, so the
-* replica keeps 4kT/q at ff, 70 C with y at vcm + 105 mV. The feed less the replica current flows
-* through it into rgn, where a sink takes a fixed part, and rgn drives the pass gate. xlkn adds
-* the zero-bias leakage of a p dtmos to the feed, which raises the n current at fast only.
-xmrn rdn y vsn y sky130_fd_pr__nfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* The common-gate device holds the replica's drain rdn about 130 mV below vdd, so the feed and
+* the replica both keep 4kT/q, the replica also at ff, 70 C with y at vcm + 105 mV. The feed less
+* the replica current flows through it into rgn, where a sink takes a seventh of the feed, and
+* rgn drives the pass gate. xlkn adds the zero-bias leakage of a p dtmos to the feed, which
+* raises the n current at fast only.
+xmrn rdn y vsn y sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xirn rdn vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=1.3 l=8 as=0.377 ad=0.377 ps=3.18 pd=3.18
-xlkn rdn vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xcgn rgn vbp rdn vbp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xisn_r rgn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlkn rdn vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
+xcgn rgn vbp rdn vbp sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xisn_r rgn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmpn vsn rgfn vss rgfn sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xcrn rgn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * p pair on rail vsp, dtmos in their own n-wells
-xm1p bp xf vsp xf sky130_fd_pr__pfet_01v8_lvt w=100 l=1 as=29.0 ad=29.0 ps=200.58 pd=200.58
-xm2p bpr y vsp y sky130_fd_pr__pfet_01v8_lvt w=100 l=1 as=29.0 ad=29.0 ps=200.58 pd=200.58
+xm1p bp xf vsp xf sky130_fd_pr__pfet_01v8_lvt w=150 l=1 as=43.5 ad=43.5 ps=300.58 pd=300.58
+xm2p bpr y vsp y sky130_fd_pr__pfet_01v8_lvt w=150 l=1 as=43.5 ad=43.5 ps=300.58 pd=300.58
 
 * p rail regulator, folded as the n one
 * At ff, 70 C the p dtmos conducts about 2.7 nA per 10 um at zero gate voltage, so with the feed
@@ -34,21 +36,21 @@ xm2p bpr y vsp y sky130_fd_pr__pfet_01v8_lvt w=100 l=1 as=29.0 ad=29.0 ps=200.58
 * zero-biased p dtmos, mirrored into rdp, adds to the replica's current at fast only and keeps
 * its source above y. The pass device is long because at fast its gate can rise only to within
 * about 40 mV of vdd.
-xmrp rdp y vsp y sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xirp rdp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 as=0.696 ad=0.696 ps=5.38 pd=5.38
+xmrp rdp y vsp y sky130_fd_pr__pfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xirp rdp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=2 as=0.319 ad=0.319 ps=2.78 pd=2.78
 xlkp lk vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xlkd lk lk vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlkm rdp lk vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcgp rgp vbn rdp vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xisp_r rgp vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xcgp rgp vbn rdp vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xisp_r rgp vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmpp vsp rgfp vdd rgfp sky130_fd_pr__pfet_01v8_lvt w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xcrp rgp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * n pair loads, level-shifted pmos mirrors
 * The mirror gate is driven from the drain through an nmos follower, so the drain sits the
 * follower's vgs above a plain diode and m1n keeps its headroom with y at vcm + 105 mV. The
-* short mirror devices and the wide follower keep the mirror input itself out of its linear
-* region at ff, 70 C. m3n also carries the p half's y-side current from m4pr.
+* narrow, long mirror devices and the wider follower keep the mirror input itself out of its
+* linear region at ff, 70 C. m3n also carries the p half's y-side current from m4pr.
 xm3n bn gbn vdd gbn sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmdn vdd bn gbn bn sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xisn gbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -62,11 +64,13 @@ xmkm a k vss k sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=1
 
 * p pair loads, nmos diodes and mirrors
 * m4pr returns the p half's y-side current through the n half's x-side mirror, so every mirror
-* output into a sits near the voltage of its input.
+* output into a sits near the voltage of its input. It is 2% wide to cancel the systematic gain
+* of the m3n mirror, which would otherwise leave the two halves 0.5 mV apart in offset and give
+* 1.5% of follower error at slow where the n half hands over.
 xm3p bp bp vss bp sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xm4p a bp vss bp sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xm3pr bpr bpr vss bpr sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm4pr bn bpr vss bpr sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm4pr bn bpr vss bpr sky130_fd_pr__nfet_01v8_lvt w=20.4 l=4 as=5.916 ad=5.916 ps=41.38 pd=41.38
 
 * twins of the output mirrors, into z
 * Their net current is the pair's output into a, which is the miller capacitor's current, so z
