@@ -65,11 +65,16 @@ test: extracted cosim
 clean:
 	rm -rf build spec
 
-.PHONY: f0-attempts crossings
+.PHONY: f0-attempts crossings channel-5k
 
 # the three recorded f0 attempts of doc/notes/rnet.rst on patched copies, about 4 minutes
 f0-attempts: extracted
 	tclsh variants/f0_attempts.tcl
+
+# ac_a and tran_a at tt, slow and fast on a copy with half the capacitor units (15.9 pF, the
+# bank's 5 kHz channel), about 6 minutes
+channel-5k: extracted
+	tclsh variants/channel_5k.tcl
 
 # ac_a and ac_b with 40 mismatch samples at the crossed corners, about 3 minutes
 crossings: extracted

@@ -173,13 +173,17 @@ foreach level 0 1
 
     * A conveyor whose rails both fail to regulate has no loop that holds its pair current,
     * so its rail rows get a figure that fails them.
-    foreach conveyor 1 2
-      if $held{$conveyor} = 0
-        echo "error: neither rail regulator of conveyor $conveyor regulates in this case"
-        let pmr{$conveyor}_deg = 0
-        let pmp{$conveyor}_deg = 0
-        print pmr{$conveyor}_deg pmp{$conveyor}_deg
-      end
+    if $held1 = 0
+      echo "error: neither rail regulator of conveyor 1 regulates in this case"
+      let pmr1_deg = 0
+      let pmp1_deg = 0
+      print pmr1_deg pmp1_deg
+    end
+    if $held2 = 0
+      echo "error: neither rail regulator of conveyor 2 regulates in this case"
+      let pmr2_deg = 0
+      let pmp2_deg = 0
+      print pmr2_deg pmp2_deg
     end
   end
 end
