@@ -20,11 +20,14 @@ xm2n bnr y vsn y sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 as=29.0 ad=29.0 ps=200.
 * raises the n current at fast only.
 xmrn rdn y vsn y sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xirn rdn vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=1.3 l=8 as=0.377 ad=0.377 ps=3.18 pd=3.18
-xlkn rdn vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
+xlkn rdn vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xcgn rgn vbp rdn vbp sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xisn_r rgn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmpn vsn rgfn vss rgfn sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xcrn rgn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* The integrating capacitance is mostly the pass gate's own. A larger capacitor slows the
+* recovery of a rail that has run out of regulation for part of a signal cycle, which raised the
+* THD at slow from 4.8% to 6.5% with 0.45 pF.
+xcrn rgn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * p pair on rail vsp, dtmos in their own n-wells
 xm1p bp xf vsp xf sky130_fd_pr__pfet_01v8_lvt w=150 l=1 as=43.5 ad=43.5 ps=300.58 pd=300.58
@@ -44,7 +47,7 @@ xlkm rdp lk vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 
 xcgp rgp vbn rdp vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xisp_r rgp vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmpp vsp rgfp vdd rgfp sky130_fd_pr__pfet_01v8_lvt w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xcrp rgp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcrp rgp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * n pair loads, level-shifted pmos mirrors
 * The mirror gate is driven from the drain through an nmos follower, so the drain sits the
@@ -132,12 +135,13 @@ xcq7 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq8 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * x loop miller compensation with nulling resistor
-* 3.3 pF and about 1.7 Mohm: the input conveyor's x is open, so its output pole is set by the
-* capacitance of a and x. The boosted pair currents at fast raise the crossing, and 2.2 pF left
-* 45 deg there on the schematic. Three units, as the kit's MIM is at most 30 um a side.
-xcm1 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-xcm2 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-xcm3 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+* 2.75 pF and about 1.6 Mohm: the input conveyor's x is open, so its output pole is set by the
+* capacitance of a and x. The larger pair currents at fast raise the crossing, and 2.2 pF left
+* 48 deg there on the schematic. More capacitance costs loop gain at f0 at slow, where the
+* follower's error at the handovers sets the THD: 3.3 pF gave 4.8% in range A.
+xcm1 a cmz sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcm2 a cmz sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcm3 a cmz sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={300*tcf}
 
 .ends ccii
