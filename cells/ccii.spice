@@ -24,10 +24,10 @@ xlkn rdn vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.5
 xcgn rgn vbp rdn vbp sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xisn_r rgn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmpn vsn rgfn vss rgfn sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* The integrating capacitance is mostly the pass gate's own. A larger capacitor slows the
+* The n integrating capacitor is small: a larger one slows the
 * recovery of a rail that has run out of regulation for part of a signal cycle, which raised the
 * THD at slow from 4.8% to 6.5% with 0.45 pF.
-xcrn rgn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcrn rgn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * p pair on rail vsp, dtmos in their own n-wells
 xm1p bp xf vsp xf sky130_fd_pr__pfet_01v8_lvt w=150 l=1 as=43.5 ad=43.5 ps=300.58 pd=300.58
