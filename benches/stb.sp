@@ -158,11 +158,15 @@ foreach level 0 1
           quit 1
         end
         let pm{$loop}_deg = 180 + phase_u
-        if $loop_is_rail1 = 0 or $loop_is_rail1p = 0
-          set held1 = 1
-        end
-        if $loop_is_rail2 = 0 or $loop_is_rail2p = 0
-          set held2 = 1
+        * A rail counts as holding its pair only with a loop gain above 5 at 10 Hz, so that the
+        * residue of an integrator wound up against its limit does not count.
+        if loop_mag[0] > 5
+          if $loop_is_rail1 = 0 or $loop_is_rail1p = 0
+            set held1 = 1
+          end
+          if $loop_is_rail2 = 0 or $loop_is_rail2p = 0
+            set held2 = 1
+          end
         end
         let ugf{$loop}_khz = fu/1000
         print pm{$loop}_deg ugf{$loop}_khz
@@ -174,13 +178,13 @@ foreach level 0 1
     * A conveyor whose rails both fail to regulate has no loop that holds its pair current,
     * so its rail rows get a figure that fails them.
     if $held1 = 0
-      echo "error: neither rail regulator of conveyor 1 regulates in this case"
+      echo "note: neither rail regulator of conveyor 1 regulates in this case, so its rail rows read 0"
       let pmr1_deg = 0
       let pmp1_deg = 0
       print pmr1_deg pmp1_deg
     end
     if $held2 = 0
-      echo "error: neither rail regulator of conveyor 2 regulates in this case"
+      echo "note: neither rail regulator of conveyor 2 regulates in this case, so its rail rows read 0"
       let pmr2_deg = 0
       let pmp2_deg = 0
       print pmr2_deg pmp2_deg
