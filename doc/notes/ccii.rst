@@ -6,11 +6,13 @@ Design
 
 ``ccii`` is a second-generation current conveyor built from DTMOS devices. Its input stage is a
 pair of pseudo-differential pairs, one NMOS and one PMOS, whose currents are summed in current mode
-into one high-impedance node ``a``. Its output stage is class AB: m6 (NMOS) is driven from ``a``
-directly and m5 (PMOS) through a floating battery from ``a`` to ``g5``, so both devices move
-together in voltage and in antiphase in current. The z stage (m7, m8) repeats the x stage on the
-same two gates, so the current out of ``z`` equals the current into ``x``. A Miller capacitor with
-a nulling resistor from ``a`` to ``x`` closes the x loop, whose DC path runs through m6.
+into one high-impedance node ``a``. Each pair has its source rail regulated by a replica of its
+y-side device, so that the rail follows ``y`` and the pair works as a tailed pair. Its output stage
+is class AB: m6 (NMOS) is driven from ``a`` directly and m5 (PMOS) through a floating battery from
+``a`` to ``g5``. The z stage (m7, m8) is the same size as the x stage and sits on the same two
+gates. A Miller capacitor with a nulling resistor from ``a`` to ``x`` closes the x loop, and twin
+outputs of the input stage's mirrors return the Miller current to ``z``, so the current out of
+``z`` equals the current into ``x`` from outside.
 
 +-------+-----------------------------------------------------------------+
 | port  | function                                                        |
@@ -31,11 +33,11 @@ a nulling resistor from ``a`` to ``x`` closes the x loop, whose DC path runs thr
 +-------+-----------------------------------------------------------------+
 | vbp   | gate line of the tree's PMOS unit source                        |
 +-------+-----------------------------------------------------------------+
-| rgn   | drain of the n rail replica                                     |
+| rgn   | integrating node of the n rail regulator                        |
 +-------+-----------------------------------------------------------------+
 | rgfn  | gate of the n rail pass device; tied to rgn                     |
 +-------+-----------------------------------------------------------------+
-| rgp   | drain of the p rail replica                                     |
+| rgp   | integrating node of the p rail regulator                        |
 +-------+-----------------------------------------------------------------+
 | rgfp  | gate of the p rail pass device; tied to rgp                     |
 +-------+-----------------------------------------------------------------+
@@ -44,80 +46,64 @@ a nulling resistor from ``a`` to ``x`` closes the x loop, whose DC path runs thr
 | cqf   | gates of the battery sinks; tied to cq                          |
 +-------+-----------------------------------------------------------------+
 
-The paired pins exist so that the stability bench can open each loop. The top cell ties them.
+The paired pins exist so that the stability testbench can open each loop. The top cell ties them.
 
 Input stage
 -----------
 
-Each pair (m1n and m2n, m1p and m2p) has no tail. Its source rail is regulated by a replica of
-the y-side device, a fifth of its width, whose gate is on ``y`` and whose current comes from the
-tree. When the replica carries more than its feed, its drain moves and the pass device corrects
-the rail, so each pair half carries five times the feed (about 8 nA) wherever the rail can follow
-``y``. The rail follows ``y``, so the pair current does not move with the output conveyor's
-signal at P.
+Each half is a pseudo-differential pair (m1n and m2n, m1p and m2p) with no tail. Its source rail
+(``vsn``, ``vsp``) is regulated by a fifth-size replica of the y-side device, whose gate is on
+``y``. Where the rail follows ``y``, the y-side current is fixed and the x-side current must match
+it, so the follower gain is set by the loop. Where a rail cannot follow, its half's current moves
+with ``y`` and the balance at ``a`` shifts between the two halves. The follower then errs by the
+offset difference of the halves over the distance in which the shares change, about n·Ut, and by
+any other current into ``a`` over the pair current.
 
-Neither half covers the whole swing of P at slow (ss, 0.45 V, 0 C). The NMOS half needs its
-gate about 0.2 V above ground and starves below vcm, and the PMOS half needs its rail one
-source-gate voltage above ``y`` and starves above vcm. Each half's two devices starve together,
-so a starved half adds no offset. The summed current of the two x-side devices, which sets the
-input transconductance, is shown below over the swing (operating points of one conveyor with the
-output conveyor's loads, scratch deck, not committed). At tt and fast both halves conduct at vcm.
+At slow (ss, 0.45 V, 0 C) the two gate voltages have to fit under 0.45 V together with the pass
+devices. A DC sweep of single DTMOS devices at ss, 0 C (scratch deck, 10 um wide, 0.1 V across)
+gives the n device 0.204 V at 1 nA per 10 um at every length from 0.5 to 2 um, so only width
+lowers it, and the p device 0.258 V at L = 2 um and 0.228 V at L = 1 um. At ff, 70 C the same p
+device conducts 0.98 (L = 2) and 2.7 nA (L = 1) per 10 um with no gate voltage. The pairs are
+therefore wide and at low density: m1n and m2n 100/0.5 at about 7 nA, m1p and m2p 150/1 at about
+7 nA. At slow with ``y`` at vcm the n rail sits 34 mV above ground and the p rail 27 mV below vdd,
+so both regulate there, and from about vcm - 30 mV to vcm + 20 mV together. Below that band the
+n half hands over to the p half, above it the p half to the n half.
 
-.. list-table::
-   :header-rows: 1
+A handover can only be made harmless by equal offsets in the two halves. The n half's x-side
+current and the p half's y-side current reach ``a`` through the level-shifted mirror m3n/m4n (m4pr
+returns into ``bn``), the n half's y-side current through m3nr/m4nr and mk/mkm, and the p half's
+x-side current through m3p/m4p. Every mirror output into ``a`` thus sits near the voltage of its
+input. The systematic gain of the m3n mirror left the halves 0.5 mV apart and gave 1.5% of
+follower error at slow in the handover below vcm; m4pr is 2% wider than its diode to cancel it.
 
-   * - y - vcm, mV
-     - -105
-     - -60
-     - -30
-     - 0
-     - +30
-     - +105
-   * - slow: m1n + m1p, nA
-     - 6.2
-     - 6.3
-     - 7.2
-     - 9.6
-     - 8.8
-     - 8.3
-   * - slow: x - y, mV
-     - 3.8
-     - 2.9
-     - 1.3
-     - 0.1
-     - -0.2
-     - -0.3
-   * - tt: m1n + m1p, nA
-     - 12.2
-     - 17.8
-     - 18.0
-     - 17.9
-     - 17.6
-     - 12.7
-   * - fast: m1n + m1p, nA
-     - 18.6
-     - 19.5
-     - 19.8
-     - 20.0
-     - 20.5
-     - 28.4
+The n pair's loads are level-shifted mirrors: an NMOS follower (mdn) from the drain drives the
+mirror gate, so the drain sits the follower's gate-source voltage above a plain diode and m1n keeps
+its headroom with ``y`` at vcm + 105 mV. m3n is narrow and long (1/4) and mdn wide (5/1), so m3n
+also keeps its own drain voltage at ff, 70 C, where the PMOS threshold is the lower one.
 
-The handover at slow lies between vcm - 60 mV and vcm, where neither half is fully on but their
-sum does not dip below the value at the ends, and x - y moves by 3.8 mV across it.
+Rail regulators
+---------------
 
-The NMOS pair's drains must stay 4kT/q above its rail with ``y`` at vcm + 105 mV at slow, where a
-plain PMOS diode would leave them 85 mV. Its loads are therefore level-shifted mirrors: an NMOS
-follower from the drain drives the mirror gate, so the drain sits the follower's gate-source
-voltage above a plain diode. The shift is 0.17 V at slow, where it is needed, and a few tens of
-millivolts at fast, where the PMOS diode voltage is itself small.
+Each regulator compares its replica's current with a feed from the tree in a folded stage. For the
+n rail, the feed xirn (1.6 nA at slow) enters the replica's drain ``rdn``, and the feed less the
+replica current flows through the common-gate PMOS xcgn into the integrating node ``rgn``, where
+the sink xisn_r takes 0.21 nA. The replica current is the difference, 1.4 nA at slow, a ratio of
+tree currents. ``rgn`` drives the pass gate of mpn. The common-gate device is at lower density than
+the tree's unit, so ``rdn`` sits about 130 mV below vdd: the feed and the replica both keep
+4kT/q, the replica also at ff, 70 C with ``y`` at vcm + 105 mV, which a replica whose drain is
+the pass gate could not do. The p regulator is folded the same way with the NMOS common-gate
+device xcgp, the feed sink xirp and the source xisp_r, and its pass device mpp is 40/4 so that at
+ff, 70 C, with its gate within about 40 mV of vdd, it can turn off.
 
-The four pair currents reach ``a`` through mirrors: m4n sources I(m1n), m4p sinks I(m1p), and
-the y-side currents return through two mirrors each (m4nr, mk, mkm and m4pr, mh, mhm). The
-x-side paths have one mirror each, so the x loop sees one mirror pole per half.
+Two zero-biased p DTMOS devices raise the currents at fast only, where p DTMOS leakage is large
+and tracks the corner. xlkp (10/1) is mirrored into ``rdp``, so the p replica carries its
+leakage on top of the feed and its source stays near ``y``. xlkn (5/1) adds to the n feed. At tt and
+slow their leakage is below 0.1 nA.
 
-At fast, the PMOS replica's drain cannot rise above its rail, so the pass device cannot be
-turned off. The PMOS rail is therefore fed through a 20 nA source from the tree, which caps the
-PMOS half where its regulator cannot act. There the PMOS half works as a tailed pair.
+The integrating capacitors are small (7 um and 3 um MIM units, the pass gate adds its own).
+A rail that runs out of regulation for part of a signal period winds its integrator up to the
+limit, and the recovery is a slew on the sink or source current; with 0.45 pF it took most of a
+period at slow, which raised the THD of range A to 6.5%.
 
 Output stage and class-AB bias
 ------------------------------
@@ -141,13 +127,72 @@ The output devices are sized for the z-to-x match against the load on ``a``. m5 
 through the battery capacitor, so it is the larger. Its width-to-length ratio is set by fast,
 where its gate must stay more than 0.1 V below vdd at the quiescent current.
 
+Compensation and z stage
+------------------------
+
+The Miller capacitor is 2.75 pF (three 21.5 um units) with a 300 um res_xhigh_po nulling resistor
+(about 1.6 Mohm). The input conveyor's x is left open by its current source, so its output pole is
+set by the capacitance of ``a`` and ``x``, and the larger pair currents at fast raise its crossing.
+2.2 pF left 48 deg at fast on the schematic. More capacitance lowers the loop gain at f0 at slow,
+where the follower's error in the handovers sets the THD: 3.3 pF gave 4.8% in range A at slow.
+
+By KCL at ``x``, the x stage carries the current into ``x`` from outside plus the current that
+flows from ``a`` through the Miller capacitor. By KCL at ``a``, the net output current of the input
+stage's mirrors equals that Miller current plus the current that charges ``a`` and ``g5``. Twins
+of the three mirror outputs into ``a`` (m4nz, mkmz, m4pz, the same sizes) send the same net current
+into ``z``, and m7 and m8 are the size of m5 and m6, so the current out of ``z`` is the current into
+``x`` from outside, less only the small charging current of ``a`` and ``g5``. The twins also add
+their own mismatch and offset to ``z`` and lower its output resistance.
+
+Variant for the bank's 5 kHz channel
+------------------------------------
+
+The bank's fourth channel has half the capacitance (15.9 pF, ten units a capacitor). It is run on a
+copy of the project with ``variants/capbank_half_units.patch`` by ``make channel-5k``
+(``tclsh variants/channel_5k.tcl``, add ``--schematic`` to run without the extracted conveyor),
+which runs ``ac_a`` and ``tran_a`` at tt, slow and fast. The formula is taken from the patched bank's
+own capacitors, as in ``ac_a``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``tclsh variants/channel_5k.tcl --schematic``)
+     - tt
+     - slow
+     - fast
+     - limit
+   * - f0, Hz (``ac_a``)
+     - 4805
+     - 3459
+     - 7380
+     -
+   * - f0 against the formula, % (``ac_a``)
+     - -2.57
+     - -2.89
+     - +1.85
+     - 10 at tt
+   * - peak gain, dB (``ac_a``)
+     - -6.08
+     - -6.35
+     - -6.34
+     - -6 +- 1.5
+   * - THD at 100 nA pp, % (``tran_a``)
+     - 1.74
+     - 5.92
+     - 2.37
+     - 5
+
+The previous conveyor read f0 10.4% above its formula at tt, -4.49 dB at tt, -4.21 dB at fast and
+6.78% THD at slow on this variant. THD at slow is not met: the follower's handovers at slow lie
+inside the swing of P, and at 3.5 kHz the x loop has half the gain it has at f0 of range A.
+
 Figures
 -------
 
-The figures below come from ``signoff sim signoff/pocalis.toml BENCH --corner CORNER --samples 0``
-on the extracted conveyor (``make extracted``), and from ``signoff sim records/records.toml ccii_ab
---corner CORNER --schematic``, which probes the output devices by name and so needs the schematic.
-``ccii_op`` gives each figure at y = vcm and vcm +- 105 mV.
+The figures below come from ``signoff sim signoff/pocalis.toml BENCH --corner CORNER --samples 0
+--schematic`` on the netlist of this note; the redrawn layout was not available, so none is from
+the extracted conveyor. ``ccii_op`` steps ``y`` over vcm +- 105 mV in 15 mV steps and gives the
+range over the steps.
 
 .. list-table::
    :header-rows: 1
@@ -156,91 +201,148 @@ on the extracted conveyor (``make extracted``), and from ``signoff sim records/r
      - tt
      - slow
      - fast
-   * - quiescent current of m5 and m6, both conveyors, nA (ccii_ab, schematic)
-     - 24.9
-     - 25.2
-     - 24.9 to 25.0
-   * - input conveyor over the 100 nA pp sine at f0: m5 / m6, nA (ccii_ab, schematic)
-     - 13.2 to 56.8 / 6.6 to 63.4
-     - 14.0 to 55.5 / 4.7 to 64.4
-     - 13.5 to 57.1 / 7.0 to 63.6
-   * - output conveyor over the same sine: m5 / m6, nA (ccii_ab, schematic)
-     - 17.3 to 38.5 / 12.5 to 43.2
-     - 18.8 to 36.1 / 12.4 to 41.5
-     - 17.8 to 37.9 / 13.2 to 42.0
+   * - follower error at 10 Hz, largest over the steps, % (ccii_op follow_err_pct)
+     - 0.22
+     - 0.54
+     - 0.89
+   * - rail tracking at 10 Hz, the better rail, smallest over the steps (ccii_op track_min)
+     - 0.972
+     - 0.982
+     - 0.974
+   * - replica drain-source voltage less 4kT/q, smallest, mV (ccii_op replica_margin_mv)
+     - +42.5
+     - +89.7
+     - -32.7
    * - x - y, mV (ccii_op)
-     - -1.6 to -1.4
-     - -0.2 to 4.2
-     - -13.0 to -6.2
+     - -1.14 to -1.01
+     - 0.15 to 0.44
+     - -3.74 to -2.85
    * - x resistance at 1 kHz, kohm (ccii_op)
-     - 46 to 70
-     - 76 to 150
-     - 58 to 143
-   * - output resistance of the x stage, Mohm (ccii_op)
-     - 51 to 83
-     - 37 to 75
-     - 67 to 97
-   * - output resistance of the z stage, Mohm (ccii_op)
-     - 88 to 90
-     - 78 to 80
-     - 100 to 102
+     - 42 to 52
+     - 57 to 115
+     - 32 to 60
+   * - output resistance of the x stage / z node, Mohm (ccii_op)
+     - 56 to 91 / 57 to 59
+     - 41 to 81 / 52 to 65
+     - 73 to 104 / 39 to 49
    * - current gain at 1 kHz (ccii_op)
-     - 0.969 to 0.990
-     - 0.968 to 0.995
-     - 0.964 to 0.985
+     - 0.986 to 1.004
+     - 0.977 to 1.004
+     - 0.965 to 0.985
    * - capacitance at y, two conveyors, pF (ccii_op)
-     - 0.68 to 1.24
-     - 0.80 to 1.01
-     - 0.76 to 1.05
+     - 0.39 to 0.45
+     - 0.44 to 1.09
+     - 0.34 to 0.39
+   * - supply current of one conveyor, nA (ccii_op iq_na)
+     - 261 to 271
+     - 255 to 290
+     - 278 to 352
    * - smallest pair drain-source voltage, mV (ccii_op)
-     - 56
-     - 96
-     - 16
+     - 47
+     - 92.8
+     - 12.2
    * - x-loop margin, input / output conveyor, deg (stb)
-     - 59.2 / 89.8
-     - 77.3 / 93.0
-     - 54.6 / 79.8
+     - 87.8 / 93.6
+     - 88.8 / 91.9
+     - 59.8 / 89.2
+   * - n rail / p rail regulator margin, input / output conveyor, deg (stb)
+     - 61.9 / 60.9, 69.6 / 64.7
+     - 69.4 / 60.1, 78.5 / 67.6
+     - 70.6 / 69.8, 70.1 / 59.1
 
-The pair drain-source figure is the smallest over the three levels of ``y``. At fast it is the
-PMOS half at vcm - 105 mV, which then conducts in its linear region while the NMOS half carries
-the signal.
+The channel on the same netlist (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - range A f0, Hz / against the formula, % (ac_a)
+     - 2502 / 0.50
+     - 1802 / 0.23
+     - 3721 / 1.69
+   * - range B f0, Hz / against the formula, % (ac_b)
+     - 1269 / 0.95
+     - 914 / 0.75
+     - 1867 / 1.08
+   * - peak gain, range A / B, dB (ac_a, ac_b)
+     - -6.10 / -6.15
+     - -6.30 / -6.34
+     - -6.48 / -6.55
+   * - THD at 100 nA pp, range A / B, % (tran_a, tran_b)
+     - 0.66 / 0.28
+     - 4.46 / 1.90
+     - 0.89 / 0.32
+
+With 40 mismatch samples at slow (``--samples 40``, schematic) range A reads 1781 to 1821 Hz and
+-6.92 to -5.85 dB, range B 907 to 924 Hz and -6.97 to -5.89 dB. Reruns of sample decks with probes
+show the output conveyor's x2/P at 1.8 kHz between 0.992 and 0.996 in every sample examined, so the
+follower no longer spreads the gain. The spread comes from the current gain of both conveyors: m7
+against m5 and m8 against m6 (64 and 90 um2) in subthreshold, about 3% of current per mV of
+threshold mismatch.
 
 Known limits
 ------------
 
-The Miller capacitor's current at the output conveyor's x node is conveyed to ``z`` together
-with the current in R2. It is jwCm times the swing of x2, which follows P. The x stage also
-carries vx/ro, which the z stage, at the load's voltage, does not. Together they made the current
-out of ``z`` about 13% larger than the current in R2 at f0 in range A at slow (scratch rerun of the
-``ac_a`` deck), and the channel's gain 0.75 to 1.1 dB above 1/2 with a full-size z stage. A
-Miller capacitor must draw its current from x, so this term can only be made smaller. The z stage
-is therefore drawn at 0.97 of the x stage, which takes about 0.5 dB off the channel, and the
-conveyor's current gain at 1 kHz is 0.964 to 0.995 against the plan's 1% (stretch row
-``ccii_alpha``). The capacitor is 2.2 pF because the input conveyor's x is left open by its
-current source: there the output pole is set by the capacitance of ``a`` and ``x``, and less
-compensation loses the margin at fast.
+The p replica does not keep 4kT/q at fast with ``y`` at or below vcm - 75 mV: 85.5 mV at vcm -
+105 mV against 118 mV. At ff, 70 C the p DTMOS leaks so much that its source settles about 20 mV
+below ``y``, and the feed sink under ``rdp`` needs about 2.5 Ut. A larger leakage boost (xlkp of 20
+or 30 um) gave 103 and 114 mV but took the input conveyor's x-loop margin at fast to 37 and 24 deg
+on the schematic. The n half regulates over the whole range at fast, so the follower error there is
+0.89% at most.
 
-The x resistance at 1 kHz is 46 to 150 kohm against the plan's 2 kohm. The plan set 2 kohm so
-that a pair current swinging fifteen times with P would keep Rx below 25 kohm. Here the pair
-current follows the replica, not P, so the figure that matters is Rx against R2: 2 to 7% of R2,
-which the f0 and gain rows include.
+The mismatch rows at slow hold, but the lowest sample sits 0.53 dB (range B) and 0.58 dB (range A)
+from -7.5 dB, not 1 dB. The spread is that of the z-to-x current match in subthreshold. Output
+devices of twice the area gave 53 deg and of four times the area 40 deg of x-loop margin at fast on
+the schematic, so they were not adopted.
 
-The capacitance at ``y`` is 0.34 to 0.62 pF a conveyor against 0.3 pF, mostly the wells of the
-two y-side pair devices and their replicas. It adds 1 to 2% to C1.
+The nominal gain sits 0.08 to 0.53 dB below -6.02 dB. The z node's output resistance (39 to 65
+Mohm with the twins) shunts R1 in the input conveyor, and the x resistance adds to R2 in the output
+conveyor.
 
-The channel's gain spreads by about 1.4 dB over 40 mismatch samples at slow. Scratch reruns of
-the sample decks of ``ac_a`` and ``ac_b`` at slow, with a trial z stage of 0.96, show where: the
-output conveyor's voltage gain from P to x2 was 0.978 in the nominal run, 1.062 in the range A
-sample with the highest gain and 0.889 in the range B sample with the lowest, while the current
-out of ``z`` against the current in R2 moved by 3% or less. Where a pair's
-rail regulator is out of regulation, which happens near mid-rail at slow, the y-side device's
-current follows y and its difference with the x side is formed through the load mirrors: one
-mirror on the x side and two on the y side, of 5 to 10 um2 each. A mismatch of those mirrors then
-scales the follower's gain. Larger mirrors would lower their pole, which the x loop cannot spare
-at fast; this has not been tried in a run.
+THD at slow in range A is 4.46% against 5% on the schematic, and the 5 kHz variant misses at
+5.92%. Both come from the handovers of the two halves, which lie inside the swing of P at slow, and
+from the limited loop gain at f0.
+
+The p pair has 12 mV across it at fast with ``y`` at vcm - 105 mV, where it conducts in its linear
+region with its source below its gate. The n half carries the signal there.
+
+The capacitance at ``y`` is 0.17 to 0.55 pF a conveyor on the schematic, more than the 0.3 pF budget
+in the handover band at slow, and the well junctions of the wide pairs add to it in the layout.
 
 Design failures met
 -------------------
+
+The first repair kept the bank of the previous conveyor and widened the n pair. Both rails then
+regulated at slow between vcm - 45 and vcm - 15 mV, but the follower error rose to 5.2% below it:
+the n half still carried a third of the current where its rail stopped, and the level-shifted n
+mirror, whose input sat 30 mV from vdd at low current, gave a mirror gain of 1.7. At fast the
+same mirror's input fell into its linear region at any current (mirror gains of 6 to 9), which put
+x 15 mV below y and gave x/y up to 1.11. A denser m3n (1/4) and a wider follower fixed both.
+
+The p half's y-side current once returned to ``a`` through an NMOS and then a PMOS mirror (node
+``h``). The NMOS mirror's output sat 0.33 V above its input, and at L = 1 um its gain was 1.37 at
+fast. m4pr now returns into ``bn``.
+
+The 20/1 p pass device passed 7.6 nA at fast with 3 mV of gate drive, all that the p half drew,
+so the p rail was set by leakage. mpp is 40/4.
+
+The first common-gate devices were sized for fast and left both feeds in their linear region at
+slow, with 25 mV and 14 mV across them, so each replica current was the difference of a triode
+current and a sink in a ratio of about 2. Forty samples at slow then missed f0 (14 below 1750 Hz)
+and gain (-7.89 dB): in single samples a half switched off at vcm. The feeds now keep their
+saturation at slow and the sinks take a seventh of the feed.
+
+The integrating capacitors of 0.45 pF held each rail's integrator wound up for most of a period at
+slow once the rail had left regulation, and the follower's error then swung from +13 to -14 mV over
+the period (6.5% THD in range A). 7 um and 3 um units give 4.46%.
+
+The first ``stb`` flag for a held rail read a variable whose name was built in braces, which
+ngspice expands before the braces, and the run stopped at every corner. Two named flags replace it,
+and a rail counts as held only with a loop gain above 5 at 10 Hz. A message starting with "error"
+also voids the run in signoff, so the case without a held rail prints a note and 0 deg.
 
 The first cut sensed only the output conveyor's loads. With the input conveyor's own load, a
 current source of 100 Mohm and 1 pF on x, the x loop had 18 deg at tt: the open x makes the output
@@ -253,9 +355,10 @@ Magic's wiring and well capacitance took about 8 deg and the added well junction
 spread over ``a``, ``xf``, ``y`` and the mirror nodes, with no single node to blame: removing the
 junctions of m6 and m8 alone gave back 1.6 deg. Scratch runs of loop 1 at fast on the extracted
 netlist gave 45.4 deg with the capacitor at 2.2 pF, 46.1 deg with 0.8 Mohm more nulling resistor,
-and 53.4 deg with both, while 3 Mohm more resistor fell to 23 deg and no resistor to 14 deg. The
-capacitor is now two 23.5 um units (2.2 pF) and the resistor 300 um, which gives 54.4 deg at fast
-and 59.1 deg at tt on the extracted cell (``stb``).
+and 53.4 deg with both, while 3 Mohm more resistor fell to 23 deg and no resistor to 14 deg. That
+conveyor took two 23.5 um units (2.2 pF) and a 300 um resistor, 54.4 deg at fast and 59.1 deg at
+tt on the extracted cell (``stb``). The same loss of about 14 deg at fast is to be expected from
+the layout of the present conveyor.
 
 The first bias loop charged ``cq`` from 1 nA into 3 pF, so at slow the output stage stayed off for
 2 ms after power-up. Tying the capacitor to vdd makes ``cq`` start high.
@@ -266,8 +369,10 @@ mismatch samples from 3 to 36 nA with 10 to 20 um2 battery devices. The battery 
 different length from m6r moved the quiescent current by a factor of two, so m6s keeps m6r's
 length.
 
-At fast the PMOS pass device could not be turned off, and the PMOS half drew 390 nA with ``y``
-at vcm - 105 mV. The 20 nA source in series caps it.
+In the previous conveyor, whose replica drain was the pass gate, the PMOS pass device could not
+be turned off at fast, and the PMOS half drew 390 nA with ``y`` at vcm - 105 mV until a 20 nA
+source was put in series. The folded regulator drives the pass gate from its own node, and the
+source is gone.
 
 The power-up transient once settled on a false state drawing milliamps. The bias tree's link from
 ``iref`` to ``vbn`` was a 1 um res_xhigh_po, whose body model turns negative with a few volts
