@@ -375,3 +375,56 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - Not filtered in the block. The datasheet asks for a request free of such pulses and a
        reset released synchronously to ``clk``.
      - ``logic`` (pulse cases, reset during a change)
+   * - K1
+     - At slow, with y between vcm - 60 mV and vcm, neither rail regulator followed y, each half
+       was a tail-less pair, and x/y read 0.937 at vcm - 30 mV. A 5% error in one y-side mirror
+       device moved x/y by 1.9%, which set the spread of the mismatch rows.
+     - blocks the follower requirement; risks mc_gain
+     - Lower-density pairs (n 100/0.5, p 150/1 at about 7 nA) leave both rails room at vcm at slow,
+       and every mirror output into ``a`` sits near its input's voltage, with the p return mirror
+       2% wide to equalise the two halves' offsets. Largest |x/y - 1| at 10 Hz over vcm +- 105 mV:
+       0.22 / 0.54 / 0.89% at tt / slow / fast (schematic). In mismatch samples at slow x2/P stays
+       between 0.992 and 0.996, but the lowest gain sample keeps only 0.53 dB from -7.5 dB
+       (z-to-x match of the output devices; listed).
+     - ccii_follow (``ccii_op`` follow_err_pct, track_min); mc_gain_a, mc_gain_b
+   * - L1
+     - At 8 nA per 50/2 side the two DTMOS gate voltages add to 0.484 V at ss, 0 C against
+       0.45 V, so the halves cannot overlap at slow.
+     - blocks K1 as first written
+     - The n gate voltage at ss follows width only, the p gate voltage drops 30 mV per halving of
+       length (scratch DC sweep), so the n pair went wider and the p pair shorter and wider. The
+       cost is Cy (0.17 to 0.55 pF a conveyor on the schematic) and a p half that leaks at ff,
+       70 C; Rx stays 2 to 6% of R2.
+     - ``ccii_op`` (track_min, cy_pf, rx_ohm); f0 rows
+   * - K2
+     - At fast the n replica's Vds was 29 mV at y = vcm + 60 mV and 14 mV at +105 mV, because its
+       drain was the pass gate, whose window moves by 0.1 V between the corners.
+     - risks gain and THD at fast
+     - Folded regulators: a common-gate device holds each replica's drain and the feed less the
+       replica current is integrated on its own node, which drives the pass gate. The n replica
+       keeps 124 mV at fast against 118 mV. The p replica keeps only 85.5 mV at fast with y at
+       vcm - 105 mV, because the p DTMOS leaks below its gate there; a larger leakage boost costs
+       the x-loop margin. Listed.
+     - ccii_replica (``ccii_op`` replica_margin_mv: +42.5 / +89.7 / -32.7 mV)
+   * - K3
+     - ``stb`` took the margin of the other levels where a rail was out of regulation and never
+       sampled the handover levels, so a case with no regulating loop passed.
+     - a check that cannot fail
+     - Eight levels of P (vcm, +-105, -75, -60, -30, +30, +60 mV); a rail counts as regulating only
+       with a loop gain above 5 at 10 Hz, and a level where neither rail of a conveyor does prints
+       0 deg for both of its rail rows. pm_regp1 and pm_regp2 now hold at every corner.
+     - pm_reg1, pm_reg2, pm_regp1, pm_regp2 (``stb``)
+   * - K4
+     - The z stage was drawn at 0.97 of x to offset the Miller current and vx/ro that x conveys,
+       which cannot hold in both ranges (-5.52 and -6.01 dB at tt).
+     - margin of gain rows
+     - z is the size of x, and twins of the mirror outputs into ``a`` return the Miller current to
+       z. -6.10 dB (range A) and -6.15 dB (range B) at tt on the schematic.
+     - gain_a, gain_b (``ac_a``, ``ac_b`` peak_db); fault ``z_stage_extra_finger``
+   * - L5
+     - The bank's 5 kHz channel (15.9 pF) read f0 10.4% above its formula at tt, -4.49 / -4.21 dB
+       at tt / fast and 6.78% THD at slow on the previous conveyor.
+     - blocks the bank
+     - Run on a variant with half the capacitor units: f0 -2.6% from its formula at tt, -6.08 to
+       -6.35 dB, THD 1.74 / 5.92 / 2.37% at tt / slow / fast (schematic). THD at slow is not met.
+     - ``make channel-5k`` (``variants/channel_5k.tcl``, ``--schematic`` without the layout)
