@@ -95,10 +95,9 @@ the pass gate could not do. The p regulator is folded the same way with the NMOS
 device xcgp, the feed sink xirp and the source xisp_r, and its pass device mpp is 40/4 so that at
 ff, 70 C, with its gate within about 40 mV of vdd, it can turn off.
 
-Two zero-biased p DTMOS devices raise the currents at fast only, where p DTMOS leakage is large
-and tracks the corner. xlkp (10/1) is mirrored into ``rdp``, so the p replica carries its
-leakage on top of the feed and its source stays near ``y``. xlkn (5/1) adds to the n feed. At tt and
-slow their leakage is below 0.1 nA.
+A zero-biased p DTMOS device, xlkn (5/1), adds its leakage to the n feed. The leakage is large
+at ff, 70 C only (about 1.4 nA) and below 0.1 nA at tt and slow, so it raises the n half's current
+at fast, where the n half carries the signal over the whole range.
 
 The integrating capacitors are small (7 um and 3 um MIM units, the pass gate adds its own).
 A rail that runs out of regulation for part of a signal period winds its integrator up to the
@@ -130,11 +129,12 @@ where its gate must stay more than 0.1 V below vdd at the quiescent current.
 Compensation and z stage
 ------------------------
 
-The Miller capacitor is 2.75 pF (three 21.5 um units) with a 300 um res_xhigh_po nulling resistor
+The Miller capacitor is 2.2 pF (two 23.5 um units) with a 300 um res_xhigh_po nulling resistor
 (about 1.6 Mohm). The input conveyor's x is left open by its current source, so its output pole is
-set by the capacitance of ``a`` and ``x``, and the larger pair currents at fast raise its crossing.
-2.2 pF left 48 deg at fast on the schematic. More capacitance lowers the loop gain at f0 at slow,
-where the follower's error in the handovers sets the THD: 3.3 pF gave 4.8% in range A at slow.
+set by the capacitance of ``a`` and ``x``, and the pair currents at fast set its crossing: 66 deg
+at fast on the schematic. More capacitance lowers the loop gain at f0 at slow, where the
+follower's error in the handovers sets the THD: 3.3 pF gave 4.8% in range A at slow, 2.2 pF gives
+3.7%.
 
 By KCL at ``x``, the x stage carries the current into ``x`` from outside plus the current that
 flows from ``a`` through the Miller capacitor. By KCL at ``a``, the net output current of the input
@@ -162,29 +162,33 @@ own capacitors, as in ``ac_a``.
      - fast
      - limit
    * - f0, Hz (``ac_a``)
-     - 4805
-     - 3459
-     - 7380
+     - 4929
+     - 3529
+     - 7374
      -
    * - f0 against the formula, % (``ac_a``)
-     - -2.57
-     - -2.89
-     - +1.85
+     - -0.06
+     - -0.90
+     - +1.75
      - 10 at tt
    * - peak gain, dB (``ac_a``)
-     - -6.08
-     - -6.35
-     - -6.34
+     - -6.00
+     - -6.28
+     - -6.16
      - -6 +- 1.5
    * - THD at 100 nA pp, % (``tran_a``)
-     - 1.74
-     - 5.92
-     - 2.37
+     - 1.51
+     - 5.78
+     - 3.35
      - 5
 
 The previous conveyor read f0 10.4% above its formula at tt, -4.49 dB at tt, -4.21 dB at fast and
-6.78% THD at slow on this variant. THD at slow is not met: the follower's handovers at slow lie
-inside the swing of P, and at 3.5 kHz the x loop has half the gain it has at f0 of range A.
+6.78% THD at slow on this variant. THD at slow is not met. Over a period at slow the output
+conveyor's x2 - P swings by +-13 mV (a copy of the variant's ``tran_a`` deck that samples the
+nodes), mostly the x loop's limited gain at 3.5 kHz, and the n rail stays at ground from P =
+vcm - 45 mV down and back up to vcm, although it regulates from vcm - 30 mV in a static sweep: its
+integrator winds up to 0.41 V and returns on the 0.21 nA sink. Larger sinks and feeds (1.3 and
+2.6 nA) gave 3.0% in the channel but 6.6% here; more pair current gave 5.2%.
 
 Figures
 -------
@@ -204,7 +208,7 @@ range over the steps.
    * - follower error at 10 Hz, largest over the steps, % (ccii_op follow_err_pct)
      - 0.22
      - 0.54
-     - 0.89
+     - 0.29
    * - rail tracking at 10 Hz, the better rail, smallest over the steps (ccii_op track_min)
      - 0.972
      - 0.982
@@ -212,43 +216,47 @@ range over the steps.
    * - replica drain-source voltage less 4kT/q, smallest, mV (ccii_op replica_margin_mv)
      - +42.5
      - +89.7
-     - -32.7
+     - -70.5
    * - x - y, mV (ccii_op)
-     - -1.14 to -1.01
+     - -1.13 to -1.01
      - 0.15 to 0.44
-     - -3.74 to -2.85
+     - -3.21 to -2.92
    * - x resistance at 1 kHz, kohm (ccii_op)
-     - 42 to 52
-     - 57 to 115
-     - 32 to 60
+     - 38 to 47
+     - 53 to 105
+     - 44 to 60
    * - output resistance of the x stage / z node, Mohm (ccii_op)
      - 56 to 91 / 57 to 59
      - 41 to 81 / 52 to 65
-     - 73 to 104 / 39 to 49
+     - 73 to 104 / 50 to 54
    * - current gain at 1 kHz (ccii_op)
-     - 0.986 to 1.004
-     - 0.977 to 1.004
-     - 0.965 to 0.985
+     - 0.985 to 1.003
+     - 0.976 to 1.003
+     - 0.969 to 0.986
    * - capacitance at y, two conveyors, pF (ccii_op)
      - 0.39 to 0.45
      - 0.44 to 1.09
-     - 0.34 to 0.39
+     - 0.38 to 0.42
    * - supply current of one conveyor, nA (ccii_op iq_na)
-     - 261 to 271
+     - 260 to 270
      - 255 to 290
-     - 278 to 352
+     - 249 to 273
    * - smallest pair drain-source voltage, mV (ccii_op)
      - 47
      - 92.8
-     - 12.2
+     - 11.1
    * - x-loop margin, input / output conveyor, deg (stb)
-     - 87.8 / 93.6
-     - 88.8 / 91.9
-     - 59.8 / 89.2
+     - 78.2 / 88.8
+     - 78.1 / 88.5
+     - 66.0 / 82.5
    * - n rail / p rail regulator margin, input / output conveyor, deg (stb)
-     - 61.9 / 60.9, 69.6 / 64.7
-     - 69.4 / 60.1, 78.5 / 67.6
-     - 70.6 / 69.8, 70.1 / 59.1
+     - 62.0 / 61.0, 71.7 / 66.8
+     - 69.5 / 60.1, 79.8 / 69.7
+     - 71.3 / 70.1, 76.1 / 74.0
+   * - x-loop margin with the output conveyor's loads, deg (ccii_loop, signoff/ccii.toml)
+     - 88.8 to 89.7
+     - 88.6 to 98.3
+     - 82.5 to 88.5
 
 The channel on the same netlist (schematic):
 
@@ -260,56 +268,70 @@ The channel on the same netlist (schematic):
      - slow
      - fast
    * - range A f0, Hz / against the formula, % (ac_a)
-     - 2502 / 0.50
-     - 1802 / 0.23
-     - 3721 / 1.69
+     - 2518 / 1.15
+     - 1812 / 0.79
+     - 3711 / 1.41
    * - range B f0, Hz / against the formula, % (ac_b)
-     - 1269 / 0.95
-     - 914 / 0.75
-     - 1867 / 1.08
+     - 1270 / 1.05
+     - 915 / 0.86
+     - 1858 / 0.59
    * - peak gain, range A / B, dB (ac_a, ac_b)
-     - -6.10 / -6.15
-     - -6.30 / -6.34
-     - -6.48 / -6.55
+     - -6.09 / -6.16
+     - -6.29 / -6.34
+     - -6.36 / -6.45
    * - THD at 100 nA pp, range A / B, % (tran_a, tran_b)
-     - 0.66 / 0.28
-     - 4.46 / 1.90
-     - 0.89 / 0.32
+     - 0.56 / 0.26
+     - 3.70 / 1.61
+     - 1.19 / 0.44
+   * - idle power, range A / B, uW (power)
+     - 0.344 / 0.354
+     - 0.320 / 0.321
+     - 0.386 / 0.950
+   * - start-up settling, ms (startup)
+     - 0.84
+     - 1.17
+     - 1.17
+   * - output noise over the passband gain, nA rms (noise)
+     - 0.102
+     - 0.098
+     - 0.092
 
-With 40 mismatch samples at slow (``--samples 40``, schematic) range A reads 1781 to 1821 Hz and
--6.92 to -5.85 dB, range B 907 to 924 Hz and -6.97 to -5.89 dB. Reruns of sample decks with probes
-show the output conveyor's x2/P at 1.8 kHz between 0.992 and 0.996 in every sample examined, so the
-follower no longer spreads the gain. The spread comes from the current gain of both conveyors: m7
+With 40 mismatch samples at slow (``--samples 40``, schematic) range A reads 1790 to 1839 Hz and
+-7.14 to -5.88 dB, range B 905 to 927 Hz and -7.15 to -5.94 dB. Reruns of sample decks with probes
+show the output conveyor's x2/P at 1.8 kHz between 0.992 and 0.999 in every sample examined, so the
+follower no longer spreads the gain. In the lowest sample (19) the input conveyor gives 3.6% less
+P and the output conveyor 5.6% less current than nominal. The spread comes from the current gain of both conveyors: m7
 against m5 and m8 against m6 (64 and 90 um2) in subthreshold, about 3% of current per mV of
 threshold mismatch.
 
 Known limits
 ------------
 
-The p replica does not keep 4kT/q at fast with ``y`` at or below vcm - 75 mV: 85.5 mV at vcm -
-105 mV against 118 mV. At ff, 70 C the p DTMOS leaks so much that its source settles about 20 mV
-below ``y``, and the feed sink under ``rdp`` needs about 2.5 Ut. A larger leakage boost (xlkp of 20
-or 30 um) gave 103 and 114 mV but took the input conveyor's x-loop margin at fast to 37 and 24 deg
-on the schematic. The n half regulates over the whole range at fast, so the follower error there is
-0.89% at most.
+The p replica does not keep 4kT/q at fast in the lower half of the range: 47.8 mV at y = vcm -
+105 mV against 118 mV. At ff, 70 C the p DTMOS leaks so much that its source settles below ``y``,
+and the feed sink under ``rdp`` needs about 2.5 Ut. Mirroring the leakage of a zero-biased p DTMOS
+into ``rdp`` raised it to 85.5 mV (10 um), 103 mV (20 um) and 114 mV (30 um), but took the input
+conveyor's x-loop margin at fast to 60, 37 and 24 deg on the schematic, and with 10 um the THD of
+range A at slow needed 2.75 pF of Miller capacitance and read 4.5%. The boost was dropped. The n
+half regulates over the whole range at fast, so the follower error there is 0.29% at most.
 
-The mismatch rows at slow hold, but the lowest sample sits 0.53 dB (range B) and 0.58 dB (range A)
+The mismatch rows at slow hold, but the lowest sample sits 0.35 dB (range B) and 0.36 dB (range A)
 from -7.5 dB, not 1 dB. The spread is that of the z-to-x current match in subthreshold. Output
 devices of twice the area gave 53 deg and of four times the area 40 deg of x-loop margin at fast on
 the schematic, so they were not adopted.
 
-The nominal gain sits 0.08 to 0.53 dB below -6.02 dB. The z node's output resistance (39 to 65
+The nominal gain sits 0.07 to 0.43 dB below -6.02 dB. The z node's output resistance (39 to 65
 Mohm with the twins) shunts R1 in the input conveyor, and the x resistance adds to R2 in the output
 conveyor.
 
-THD at slow in range A is 4.46% against 5% on the schematic, and the 5 kHz variant misses at
-5.92%. Both come from the handovers of the two halves, which lie inside the swing of P at slow, and
+THD at slow in range A is 3.70% against 5% on the schematic, and the 5 kHz variant misses at
+5.78%. Both come from the handovers of the two halves, which lie inside the swing of P at slow, and
 from the limited loop gain at f0.
 
-The p pair has 12 mV across it at fast with ``y`` at vcm - 105 mV, where it conducts in its linear
+The p pair has 11 mV across it at fast with ``y`` at vcm - 105 mV, where it conducts in its linear
 region with its source below its gate. The n half carries the signal there.
 
-The capacitance at ``y`` is 0.17 to 0.55 pF a conveyor on the schematic, more than the 0.3 pF budget
+The capacitance at ``y`` is 0.19 to 0.54 pF a conveyor on the schematic, more than the 0.3 pF budget
 in the handover band at slow, and the well junctions of the wide pairs add to it in the layout.
 
 Design failures met
@@ -337,7 +359,7 @@ saturation at slow and the sinks take a seventh of the feed.
 
 The integrating capacitors of 0.45 pF held each rail's integrator wound up for most of a period at
 slow once the rail had left regulation, and the follower's error then swung from +13 to -14 mV over
-the period (6.5% THD in range A). 7 um and 3 um units give 4.46%.
+the period (6.5% THD in range A). 7 um and 3 um units and 2.2 pF of Miller capacitance give 3.7%.
 
 The first ``stb`` flag for a held rail read a variable whose name was built in braces, which
 ngspice expands before the braces, and the run stopped at every corner. Two named flags replace it,
