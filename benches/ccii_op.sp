@@ -56,6 +56,7 @@ save vdd x y z q xo kt4 xdut.bn xdut.bnr xdut.vsn xdut.bp xdut.bpr xdut.vsp xdut
 let follow_worst = 0
 let track_worst = 1
 let replica_worst = 1e6
+let steps = 0
 foreach offset -0.105 -0.09 -0.075 -0.06 -0.045 -0.03 -0.015 0 0.015 0.03 0.045 0.06 0.075 0.09 0.105
   alterparam y_offset=$offset
   reset
@@ -107,6 +108,7 @@ foreach offset -0.105 -0.09 -0.075 -0.06 -0.045 -0.03 -0.015 0 0.015 0.03 0.045 
   if track < track_worst
     let track_worst = track
   end
+  let steps = steps + 1
 
   * y input capacitance
   ac lin 1 1k 1k
@@ -137,7 +139,11 @@ foreach offset -0.105 -0.09 -0.075 -0.06 -0.045 -0.03 -0.015 0 0.015 0.03 0.045 
   print ro_x_mohm
 end
 
-* worst cases over the steps of y
+* worst cases over the steps of y, which only stand if every step ran
+if steps < 15
+  echo "error: only $&steps of 15 steps of y ran"
+  quit 1
+end
 let follow_err_pct = follow_worst*100
 let track_min = track_worst
 let replica_margin_mv = replica_worst
