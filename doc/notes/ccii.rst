@@ -195,7 +195,8 @@ Figures
 
 The figures below come from ``signoff sim signoff/pocalis.toml BENCH --corner CORNER --samples 0
 --schematic`` on the netlist of this note; the redrawn layout was not available, so none is from
-the extracted conveyor. ``ccii_op`` steps ``y`` over vcm +- 105 mV in 15 mV steps and gives the
+the extracted conveyor. ``ccii_ab`` is run as ``signoff sim records/records.toml ccii_ab --corner
+CORNER --schematic``. ``ccii_op`` steps ``y`` over vcm +- 105 mV in 15 mV steps and gives the
 range over the steps.
 
 .. list-table::
@@ -241,6 +242,14 @@ range over the steps.
      - 260 to 270
      - 255 to 290
      - 249 to 273
+   * - quiescent current of m5 and m6, both conveyors, nA (ccii_ab, records/records.toml)
+     - 24.9
+     - 25.2
+     - 24.9 to 25.0
+   * - input / output conveyor's m6 over the 100 nA pp sine at f0, nA (ccii_ab)
+     - 6.6 to 63.4 / 12.3 to 43.6
+     - 4.8 to 64.4 / 12.5 to 42.6
+     - 7.0 to 63.6 / 13.3 to 41.8
    * - smallest pair drain-source voltage, mV (ccii_op)
      - 47
      - 92.8
