@@ -158,9 +158,9 @@ foreach level 0 1
           quit 1
         end
         let pm{$loop}_deg = 180 + phase_u
-        * A rail counts as holding its pair only with a loop gain above 5 at 10 Hz, so that the
-        * residue of an integrator wound up against its limit does not count.
-        if loop_mag[0] > 5
+        * A rail counts as holding its pair only with a loop gain above 2 at 10 Hz. The regulators
+        * read 2.3 to 7 there, and an integrator wound up against its limit reads below 1.
+        if loop_mag[0] > 2
           if $loop_is_rail1 = 0 or $loop_is_rail1p = 0
             set held1 = 1
           end

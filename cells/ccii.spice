@@ -28,6 +28,10 @@ xmpn vsn rgfn vss rgfn sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.
 * recovery of a rail that has run out of regulation for part of a signal cycle, which raised the
 * THD at slow from 4.8% to 6.5% with 0.45 pF.
 xcrn rgn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* A diode of the pass device's own type bounds the wind-up: at the regulating level it takes
+* about a twentieth of the sink's current, and each 30 mV beyond it about three times more, so
+* a rail that has left regulation over part of a signal period comes back within it.
+xcln rgn rgn vss rgn sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * p pair on rail vsp, dtmos in their own n-wells
 xm1p bp xf vsp xf sky130_fd_pr__pfet_01v8_lvt w=150 l=1 as=43.5 ad=43.5 ps=300.58 pd=300.58
@@ -41,6 +45,8 @@ xcgp rgp vbn rdp vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 as=0.348 ad=0.348 ps=
 xisp_r rgp vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmpp vsp rgfp vdd rgfp sky130_fd_pr__pfet_01v8_lvt w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xcrp rgp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* diode bounding the wind-up, as xcln
+xclp rgp rgp vdd rgp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * n pair loads, level-shifted pmos mirrors
 * The mirror gate is driven from the drain through an nmos follower, so the drain sits the
@@ -128,12 +134,12 @@ xcq7 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq8 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * x loop miller compensation with nulling resistor
-* 2.2 pF and about 1.6 Mohm: the input conveyor's x is open, so its output pole is set by the
+* 1.8 pF and about 1.6 Mohm: the input conveyor's x is open, so its output pole is set by the
 * capacitance of a and x. More capacitance costs loop gain at f0 at slow, where the follower's
-* error at the handovers sets the THD: 3.3 pF gave 4.8% in range A, 2.2 pF 3.7%. Two units, as
+* error at the handovers sets the THD, most of all in the bank's 5 kHz channel. Two units, as
 * the kit's MIM is at most 30 um a side.
-xcm1 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-xcm2 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xcm1 a cmz sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+xcm2 a cmz sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
 xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={300*tcf}
 
 .ends ccii
