@@ -383,8 +383,8 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - Lower-density pairs (n 100/0.5, p 150/1 at about 7 nA) leave both rails room at vcm at slow,
        and every mirror output into ``a`` sits near its input's voltage, with the p return mirror
        2% wide to equalise the two halves' offsets. Largest |x/y - 1| at 10 Hz over vcm +- 105 mV:
-       0.22 / 0.54 / 0.29% at tt / slow / fast (schematic). In mismatch samples at slow x2/P stays
-       between 0.992 and 0.999, but the lowest gain sample keeps only 0.35 dB from -7.5 dB
+       0.53 / 0.52 / 0.33% at tt / slow / fast (schematic). In mismatch samples at slow x2/P stays
+       between 0.992 and 0.999, but the lowest gain sample keeps only 0.49 dB from -7.5 dB
        (z-to-x match of the output devices; listed).
      - ccii_follow (``ccii_op`` follow_err_pct, track_min); mc_gain_a, mc_gain_b
    * - L1
@@ -393,7 +393,7 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - blocks K1 as first written
      - The n gate voltage at ss follows width only, the p gate voltage drops 30 mV per halving of
        length (scratch DC sweep), so the n pair went wider and the p pair shorter and wider. The
-       cost is Cy (0.19 to 0.54 pF a conveyor on the schematic) and a p half that leaks at ff,
+       cost is Cy (0.2 to 0.5 pF a conveyor on the schematic) and a p half that leaks at ff,
        70 C; Rx stays 2 to 6% of R2.
      - ``ccii_op`` (track_min, cy_pf, rx_ohm); f0 rows
    * - K2
@@ -402,16 +402,17 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - risks gain and THD at fast
      - Folded regulators: a common-gate device holds each replica's drain and the feed less the
        replica current is integrated on its own node, which drives the pass gate. The n replica
-       keeps 124 mV at fast against 118 mV. The p replica keeps only 47.8 mV at fast with y at
+       keeps 136 mV at fast against 118 mV. The p replica keeps only 50.4 mV at fast with y at
        vcm - 105 mV, because the p DTMOS leaks below its gate there; a leakage boost that raised it
        to 86 to 114 mV cost the x-loop margin and THD. Listed.
-     - ccii_replica (``ccii_op`` replica_margin_mv: +42.5 / +89.7 / -70.5 mV)
+     - ccii_replica (``ccii_op`` replica_margin_mv: +51.8 / +97.5 / -67.9 mV)
    * - K3
      - ``stb`` took the margin of the other levels where a rail was out of regulation and never
        sampled the handover levels, so a case with no regulating loop passed.
      - a check that cannot fail
      - Eight levels of P (vcm, +-105, -75, -60, -30, +30, +60 mV); a rail counts as regulating only
-       with a loop gain above 5 at 10 Hz, and a level where neither rail of a conveyor does prints
+       with a loop gain above 2 at 10 Hz (a wound-up integrator reads below 1), and a level where
+       neither rail of a conveyor does prints
        0 deg for both of its rail rows. pm_regp1 and pm_regp2 now hold at every corner.
      - pm_reg1, pm_reg2, pm_regp1, pm_regp2 (``stb``)
    * - K4
@@ -419,12 +420,13 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
        which cannot hold in both ranges (-5.52 and -6.01 dB at tt).
      - margin of gain rows
      - z is the size of x, and twins of the mirror outputs into ``a`` return the Miller current to
-       z. -6.09 dB (range A) and -6.16 dB (range B) at tt on the schematic.
+       z. -6.06 dB (range A) and -6.14 dB (range B) at tt on the schematic.
      - gain_a, gain_b (``ac_a``, ``ac_b`` peak_db); fault ``z_stage_extra_finger``
    * - L5
      - The bank's 5 kHz channel (15.9 pF) read f0 10.4% above its formula at tt, -4.49 / -4.21 dB
        at tt / fast and 6.78% THD at slow on the previous conveyor.
      - blocks the bank
-     - Run on a variant with half the capacitor units: f0 -0.06% from its formula at tt, -6.00 to
-       -6.28 dB, THD 1.51 / 5.78 / 3.35% at tt / slow / fast (schematic). THD at slow is not met.
+     - Run on a variant with half the capacitor units: f0 +1.1% from its formula at tt, -5.94 to
+       -6.23 dB, THD 1.53 / 4.77 / 3.21% at tt / slow / fast (schematic), after small regulator
+       capacitors, diodes that bound the regulators' wind-up and a 1.8 pF Miller capacitor.
      - ``make channel-5k`` (``variants/channel_5k.tcl``, ``--schematic`` without the layout)

@@ -99,10 +99,14 @@ A zero-biased p DTMOS device, xlkn (5/1), adds its leakage to the n feed. The le
 at ff, 70 C only (about 1.4 nA) and below 0.1 nA at tt and slow, so it raises the n half's current
 at fast, where the n half carries the signal over the whole range.
 
-The integrating capacitors are small (7 um and 3 um MIM units, the pass gate adds its own).
 A rail that runs out of regulation for part of a signal period winds its integrator up to the
-limit, and the recovery is a slew on the sink or source current; with 0.45 pF it took most of a
-period at slow, which raised the THD of range A to 6.5%.
+limit, and the recovery is a slew on the sink or source current. The integrating capacitors are
+therefore small (7 um and 3 um MIM units, the pass gate adds its own), and a diode of the pass
+device's own type on each integrating node (xcln 0.42/4, xclp 0.42/8) bounds the wind-up. At the
+regulating level a diode takes about a twentieth of the sink's current, and each 30 mV beyond it
+about three times more, so it tracks the pass device over the corners. It also lowers each
+regulator's loop gain at 10 Hz to between 2.3 and 7 (10 to 12 without it), which is why the rails
+follow ``y`` by 0.95 to 0.98 rather than closer to one.
 
 Output stage and class-AB bias
 ------------------------------
@@ -129,12 +133,12 @@ where its gate must stay more than 0.1 V below vdd at the quiescent current.
 Compensation and z stage
 ------------------------
 
-The Miller capacitor is 2.2 pF (two 23.5 um units) with a 300 um res_xhigh_po nulling resistor
+The Miller capacitor is 1.8 pF (two 21.3 um units) with a 300 um res_xhigh_po nulling resistor
 (about 1.6 Mohm). The input conveyor's x is left open by its current source, so its output pole is
-set by the capacitance of ``a`` and ``x``, and the pair currents at fast set its crossing: 66 deg
+set by the capacitance of ``a`` and ``x``, and the pair currents at fast set its crossing: 59.5 deg
 at fast on the schematic. More capacitance lowers the loop gain at f0 at slow, where the
-follower's error in the handovers sets the THD: 3.3 pF gave 4.8% in range A at slow, 2.2 pF gives
-3.7%.
+follower's error in the handovers sets the THD, most of all in the bank's 5 kHz channel (5.70%
+there at slow with 2.2 pF and the wind-up diodes, 4.77% with 1.8 pF).
 
 By KCL at ``x``, the x stage carries the current into ``x`` from outside plus the current that
 flows from ``a`` through the Miller capacitor. By KCL at ``a``, the net output current of the input
@@ -162,33 +166,33 @@ own capacitors, as in ``ac_a``.
      - fast
      - limit
    * - f0, Hz (``ac_a``)
-     - 4929
-     - 3529
-     - 7374
+     - 4988
+     - 3559
+     - 7440
      -
    * - f0 against the formula, % (``ac_a``)
-     - -0.06
-     - -0.90
-     - +1.75
+     - +1.14
+     - -0.07
+     - +2.67
      - 10 at tt
    * - peak gain, dB (``ac_a``)
-     - -6.00
-     - -6.28
-     - -6.16
+     - -5.94
+     - -6.23
+     - -6.10
      - -6 +- 1.5
    * - THD at 100 nA pp, % (``tran_a``)
-     - 1.51
-     - 5.78
-     - 3.35
+     - 1.53
+     - 4.77
+     - 3.21
      - 5
 
 The previous conveyor read f0 10.4% above its formula at tt, -4.49 dB at tt, -4.21 dB at fast and
-6.78% THD at slow on this variant. THD at slow is not met. Over a period at slow the output
-conveyor's x2 - P swings by +-13 mV (a copy of the variant's ``tran_a`` deck that samples the
-nodes), mostly the x loop's limited gain at 3.5 kHz, and the n rail stays at ground from P =
-vcm - 45 mV down and back up to vcm, although it regulates from vcm - 30 mV in a static sweep: its
-integrator winds up to 0.41 V and returns on the 0.21 nA sink. Larger sinks and feeds (1.3 and
-2.6 nA) gave 3.0% in the channel but 6.6% here; more pair current gave 5.2%.
+6.78% THD at slow on this variant. Every limit of the channel holds on the variant at the three
+corners, with 0.23 points of THD left at slow. Over a period at slow the output conveyor's x2 - P
+swings by about +-13 mV (a copy of the variant's ``tran_a`` deck that samples the nodes), mostly
+the x loop's limited gain at 3.5 kHz. Before the wind-up diodes the n rail stayed at ground from
+P = vcm - 45 mV down and back up to vcm, although it regulates from vcm - 30 mV in a static sweep,
+because its integrator wound up from 0.26 to 0.41 V and returned on the 0.21 nA sink.
 
 Figures
 -------
@@ -207,65 +211,65 @@ range over the steps.
      - slow
      - fast
    * - follower error at 10 Hz, largest over the steps, % (ccii_op follow_err_pct)
-     - 0.22
-     - 0.54
-     - 0.29
+     - 0.53
+     - 0.52
+     - 0.33
    * - rail tracking at 10 Hz, the better rail, smallest over the steps (ccii_op track_min)
+     - 0.952
+     - 0.957
      - 0.972
-     - 0.982
-     - 0.974
    * - replica drain-source voltage less 4kT/q, smallest, mV (ccii_op replica_margin_mv)
-     - +42.5
-     - +89.7
-     - -70.5
+     - +51.8
+     - +97.5
+     - -67.9
    * - x - y, mV (ccii_op)
-     - -1.13 to -1.01
-     - 0.15 to 0.44
-     - -3.21 to -2.92
+     - -1.20 to -1.04
+     - 0.22 to 0.47
+     - -3.38 to -3.06
    * - x resistance at 1 kHz, kohm (ccii_op)
-     - 38 to 47
-     - 53 to 105
-     - 44 to 60
+     - 40 to 50
+     - 56 to 109
+     - 48 to 65
    * - output resistance of the x stage / z node, Mohm (ccii_op)
-     - 56 to 91 / 57 to 59
-     - 41 to 81 / 52 to 65
-     - 73 to 104 / 50 to 54
+     - 56 to 92 / 60 to 62
+     - 41 to 81 / 54 to 66
+     - 73 to 103 / 53 to 57
    * - current gain at 1 kHz (ccii_op)
      - 0.985 to 1.003
-     - 0.976 to 1.003
-     - 0.969 to 0.986
+     - 0.976 to 1.002
+     - 0.970 to 0.986
    * - capacitance at y, two conveyors, pF (ccii_op)
-     - 0.39 to 0.45
-     - 0.44 to 1.09
-     - 0.38 to 0.42
+     - 0.43 to 0.55
+     - 0.51 to 0.99
+     - 0.41 to 0.44
    * - supply current of one conveyor, nA (ccii_op iq_na)
-     - 260 to 270
-     - 255 to 290
-     - 249 to 273
+     - 251 to 261
+     - 252 to 282
+     - 238 to 257
    * - quiescent current of m5 and m6, both conveyors, nA (ccii_ab, records/records.toml)
      - 24.9
      - 25.2
      - 24.9 to 25.0
    * - input / output conveyor's m6 over the 100 nA pp sine at f0, nA (ccii_ab)
-     - 6.6 to 63.4 / 12.3 to 43.6
-     - 4.8 to 64.4 / 12.5 to 42.6
-     - 7.0 to 63.6 / 13.3 to 41.8
+     - 6.6 to 63.4 / 12.4 to 43.3
+     - 4.8 to 64.4 / 12.4 to 42.4
+     - 7.0 to 63.6 / 13.4 to 41.7
    * - smallest pair drain-source voltage, mV (ccii_op)
-     - 47
-     - 92.8
-     - 11.1
+     - 46.7
+     - 92.4
+     - 11.0
    * - x-loop margin, input / output conveyor, deg (stb)
-     - 78.2 / 88.8
-     - 78.1 / 88.5
-     - 66.0 / 82.5
+     - 70.8 / 83.1
+     - 76.0 / 84.1
+     - 59.5 / 78.3
    * - n rail / p rail regulator margin, input / output conveyor, deg (stb)
-     - 62.0 / 61.0, 71.7 / 66.8
-     - 69.5 / 60.1, 79.8 / 69.7
-     - 71.3 / 70.1, 76.1 / 74.0
+     - 75.7 / 73.8, 86.6 / 79.2
+     - 82.0 / 71.2, 98.0 / 82.3
+     - 85.9 / 84.0, 95.5 / 88.6
    * - x-loop margin with the output conveyor's loads, deg (ccii_loop, signoff/ccii.toml)
-     - 88.8 to 89.7
-     - 88.6 to 98.3
-     - 82.5 to 88.5
+     - 83.1 to 84.6
+     - 84.1 to 95.1
+     - 78.3 to 85.6
 
 The channel on the same netlist (schematic):
 
@@ -277,70 +281,70 @@ The channel on the same netlist (schematic):
      - slow
      - fast
    * - range A f0, Hz / against the formula, % (ac_a)
-     - 2518 / 1.15
-     - 1812 / 0.79
-     - 3711 / 1.41
+     - 2524 / 1.39
+     - 1814 / 0.87
+     - 3713 / 1.48
    * - range B f0, Hz / against the formula, % (ac_b)
-     - 1270 / 1.05
-     - 915 / 0.86
-     - 1858 / 0.59
+     - 1269 / 1.01
+     - 914 / 0.74
+     - 1855 / 0.43
    * - peak gain, range A / B, dB (ac_a, ac_b)
-     - -6.09 / -6.16
-     - -6.29 / -6.34
-     - -6.36 / -6.45
+     - -6.06 / -6.14
+     - -6.27 / -6.33
+     - -6.33 / -6.43
    * - THD at 100 nA pp, range A / B, % (tran_a, tran_b)
-     - 0.56 / 0.26
-     - 3.70 / 1.61
-     - 1.19 / 0.44
+     - 0.56 / 0.27
+     - 2.24 / 1.27
+     - 1.13 / 0.42
    * - idle power, range A / B, uW (power)
-     - 0.344 / 0.354
-     - 0.320 / 0.321
-     - 0.386 / 0.950
+     - 0.335 / 0.345
+     - 0.313 / 0.313
+     - 0.370 / 0.934
    * - start-up settling, ms (startup)
-     - 0.84
+     - 0.85
      - 1.17
-     - 1.17
+     - 1.19
    * - output noise over the passband gain, nA rms (noise)
+     - 0.106
      - 0.102
-     - 0.098
-     - 0.092
+     - 0.094
 
-With 40 mismatch samples at slow (``--samples 40``, schematic) range A reads 1790 to 1839 Hz and
--7.14 to -5.88 dB, range B 905 to 927 Hz and -7.15 to -5.94 dB. Reruns of sample decks with probes
-show the output conveyor's x2/P at 1.8 kHz between 0.992 and 0.999 in every sample examined, so the
-follower no longer spreads the gain. In the lowest sample (19) the input conveyor gives 3.6% less
-P and the output conveyor 5.6% less current than nominal. The spread comes from the current gain of both conveyors: m7
-against m5 and m8 against m6 (64 and 90 um2) in subthreshold, about 3% of current per mV of
-threshold mismatch.
+With 40 mismatch samples at slow (``--samples 40``, schematic) range A reads 1802 to 1831 Hz and
+-6.99 to -5.68 dB, range B 909 to 922 Hz and -7.01 to -5.77 dB. Reruns of sample decks with probes
+(on the netlist before the wind-up diodes) showed the output conveyor's x2/P at 1.8 kHz between
+0.992 and 0.999 in every sample examined, so the follower no longer spreads the gain. In the
+lowest sample the input conveyor gave 3.6% less P and the output conveyor 5.6% less current than
+nominal. The spread comes from the current gain of both conveyors: m7 against m5 and m8 against m6
+(64 and 90 um2) in subthreshold, about 3% of current per mV of threshold mismatch.
 
 Known limits
 ------------
 
-The p replica does not keep 4kT/q at fast in the lower half of the range: 47.8 mV at y = vcm -
+The p replica does not keep 4kT/q at fast in the lower half of the range: 50.4 mV at y = vcm -
 105 mV against 118 mV. At ff, 70 C the p DTMOS leaks so much that its source settles below ``y``,
 and the feed sink under ``rdp`` needs about 2.5 Ut. Mirroring the leakage of a zero-biased p DTMOS
 into ``rdp`` raised it to 85.5 mV (10 um), 103 mV (20 um) and 114 mV (30 um), but took the input
 conveyor's x-loop margin at fast to 60, 37 and 24 deg on the schematic, and with 10 um the THD of
 range A at slow needed 2.75 pF of Miller capacitance and read 4.5%. The boost was dropped. The n
-half regulates over the whole range at fast, so the follower error there is 0.29% at most.
+half regulates over the whole range at fast, so the follower error there is 0.33% at most.
 
-The mismatch rows at slow hold, but the lowest sample sits 0.35 dB (range B) and 0.36 dB (range A)
+The mismatch rows at slow hold, but the lowest sample sits 0.49 dB (range B) and 0.51 dB (range A)
 from -7.5 dB, not 1 dB. The spread is that of the z-to-x current match in subthreshold. Output
 devices of twice the area gave 53 deg and of four times the area 40 deg of x-loop margin at fast on
 the schematic, so they were not adopted.
 
-The nominal gain sits 0.07 to 0.43 dB below -6.02 dB. The z node's output resistance (39 to 65
+The nominal gain sits 0.04 to 0.41 dB below -6.02 dB. The z node's output resistance (39 to 65
 Mohm with the twins) shunts R1 in the input conveyor, and the x resistance adds to R2 in the output
 conveyor.
 
-THD at slow in range A is 3.70% against 5% on the schematic, and the 5 kHz variant misses at
-5.78%. Both come from the handovers of the two halves, which lie inside the swing of P at slow, and
-from the limited loop gain at f0.
+THD at slow is 2.24% in range A and 4.77% in the 5 kHz variant against 5% on the schematic. Both
+come from the handovers of the two halves, which lie inside the swing of P at slow, and from the
+limited loop gain at f0, so the variant's margin is small.
 
 The p pair has 11 mV across it at fast with ``y`` at vcm - 105 mV, where it conducts in its linear
 region with its source below its gate. The n half carries the signal there.
 
-The capacitance at ``y`` is 0.19 to 0.54 pF a conveyor on the schematic, more than the 0.3 pF budget
+The capacitance at ``y`` is 0.2 to 0.5 pF a conveyor on the schematic, more than the 0.3 pF budget
 in the handover band at slow, and the well junctions of the wide pairs add to it in the layout.
 
 Design failures met
@@ -368,11 +372,13 @@ saturation at slow and the sinks take a seventh of the feed.
 
 The integrating capacitors of 0.45 pF held each rail's integrator wound up for most of a period at
 slow once the rail had left regulation, and the follower's error then swung from +13 to -14 mV over
-the period (6.5% THD in range A). 7 um and 3 um units and 2.2 pF of Miller capacitance give 3.7%.
+the period (6.5% THD in range A). 7 um and 3 um units, the wind-up diodes and 1.8 pF of Miller
+capacitance give 2.24%.
 
 The first ``stb`` flag for a held rail read a variable whose name was built in braces, which
 ngspice expands before the braces, and the run stopped at every corner. Two named flags replace it,
-and a rail counts as held only with a loop gain above 5 at 10 Hz. A message starting with "error"
+and a rail counts as held only with a loop gain above 2 at 10 Hz (the wind-up diodes leave 2.3 to
+7; a threshold of 5 read the regulating rails at fast as absent). A message starting with "error"
 also voids the run in signoff, so the case without a held rail prints a note and 0 deg.
 
 The first cut sensed only the output conveyor's loads. With the input conveyor's own load, a
