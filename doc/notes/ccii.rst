@@ -137,7 +137,7 @@ The Miller capacitor is 1.8 pF (two 21.3 um units) with a 300 um res_xhigh_po nu
 (about 1.6 Mohm). The input conveyor's x is left open by its current source, so its output pole is
 set by the capacitance of ``a`` and ``x``, and the pair currents at fast set its crossing: 59.5 deg
 at fast on the schematic. More capacitance lowers the loop gain at f0 at slow, where the
-follower's error in the handovers sets the THD, most of all in the bank's 5 kHz channel (5.70%
+follower's error in the handovers sets the THD, most of all in the bank's 5 kHz channel (5.40%
 there at slow with 2.2 pF and the wind-up diodes, 4.77% with 1.8 pF).
 
 By KCL at ``x``, the x stage carries the current into ``x`` from outside plus the current that
@@ -188,9 +188,10 @@ own capacitors, as in ``ac_a``.
 
 The previous conveyor read f0 10.4% above its formula at tt, -4.49 dB at tt, -4.21 dB at fast and
 6.78% THD at slow on this variant. Every limit of the channel holds on the variant at the three
-corners, with 0.23 points of THD left at slow. Over a period at slow the output conveyor's x2 - P
-swings by about +-13 mV (a copy of the variant's ``tran_a`` deck that samples the nodes), mostly
-the x loop's limited gain at 3.5 kHz. Before the wind-up diodes the n rail stayed at ground from
+corners, with 0.23 points of THD left at slow. Before the wind-up diodes and with 2.2 pF, the
+output conveyor's x2 - P swung by about +-13 mV over a period at slow (a copy of the variant's
+``tran_a`` deck that samples the nodes), mostly the x loop's limited gain at 3.5 kHz, and the n rail
+stayed at ground from
 P = vcm - 45 mV down and back up to vcm, although it regulates from vcm - 30 mV in a static sweep,
 because its integrator wound up from 0.26 to 0.41 V and returned on the 0.21 nA sink.
 
