@@ -313,10 +313,12 @@ The channel on the same netlist (schematic):
 With 40 mismatch samples at slow (``--samples 40``, schematic) range A reads 1802 to 1831 Hz and
 -6.99 to -5.68 dB, range B 909 to 922 Hz and -7.01 to -5.77 dB. Reruns of sample decks with probes
 (on the netlist before the wind-up diodes) showed the output conveyor's x2/P at 1.8 kHz between
-0.992 and 0.999 in every sample examined, so the follower no longer spreads the gain. In the
-lowest sample the input conveyor gave 3.6% less P and the output conveyor 5.6% less current than
-nominal. The spread comes from the current gain of both conveyors: m7 against m5 and m8 against m6
-(64 and 90 um2) in subthreshold, about 3% of current per mV of threshold mismatch.
+0.992 and 0.999 in every sample examined, so the follower no longer spreads the gain. In the lowest
+sample the input conveyor gave 3.6% less P and the output conveyor 5.6% less current than nominal.
+At fast, 40 samples (outside the specification's mismatch rows) read -6.79 to -5.72 dB (range A)
+and -6.86 to -5.86 dB (range B), sigma 0.23 dB. The spread comes from the current gain of both
+conveyors: m7 against m5 and m8 against m6 (64 and 90 um2) in subthreshold, about 3% of current per
+mV of threshold mismatch.
 
 Known limits
 ------------
