@@ -12,9 +12,8 @@ set battery_row {
     ipa ipar nb nb ipar ipa
     ina inar mqd mqd inar ina
     ipb ipbr ipc ipc ipbr ipb
-    inb inbr mq mq inbr inb
 }
-set battery_caps {crn cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8}
+set battery_caps {cq1 cq2 cq3 cq4 cq5 cq6}
 
 # output stages and loads, below the first channel
 set output_row {
@@ -40,14 +39,17 @@ set input_row {
     irn lim mpp irp
 }
 
-# resistors, below the second channel
-set resistor_row {rs rsr rsr rs rz}
-set resistor_caps {cs1 cs2 cm1 cm2 crp}
+# resistors and the last battery set, below the second channel
+set resistor_row {
+    rs rsr rsr rs rz
+    inb inbr mq mq inbr inb
+}
+set resistor_caps {cs1 cs2 cq7 cq8 crn crp cm1 cm2}
 
 set ports {vdd vss y x xf z vbn vbp rgn rgfn rgp rgfp cq cqf}
 
 # drawing rules of this cell
-set finger_max {battery 20.0 small 5.0 resistor 0 caps 0}
+set finger_max {battery 20.0 small 5.0 resistor 20.0 caps 0}
 set segment_max 25.0
 set hole_margin 0.3
 set dnw_margin 1.03
@@ -57,7 +59,7 @@ set gap {pw,pw 1.5 nw,nw 1.3 nw,sub 1.3 sub,nw 1.3 sub,sub 0.6}
 set gap_other 2.0
 set row_gap 2.0
 set cap_clearance 1.0
-set spine_pitch 0.8
+set through_pitch 0.8
 
 drc off
 snap internal
@@ -190,6 +192,7 @@ proc dnw_end {pieces} {
 # the pieces outside the deep n-well start dnw_gap beyond it
 proc clear_dnw {pieces end} {
     global dnw_gap
+    if {$end eq ""} {return $pieces}
     set shift ""
     lmap piece $pieces {
         if {[dict get $piece kind] ne "pw"} {
@@ -240,10 +243,10 @@ set resistors [place_row $resistor_row resistor]
 # one deep n-well: the p-well pieces of the output and input rows, and up across the first
 # channel to those of the battery row
 set battery_end [dnw_end $battery]
-set small_end [tcl::mathfunc::max [dnw_end $output] [dnw_end $input]]
+set small_end [tcl::mathfunc::max {*}[concat [dnw_end $output] [dnw_end $input]]]
 set battery [clear_dnw $battery $battery_end]
-set output [clear_dnw $output [expr {max($small_end, $battery_end)}]]
-set input [clear_dnw $input [expr {max($small_end, $battery_end)}]]
+set output [clear_dnw $output [tcl::mathfunc::max {*}[concat $small_end $battery_end]]]
+set input [clear_dnw $input [tcl::mathfunc::max {*}[concat $small_end $battery_end]]]
 
 set battery_caps [place_caps $battery_caps [set_edge $battery 0 0]]
 set resistor_caps [place_caps $resistor_caps [set_edge $resistors 0 1]]
@@ -254,24 +257,47 @@ set x_max [tcl::mathfunc::max {*}[lmap piece $pieces_x {expr {[dict get $piece x
 set dnw_x0 [expr {$x_min - $hole_margin - $dnw_margin}]
 set tap_x [expr {$dnw_x0 + 0.6}]
 
-# spine: nets of both channels run on metal4 verticals left of the deep n-well
-set nets_first [net_list [concat $battery $battery_caps $output]]
-set nets_second [net_list [concat $input $resistors $resistor_caps]]
-set spine [dict create]
-set spine_x [expr {$dnw_x0 - 0.4 - 1.5}]
-foreach net [lsort -unique [concat vdd $nets_first]] {
-    if {$net in $nets_second} {
-        dict set spine $net $spine_x
-        set spine_x [expr {$spine_x - $spine_pitch}]
-    }
+# A net of both channels crosses the output and input rows on a metal4 feedthrough, clear of
+# the metal4 straps that rise from the output and resistor rows.
+set spans_first [spans_of [concat [row_pins [set_edge $battery 0 0]] [row_pins [set_edge $battery_caps 0 0]] \
+    [row_pins [set_edge $output 0 1]] [list [list $tap_x 0 m1 vdd]]]]
+set spans_second [spans_of [concat [row_pins [set_edge $input 0 0]] [row_pins [set_edge $resistors 0 1]] \
+    [row_pins [set_edge $resistor_caps 0 1]]]]
+set blocked [concat [pin_xs $output] $tap_x [pin_xs $resistors] [pin_xs $resistor_caps]]
+set shared {}
+dict for {net span} $spans_first {
+    if {![dict exists $spans_second $net]} continue
+    lassign $span left_first right_first
+    lassign [dict get $spans_second $net] left_second right_second
+    set left [expr {max($left_first, $left_second)}]
+    set right [expr {min($right_first, $right_second)}]
+    lappend shared [list $net [expr {$right - $left}] [expr {($left + $right) / 2.0}]]
 }
+set through [dict create]
+foreach entry [lsort -real -index 1 $shared] {
+    lassign $entry net - middle
+    if {$net in {vdd vss}} {set middle [expr {($x_min + $x_max) / 2.0}]}
+    set near 1
+    for {set k 0} {$k < 4000} {incr k} {
+        set x [expr {$middle + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]
+        if {$x < $x_min + 1.0 || $x > $x_max - 1.0} continue
+        set near 0
+        foreach other [concat $blocked [dict values $through]] {
+            if {abs($x - $other) < $through_pitch} {set near 1; break}
+        }
+        if {!$near} break
+    }
+    if {$near} {error "$net: no place for a feedthrough"}
+    dict set through $net [expr {round($x * 100.0) / 100.0}]
+}
+set through_pins [lmap {net x} $through {list $x 0 m4 $net}]
 
 # first channel, below the battery row
 set battery [set_edge $battery 0 0]
 set battery_caps [set_edge $battery_caps 0 0]
 set upper_first [concat [row_pins $battery] [row_pins $battery_caps]]
 set lower_first [concat [row_pins [set_edge $output 0 1]] [list [list $tap_x 0 m1 vdd]]]
-lassign [pack_tracks [concat $upper_first $lower_first] $spine $x_min $x_max] tracks_first spans_first
+lassign [pack_tracks [concat $upper_first $lower_first $through_pins] $x_min $x_max] tracks_first spans_first
 lassign [place_tracks $tracks_first -0.6] track_first line_upper_first line_lower_first base_first
 
 # The deep n-well's top edge over the output row must stay dnw_gap below the battery row.
@@ -285,7 +311,7 @@ set input [set_edge $input $base_input 0]
 # second channel, above the resistor row
 set upper_second [row_pins $input]
 set lower_second [concat [row_pins [set_edge $resistors 0 1]] [row_pins [set_edge $resistor_caps 0 1]]]
-lassign [pack_tracks [concat $upper_second $lower_second] $spine $x_min $x_max] tracks_second spans_second
+lassign [pack_tracks [concat $upper_second $lower_second $through_pins] $x_min $x_max] tracks_second spans_second
 lassign [place_tracks $tracks_second [expr {$base_input - 0.6}]] track_second line_upper_second line_lower_second base_second
 set resistors [set_edge $resistors $base_second 1]
 set resistor_caps [set_edge $resistor_caps $base_second 1]
@@ -312,8 +338,11 @@ set dnw_small [list $dnw_x0 \
     [expr {[tcl::mathfunc::min {*}[lmap hole $small_holes {lindex $hole 1}]] - $dnw_margin}] \
     $small_end \
     [expr {[tcl::mathfunc::max {*}[lmap hole $small_holes {lindex $hole 3}]] + $dnw_margin}]]
-set dnw_battery [list $dnw_x0 [expr {[lindex $dnw_small 3] - 2.0}] $battery_end \
-    [expr {[tcl::mathfunc::max {*}[lmap hole $battery_holes {lindex $hole 3}]] + $dnw_margin}]]
+set dnw_areas [list $dnw_small]
+if {[llength $battery_holes]} {
+    lappend dnw_areas [list $dnw_x0 [expr {[lindex $dnw_small 3] - 2.0}] $battery_end \
+        [expr {[tcl::mathfunc::max {*}[lmap hole $battery_holes {lindex $hole 3}]] + $dnw_margin}]]
+}
 set tap_y [expr {[lindex $dnw_small 3] - 0.3}]
 lappend lower_first [list $tap_x $tap_y m1 vdd]
 
@@ -329,7 +358,7 @@ foreach piece [concat $battery $battery_caps $output $input $resistors $resistor
     }
 }
 
-foreach area [list $dnw_small $dnw_battery] {
+foreach area $dnw_areas {
     lassign $area x0 y0 x1 y1
     rect dnwell $x0 $y0 $x1 $y1
     rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
@@ -347,10 +376,10 @@ box grow w -0.3um
 paint nsc
 sky130::mcon_draw
 
-# channels and spine
+# channels and feedthroughs
 draw_channel $upper_first $lower_first $spans_first $track_first $line_upper_first $line_lower_first
 draw_channel $upper_second $lower_second $spans_second $track_second $line_upper_second $line_lower_second
-dict for {net x} $spine {
+dict for {net x} $through {
     set y_first [lindex [dict get $track_first $net] 0]
     set y_second [lindex [dict get $track_second $net] 0]
     rect m4 [expr {$x - 0.2}] $y_second [expr {$x + 0.2}] $y_first

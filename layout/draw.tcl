@@ -197,23 +197,24 @@ proc res_piece {cell w l segment_max nets} {
 
 # channel
 # Pins are {x y layer net} in cell coordinates; upper pins reach their tracks on metal2, lower
-# pins on metal4. Each net gets one metal3 track, packed by the left-edge rule, and nets that
-# start at a spine x keep it as their left end. vdd and vss are rails along the upper and lower
-# edges.
-proc pack_tracks {pins spine x_min x_max} {
+# pins on metal4. Each net gets one metal3 track, packed by the left-edge rule, and vdd and vss
+# are rails along the upper and lower edges.
+proc spans_of {pins} {
     set spans [dict create]
     foreach pin $pins {
         lassign $pin x - - net
-        if {[dict exists $spine $net]} {set x [list $x [dict get $spine $net]]}
-        foreach value $x {
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] left right
-                dict set spans $net [list [expr {min($left, $value)}] [expr {max($right, $value)}]]
-            } else {
-                dict set spans $net [list $value $value]
-            }
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] left right
+            dict set spans $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
         }
     }
+    return $spans
+}
+
+proc pack_tracks {pins x_min x_max} {
+    set spans [spans_of $pins]
     set tracks [list [list vdd]]
     set ends [list $x_max]
     set lefts [lmap net [dict keys $spans] {list [lindex [dict get $spans $net] 0] $net}]
@@ -237,9 +238,9 @@ proc pack_tracks {pins spine x_min x_max} {
     }
     lappend tracks [list vss]
     foreach rail {vdd vss} {
-        set left $x_min
-        if {[dict exists $spine $rail]} {set left [expr {min($left, [dict get $spine $rail])}]}
-        dict set spans $rail [list $left $x_max]
+        set span [list $x_min $x_max]
+        if {[dict exists $spans $rail]} {set span [concat $span [dict get $spans $rail]]}
+        dict set spans $rail [list [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]]
     }
     return [list $tracks $spans]
 }
