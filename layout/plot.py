@@ -4,7 +4,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 2400
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")

@@ -4,140 +4,193 @@ Conveyor layout
 Floorplan
 ---------
 
-The cell ``ccii`` is drawn by ``layout/ccii.tcl`` from the kit's Magic device generators.
-``make layout`` runs it and writes ``build/layout/ccii.mag``, one subcell a piece and
-``build/layout/ccii.gds``. Two rows of pieces face a routing channel. The upper row holds the
-DTMOS NMOS devices over one deep n-well, with the regulator capacitors crn and crp at its left end
-and eight MIM units at its right end. The lower row is mirrored so that its pins also face the
-channel, and it holds the PMOS devices, the six NMOS devices whose body is vss, the three
-res_xhigh_po resistors and the last four MIM units.
+The cell ``ccii`` is drawn by ``layout/ccii.tcl`` from the kit's Magic device generators, with the
+procedures that draw pieces and channels in ``layout/draw.tcl``. ``make layout`` runs it and writes
+``build/layout/ccii.mag``, one subcell a piece, and ``build/layout/ccii.gds``. Four rows of pieces
+face two routing channels, and the MIM units lie over the two rows of long devices.
+
++----------+---------------------------+-----------------------------------------------------+
+| row      | pins face                 | contents                                            |
++==========+===========================+=====================================================+
+| battery  | the first channel, below  | the battery sets on nb, qp and vbp, 20 um fingers;  |
+|          |                           | cq1 to cq6 over them                                |
++----------+---------------------------+-----------------------------------------------------+
+| output   | the first channel, above  | output stages and their replicas, the mirrors into  |
+|          |                           | ``a``, m6s and iqs                                  |
++----------+---------------------------+-----------------------------------------------------+
+| input    | the second channel, below | both pairs with their replicas, the level shifts,   |
+|          |                           | the n-pair replica loads and the rail regulators    |
++----------+---------------------------+-----------------------------------------------------+
+| resistor | the second channel, above | rs, rsr and rz in a block, then the battery set on  |
+|          |                           | cqf; cs1, cs2, cq7, cq8, crn, crp, cm1 and cm2 over |
+|          |                           | them                                                |
++----------+---------------------------+-----------------------------------------------------+
+
+The output and input rows sit back to back between the channels. The p-well pieces of the
+battery, output and input rows come first in their rows, at the left end, over one deep n-well.
 
 .. image:: ../ccii_layout.png
 
-Every net has its own metal3 track in the channel, and nets whose pins do not overlap share a
-track. vdd runs along the upper edge of the channel and vss along the lower edge, both as 1 um
-rails across the whole cell. Pins of the upper row reach their tracks on metal2 and pins of the
-lower row on metal4, so no two straps can collide. Each source and drain stripe of a transistor
-has its own strap, and the fingers and pieces of a device are joined on their tracks.
+Every net of a channel has its own metal3 track, and nets whose pins do not overlap share a track
+(left-edge packing). vdd runs along the upper edge of each channel and vss along the lower edge,
+both as 1 um rails across the whole cell. Pins of a row above a channel reach their tracks on
+metal2, and pins of a row below it on metal4, changing layer on two staggered lines because their
+metal3 landings are wider than the closest pin pitch. Each source and drain stripe of a transistor
+has its own strap, and the fingers and pieces of a device are joined on their tracks. A net that
+has pins on both channels crosses the output and input rows on one metal4 feedthrough, placed
+inside the net's extent on both channels where possible and at least 0.8 um from every metal4
+strap that rises from the output and resistor rows.
 
-The script takes every size and every net from ``cells/ccii.spice``, so a change of W, L or
-capacitor size needs only ``make layout``. The two row lists at the top of the script give the
-order of the pieces, and a device named n times there is drawn as n equal pieces. Adding or
-removing a device, such as a MIM unit, needs its entry in a row, and the script stops on a device
-that is placed but not in the schematic, or the reverse. Transistor fingers are at most 5 um wide
-and are kept on a 10 nm width. Resistors are drawn as an even number of segments of at most
-40 um in series, so both ends face the channel (68 segments of 39.71 um for rs and rsr, 8 of
-37.5 um for rz).
+The kit's MIM is the metal3 bottom plate and the cap layer, contacted from metal4. The rows under
+the MIM units hold only diffusion, poly, li, metal1 and metal2, and no metal3 or metal4 of the
+routing runs under a unit. Each unit brings both plates out on metal4 tabs towards the channel and
+is moved along its row until its tabs are at least 1 um from every pin of the row below. The
+bottom plate of cq1 to cq8 is vdd, and that of crn and crp is vss, so these units also screen the
+devices under them.
+
+The script takes every size and every net from ``cells/ccii.spice``, so a change of W, L or a
+capacitor size needs only ``make layout``. The lists at the top of the script give the order of
+the pieces in each row and the MIM units over the battery and resistor rows. A transistor named n
+times is drawn as n pieces of equal width, a resistor named n times as n pieces in series, joined
+on a track of their own. Adding or removing a device needs its entry in a list, and the script
+stops on a device that is placed but not in the schematic, or the reverse, and on a p-well piece
+placed after another kind in its row. Fingers are at most 20 um wide in the battery and resistor
+rows and 5 um in the output and input rows, kept on a 10 nm width. A resistor piece is an even
+number of segments of at most 25 um, so both ends face the channel: rs and rsr are two pieces each
+of 54 segments of 25 um, rz 12 segments of 25 um, and every resistor piece is 29.6 um tall, the
+height of a 27 um MIM unit.
+
+The sizes below are those of ``cells/ccii.spice`` at this revision. ``make layout`` prints the cell
+as 262.88 um by 103.97 um with 15 and 17 tracks, and ``signoff run signoff/ccii.toml`` gives
+27355 um2 (figure ccii.area_um2). The bounding boxes of the pieces, measured with KLayout on
+``build/layout/ccii.gds``, add up to 6958 um2 of transistors, 5659 um2 of resistors and 10337 um2
+of MIM units.
 
 Matching
 --------
 
-+--------------------------------+-------------------------------+------+
-| group                          | order in the row              | row  |
-+================================+===============================+======+
-| n pair and its replica         | mpn mrn m1n m2n m2n m1n       | top  |
-+--------------------------------+-------------------------------+------+
-| p pair and its replica         | mrp m1p m2p m2p m1p           | lower|
-+--------------------------------+-------------------------------+------+
-| n pair loads                   | m3n m4n m4n m3n,              | lower|
-|                                | m3nr m4nr m4nr m3nr           |      |
-+--------------------------------+-------------------------------+------+
-| n pair load mirror             | mk mkm mkm mk                 | top  |
-+--------------------------------+-------------------------------+------+
-| p pair loads                   | m3p m4p m4p m3p,              | top  |
-|                                | m3pr m4pr m4pr m3pr           |      |
-+--------------------------------+-------------------------------+------+
-| p pair load mirror             | mh mhm mhm mh                 | lower|
-+--------------------------------+-------------------------------+------+
-| output sinks and replica       | m6r m6 m8 m8 m6               | top  |
-+--------------------------------+-------------------------------+------+
-| output sources and replica     | m5r m5 m7 m7 m5               | lower|
-+--------------------------------+-------------------------------+------+
-| battery currents               | ipb ipbr ipc, ina inar mqd,   | lower|
-|                                | inb inbr mq                   |      |
-+--------------------------------+-------------------------------+------+
-| battery currents               | ipa ipar nb                   | top  |
-+--------------------------------+-------------------------------+------+
++--------------------------------+-------------------------------+----------+
+| group                          | order in the row              | row      |
++================================+===============================+==========+
+| n pair and its replica         | m1n m2n mrn m2n m1n           | input    |
++--------------------------------+-------------------------------+----------+
+| p pair and its replica         | m1p m2p mrp m2p m1p           | input    |
++--------------------------------+-------------------------------+----------+
+| n pair loads                   | m3n m4n m4n m3n               | output   |
++--------------------------------+-------------------------------+----------+
+| n pair replica loads           | m3nr m4nr m4nr m3nr           | input    |
++--------------------------------+-------------------------------+----------+
+| n pair load mirror             | mk mkm mkm mk                 | output   |
++--------------------------------+-------------------------------+----------+
+| p pair loads                   | m3p m4p m4p m3p               | output   |
++--------------------------------+-------------------------------+----------+
+| p pair replica loads           | m3pr m4pr m4pr m3pr           | input    |
++--------------------------------+-------------------------------+----------+
+| p pair load mirror             | mh mhm mhm mh                 | output   |
++--------------------------------+-------------------------------+----------+
+| output sinks and replica       | m6 m8 m6r m8 m6               | output   |
++--------------------------------+-------------------------------+----------+
+| output sources and replica     | m5 m7 m5r m7 m5               | output   |
++--------------------------------+-------------------------------+----------+
+| battery set on nb              | ipa ipar nb nb ipar ipa       | battery  |
++--------------------------------+-------------------------------+----------+
+| battery set on qp              | ina inar mqd mqd inar ina     | battery  |
++--------------------------------+-------------------------------+----------+
+| battery set on vbp             | ipb ipbr ipc ipc ipbr ipb     | battery  |
++--------------------------------+-------------------------------+----------+
+| battery set on cqf             | inb inbr mq mq inbr inb       | resistor |
++--------------------------------+-------------------------------+----------+
+| battery resistors              | rs rsr rsr rs                 | resistor |
++--------------------------------+-------------------------------+----------+
 
-Each device of a common-centroid pair is split into two pieces of half its width, each in its
-own well tied to that device's gate. The level-shift followers mdn and mdnr and the sinks isn and
-isnr sit side by side in their rows. The three devices of each battery set have the same size and
-orientation and sit next to each other.
+Every group is common-centroid along its row. A device named twice is split into two pieces of
+half its width, each DTMOS piece in its own well tied to that device's gate, and the single pieces
+of the replicas mrn, mrp, m6r and m5r sit on their group's centre. In each battery set the main
+battery device, its replica and the return mirror share one centroid, and rs and rsr are each two
+pieces in series on either side of the centre. The level-shift followers mdn and mdnr and the
+sinks isn and isnr sit side by side in their rows.
 
 Wells
 -----
 
 Every DTMOS NMOS piece sits in its own p-well, a hole in the n-well that covers the deep n-well.
-A hole is the piece's tap ring grown by 0.3 um, holes are 1.5 um apart, and the deep n-well
-reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. The deep n-well is
-264.4 um by 9.46 um. An n-tap strip along the lower side of its ring connects it to vdd. The tap
-ring of each DTMOS piece is joined to its gate bar, so the p-well follows the gate. Every PMOS
-piece has the n-well of its generator, 1.3 um from the next one, with its tap ring joined to its
-gate. This includes the unit sources on ``vbp``. The six NMOS devices whose body is vss have
-their tap rings joined to their sources, and they are the substrate's only ties. The resistors and
-capacitors have no ring, and the body of each resistor is the substrate.
+A hole is the piece's tap ring grown by 0.3 um. Pieces in a row are 1.5 um apart and the output
+and input rows 2 um apart, so neighbouring holes are 0.9 um and 1.4 um apart. The deep n-well is
+one L-shaped area that reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. It is
+129.68 um by 18.29 um under the p-well pieces of the output and input rows, with a part 69.92 um
+by 35.99 um above that, across the first channel and under ipa, ipar and nb in the battery row
+(4888 um2 in all, measured with KLayout on ``build/layout/ccii.gds``). Every piece outside it is at least
+4.6 um from its edge, for the kit's 4.5 um between a deep n-well and another n-well. An n-tap strip
+in the first channel, along the upper edge of the lower part, connects it to vdd. The tap ring of
+each DTMOS piece is joined to its gate bar, so the p-well follows the gate.
+
+Every PMOS piece has the n-well of its generator, 1.3 um from the next one, with its tap ring
+joined to its gate. This includes the unit sources on ``vbp``. The six NMOS devices whose body is
+vss (irp, isn, isnr, inb, inbr, mq) have their tap rings joined to their sources, and they are the
+substrate's only ties. The resistors and capacitors have no ring, and the body of each resistor is
+the substrate.
 
 The drawn size of every well is written by ``make layout`` to ``build/layout/ccii_wells.txt``.
-For the sizes in ``cells/ccii.spice`` at this revision the 61 wells add up as below, by the net
+For the sizes in ``cells/ccii.spice`` at this revision the 70 wells add up as below, by the net
 that each one follows. The card column is the junction capacitance at zero bias of the kit's
 cards (pw2dn, 0.3824 fF/um2 and 0.3743 fF/um; ps2nw, 0.09 fF/um2 and 0.582 fF/um). The Magic
 column is what the extraction gives for the same wells (0.12 fF/um2 of area to the deep n-well or
 to the substrate, no sidewall and no dependence on bias, from the kit's Magic technology file),
 and the added column is the difference, which ``layout/wells.tcl`` adds.
 
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| net    | well, to        | wells | area, um2 | card, fF | Magic, fF | added, fF | devices           |
-+========+=================+=======+===========+==========+===========+===========+===================+
-| nb     | p-well, vdd     | 3     | 1521.7    | 752.5    | 182.6     | 569.9     | ipa ipar nb       |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| qp     | n-well, vss     | 3     | 1395.2    | 387.0    | 167.4     | 219.5     | ina inar mqd      |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| vbp    | n-well, vss     | 6     | 1072.3    | 345.3    | 128.7     | 216.6     | ipb ipbr ipc iqs  |
-|        |                 |       |           |          |           |           | irn lim           |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| a      | p-well, vdd     | 4     | 355.3     | 194.1    | 42.6      | 151.5     | m6 m8             |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| y      | p-well, vdd     | 3     | 253.6     | 139.2    | 30.4      | 108.8     | m2n mrn           |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| ar     | p-well, vdd     | 2     | 210.5     | 113.2    | 25.3      | 87.9      | m6r m6s           |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| xf     | p-well, vdd     | 2     | 202.9     | 109.2    | 24.4      | 84.9      | m1n               |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| g5     | n-well, vss     | 4     | 237.0     | 96.0     | 28.4      | 67.6      | m5 m7             |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| y      | n-well, vss     | 3     | 222.2     | 81.7     | 26.7      | 55.1      | m2p mrp           |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| xf     | n-well, vss     | 2     | 179.5     | 62.6     | 21.5      | 41.1      | m1p               |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| k      | p-well, vdd     | 4     | 89.3      | 62.5     | 10.7      | 51.7      | mk mkm            |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| bp     | p-well, vdd     | 4     | 89.3      | 62.5     | 10.7      | 51.7      | m3p m4p           |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| bpr    | p-well, vdd     | 4     | 89.3      | 62.5     | 10.7      | 51.7      | m3pr m4pr         |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| g5r    | n-well, vss     | 1     | 110.0     | 38.6     | 13.2      | 25.4      | m5r               |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| gbn    | n-well, vss     | 4     | 49.0      | 37.2     | 5.9       | 31.4      | m3n m4n           |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| gbnr   | n-well, vss     | 4     | 49.0      | 37.2     | 5.9       | 31.4      | m3nr m4nr         |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| h      | n-well, vss     | 4     | 49.0      | 37.2     | 5.9       | 31.4      | mh mhm            |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| bn     | p-well, vdd     | 1     | 33.7      | 21.8     | 4.0       | 17.8      | mdn               |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| bnr    | p-well, vdd     | 1     | 33.7      | 21.8     | 4.0       | 17.8      | mdnr              |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| rgfp   | n-well, vss     | 1     | 24.8      | 14.0     | 3.0       | 11.0      | mpp               |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| rgfn   | p-well, vdd     | 1     | 15.7      | 11.9     | 1.9       | 10.1      | mpn               |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
-| total  |                 | 61    | 6282.7    | 2688.2   | 753.9     | 1934.3    |                   |
-+--------+-----------------+-------+-----------+----------+-----------+-----------+-------------------+
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| net   | well, to    | wells | area, um2 | card, fF | Magic, fF | added, fF | devices             |
++=======+=============+=======+===========+==========+===========+===========+=====================+
+| nb    | p-well, vdd | 6     | 1418.6    | 690.5    | 170.2     | 520.2     | ipa ipar nb         |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| vbp   | n-well, vss | 9     | 1004.8    | 310.1    | 120.6     | 189.6     | ipb ipbr ipc iqs    |
+|       |             |       |           |          |           |           | irn lim             |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| qp    | n-well, vss | 6     | 1305.2    | 339.6    | 156.6     | 183.0     | ina inar mqd        |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| a     | p-well, vdd | 4     | 355.2     | 194.1    | 42.6      | 151.5     | m6 m8               |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| y     | p-well, vdd | 3     | 253.4     | 139.2    | 30.4      | 108.8     | m2n mrn             |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| ar    | p-well, vdd | 2     | 210.4     | 113.1    | 25.2      | 87.9      | m6r m6s             |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| xf    | p-well, vdd | 2     | 202.8     | 109.1    | 24.3      | 84.8      | m1n                 |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| g5    | n-well, vss | 4     | 237.0     | 96.0     | 28.4      | 67.6      | m5 m7               |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| y     | n-well, vss | 3     | 222.2     | 81.7     | 26.7      | 55.1      | m2p mrp             |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| k     | p-well, vdd | 4     | 89.2      | 62.4     | 10.7      | 51.7      | mk mkm              |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| bp    | p-well, vdd | 4     | 89.2      | 62.4     | 10.7      | 51.7      | m3p m4p             |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| bpr   | p-well, vdd | 4     | 89.2      | 62.4     | 10.7      | 51.7      | m3pr m4pr           |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| xf    | n-well, vss | 2     | 179.5     | 62.6     | 21.5      | 41.1      | m1p                 |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| h     | n-well, vss | 4     | 49.0      | 37.2     | 5.9       | 31.4      | mh mhm              |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| gbn   | n-well, vss | 4     | 49.0      | 37.2     | 5.9       | 31.4      | m3n m4n             |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| gbnr  | n-well, vss | 4     | 49.0      | 37.2     | 5.9       | 31.4      | m3nr m4nr           |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| g5r   | n-well, vss | 1     | 110.0     | 38.6     | 13.2      | 25.4      | m5r                 |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| bn    | p-well, vdd | 1     | 33.7      | 21.8     | 4.0       | 17.8      | mdn                 |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| bnr   | p-well, vdd | 1     | 33.7      | 21.8     | 4.0       | 17.8      | mdnr                |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| rgfp  | n-well, vss | 1     | 24.8      | 14.0     | 3.0       | 11.0      | mpp                 |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| rgfn  | p-well, vdd | 1     | 15.6      | 11.9     | 1.9       | 10.1      | mpn                 |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| total |             | 70    | 6021.3    | 2543.3   | 722.6     | 1820.7    |                     |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 
 The table sums ``build/layout/ccii_wells.txt`` and the ``Cwell_*`` lines of
-``build/extracted_own/ccii.spice`` after ``make extracted`` at this revision. The wells of the pair
-are smaller than the (w + 2) by (l + 3) um a device that the first schematic estimated, because
-each piece is folded into 5 um fingers.
+``build/extracted_own/ccii.spice`` after ``make extracted`` at this revision. The battery devices
+have 20 um fingers in two pieces each, so their wells are taller and narrower than in one piece of
+5 um fingers, with a little more sidewall.
 
 The extracted netlist
 ---------------------
@@ -164,23 +217,24 @@ The script changes two things:
   each segment's length by it. Magic's netlist alone would give rs, rsr and rz 6.7% less at slow and
   10% more at fast than the schematic.
 
-The capacitance of the nodes of the x loop in ``build/extracted_own/ccii.spice``, all capacitors
-on the net, wells and wiring, to the rails and to other nets:
+The capacitance of the nodes of the x loop in ``build/extracted_own/ccii.spice`` after
+``make extracted``, all capacitors on the net, wells and wiring, to the rails and to other nets:
 
-+------+----------+---------------------------------------------------------------------------+
-| node | total, fF| of which                                                                  |
-+======+==========+===========================================================================+
-| a    | 653      | 152 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
-|      |          | the two cs units (in parallel with their 1.46 pF)                         |
-+------+----------+---------------------------------------------------------------------------+
-| g5   | 456      | 68 fF added well junction and the same 131 fF to a                        |
-+------+----------+---------------------------------------------------------------------------+
-| y    | 284      | 164 fF added well junction                                                |
-+------+----------+---------------------------------------------------------------------------+
-| xf   | 226      | 126 fF added well junction                                                |
-+------+----------+---------------------------------------------------------------------------+
-| x    | 184      | wiring, m5 and m6 drains                                                  |
-+------+----------+---------------------------------------------------------------------------+
++------+-----------+--------------------------------------------------------------------------+
+| node | total, fF | of which                                                                 |
++======+===========+==========================================================================+
+| a    | 620       | 152 fF added well junction, 130 fF to g5 from metal4 over metal3 inside  |
+|      |           | the two cs units (in parallel with their 1.46 pF), 99 fF to cmz inside   |
+|      |           | the two cm units                                                         |
++------+-----------+--------------------------------------------------------------------------+
+| g5   | 365       | 68 fF added well junction and the same 130 fF to a                       |
++------+-----------+--------------------------------------------------------------------------+
+| y    | 306       | 164 fF added well junction                                               |
++------+-----------+--------------------------------------------------------------------------+
+| xf   | 252       | 126 fF added well junction                                               |
++------+-----------+--------------------------------------------------------------------------+
+| x    | 65        | wiring, m5 and m6 drains                                                 |
++------+-----------+--------------------------------------------------------------------------+
 
 The sums leave out the MIM and transistor devices themselves, whose capacitance is in their
 models.
@@ -193,19 +247,18 @@ From ``make extracted`` and ``signoff run signoff/ccii.toml`` at this revision:
 +-----------------------------------------------+------------------------------------------------+
 | item                                          | result                                         |
 +===============================================+================================================+
-| cell size (``make layout``)                   | 1064.08 um by 86.97 um, 12 tracks              |
+| cell size (``make layout``)                   | 262.88 um by 103.97 um, 15 and 17 tracks       |
 +-----------------------------------------------+------------------------------------------------+
-| area (figure ccii.area_um2)                   | 92761 um2                                      |
+| area (figure ccii.area_um2)                   | 27355 um2, against 40000 um2 at most           |
 +-----------------------------------------------+------------------------------------------------+
 | DRC, KLayout deck and Magic full rules        | no violation                                   |
 +-----------------------------------------------+------------------------------------------------+
 | LVS                                           | 64 devices and 14 ports match                  |
 +-----------------------------------------------+------------------------------------------------+
-| capacitance of ``build/extracted_own``        | 6034 fF (figure ccii.wiring_fF), of which      |
-|                                               | 1934 fF is the added well junction             |
+| added well junction in ``build/extracted_own``| 1821 fF over 70 wells                          |
 +-----------------------------------------------+------------------------------------------------+
-| ccii_pm, x-loop margin of the output          | 89.9 to 90.5 deg at tt, 93.1 to 98.3 at slow,  |
-| conveyor with its channel loads               | 79.9 to 87.1 at fast (``ccii_pm/schematic``)   |
+| ccii_pm, x-loop margin of the output          | 90.2 to 91.0 deg at tt, 93.0 to 97.9 at slow,  |
+| conveyor with its channel loads               | 81.2 to 88.2 at fast (``ccii_pm/schematic``)   |
 +-----------------------------------------------+------------------------------------------------+
 | planted fault ``m5_well_on_vdd``              | caught by LVS                                  |
 +-----------------------------------------------+------------------------------------------------+
@@ -226,8 +279,17 @@ conveyor in it is the extracted one, and the row stays on ``signoff/pending``.
 Known limits
 ------------
 
-The cell is 11 times longer than it is high, because every device sits in one of two rows along
-a single channel of tracks. The three resistors take 121 um of the lower row's length, and the 14
-MIM devices of the regulators, the battery, the bias loop and the Miller capacitor 373 um of the
-two rows (measured on ``build/layout/ccii.gds`` with KLayout). A channel bank would fold the
-rows; this cut keeps one channel so that no track crosses another device.
+The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip
+along the top edge holds only MIM. The battery set on cqf stands beside the resistors in a row
+29.6 um tall. Both channels carry 15 to 17 tracks, because most nets reach both the row above and
+the row below their channel and many reach both channels.
+
+While drawing
+-------------
+
+A first cut joined the two channels by a spine of metal4 verticals at the left end of the cell.
+Every shared net then began its track at the spine, which cost 15.5 um of width and raised the
+channels to 18 and 21 tracks (32401 um2); the feedthroughs replaced it. With the spine gone, the
+rails ended at the first piece while the deep n-well's tap pin lay 0.7 um to its left, and DRC
+reported a metal3 landing below the minimum area (met3.6). The rails now span every vdd and vss
+pin of their channel.
