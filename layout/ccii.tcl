@@ -7,44 +7,45 @@ set schematic [file join $root cells ccii.spice]
 
 # placement, left to right; a device named n times is drawn as n equal pieces, a resistor as n
 # pieces in series, and the p-well pieces of a row come first, over the deep n-well
-# battery sets, each with its replica and return mirror in common centroid
+# battery sets, each with its replica and return mirror in common centroid, and the pairs
 set battery_row {
     ipa ipar nb nb ipar ipa
+    m1n m2n mrn m2n m1n
+    m1p m2p mrp m2p m1p
     ina inar mqd mqd inar ina
     ipb ipbr ipc ipc ipbr ipb
 }
-set battery_caps {cq1 cq2 cq3 cq4 cq5 cq6}
+set battery_caps {cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8}
 
-# output stages and loads, below the first channel
+# output stages and their mirrors, below the first channel
 set output_row {
-    mk mkm mkm mk
+    mk mkm mkmz mkmz mkm mk
     m6 m8 m6r m8 m6
     m6s
-    m3p m4p m4p m3p
+    mpn
     m5 m7 m5r m7 m5
     iqs
-    mh mhm mhm mh
-    m3n m4n m4n m3n
+    m3n m4n m4nz m4nz m4n m3n
     isn isnr
 }
 
-# input pairs, back to back with the output row above the second channel
+# pair loads and the regulators, back to back with the output row above the second channel
 set input_row {
     mdn mdnr
-    m1n m2n mrn m2n m1n
-    mpn
+    m3p m4p m4pz m4pz m4p m3p
     m3pr m4pr m4pr m3pr
-    m1p m2p mrp m2p m1p
     m3nr m4nr m4nr m3nr
-    irn lim mpp irp
+    irn lkn cgn isn_r
+    lkp lkd lkm irp cgp isp_r
 }
 
 # resistors and the last battery set, below the second channel
 set resistor_row {
     rs rsr rsr rs rz
+    mpp
     inb inbr mq mq inbr inb
 }
-set resistor_caps {cs1 cs2 cq7 cq8 crn crp cm1 cm2}
+set resistor_caps {cs1 cs2 cm1 cm2 cm3 crn crp}
 
 set ports {vdd vss y x xf z vbn vbp rgn rgfn rgp rgfp cq cqf}
 

@@ -129,8 +129,6 @@ proc mos_piece {cell model w l nf nets} {
             set x [lindex $stripes $k]
             rect m1 [expr {$x - 0.115}] $stripe_y1 [expr {$x + 0.115}] $ring_y1
         }
-    } else {
-        error "$cell: body $body is neither the gate nor the source"
     }
 
     set pins {}
@@ -140,6 +138,13 @@ proc mos_piece {cell model w l nf nets} {
         incr k
     }
     lappend pins [list [lindex $fingers 0] $gate_y m1 $gate]
+
+    # a body of its own: a pin on the lower side of the ring, a pin pitch left of the first stripe
+    if {$body ne $gate && $body ne $source} {
+        set x [expr {[lindex $stripes 0] - 0.65}]
+        rect m1 [expr {$x - 0.2}] [expr {$ring_y0 - 0.115}] [lindex $stripes 0] [expr {$ring_y0 + 0.115}]
+        lappend pins [list $x $ring_y0 m1 $body]
+    }
     return $pins
 }
 
