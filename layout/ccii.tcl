@@ -240,6 +240,9 @@ set battery [place_row $battery_row battery]
 set output [place_row $output_row small]
 set input [place_row $input_row small]
 set resistors [place_row $resistor_row resistor]
+foreach piece $resistors {
+    if {[dict get $piece kind] eq "pw"} {error "[dict get $piece cell]: no deep n-well in the resistor row"}
+}
 
 # one deep n-well: the p-well pieces of the output and input rows, and up across the first
 # channel to those of the battery row
@@ -409,7 +412,7 @@ foreach net $ports {
 # drawn wells, for the junction sizes of the schematic
 set wells [open ccii_wells.txt w]
 puts $wells "# piece well net width_um height_um area_um2 perimeter_um"
-foreach piece [concat $battery $output $input] {
+foreach piece [concat $battery $output $input $resistors] {
     set cell [dict get $piece cell]
     # the well is the device's body: drain gate source body
     set net [lindex [dict get $devices [dict get $piece name] nets] 3]
