@@ -11,9 +11,9 @@ set schematic [file join $root cells ccii.spice]
 set battery_row {
     ipa ipar nb nb ipar ipa
     m1n m2n mrn m2n m1n
+    ipb ipbr ipc ipc ipbr ipb
     m1p m2p mrp m2p m1p
     ina inar mqd mqd inar ina
-    ipb ipbr ipc ipc ipbr ipb
 }
 set battery_caps {cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8}
 
