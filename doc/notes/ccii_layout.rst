@@ -9,22 +9,21 @@ procedures that draw pieces and channels in ``layout/draw.tcl``. ``make layout``
 ``build/layout/ccii.mag``, one subcell a piece, and ``build/layout/ccii.gds``. Four rows of pieces
 face two routing channels, and the MIM units lie over the two rows of long devices.
 
-+----------+---------------------------+-----------------------------------------------------+
-| row      | pins face                 | contents                                            |
-+==========+===========================+=====================================================+
-| battery  | the first channel, below  | the battery sets on nb, qp and vbp, 20 um fingers;  |
-|          |                           | cq1 to cq6 over them                                |
-+----------+---------------------------+-----------------------------------------------------+
-| output   | the first channel, above  | output stages and their replicas, the mirrors into  |
-|          |                           | ``a``, m6s and iqs                                  |
-+----------+---------------------------+-----------------------------------------------------+
-| input    | the second channel, below | both pairs with their replicas, the level shifts,   |
-|          |                           | the n-pair replica loads and the rail regulators    |
-+----------+---------------------------+-----------------------------------------------------+
-| resistor | the second channel, above | rs, rsr and rz in a block, then the battery set on  |
-|          |                           | cqf; cs1, cs2, cq7, cq8, crn, crp, cm1 and cm2 over |
-|          |                           | them                                                |
-+----------+---------------------------+-----------------------------------------------------+
++----------+---------------------------+------------------------------------------------------------------------+
+| row      | pins face                 | contents                                                               |
++==========+===========================+========================================================================+
+| battery  | the first channel, below  | the battery sets on nb, vbp and qp, and both pairs with their          |
+|          |                           | replicas, with 20 um fingers; cq1 to cq8 over them                     |
++----------+---------------------------+------------------------------------------------------------------------+
+| output   | the first channel, above  | the output stages and their replicas, the n pair loads and the k       |
+|          |                           | mirror with their twins into z, m6s, iqs, mpn, isn and isnr            |
++----------+---------------------------+------------------------------------------------------------------------+
+| input    | the second channel, below | the p pair loads with their twin, the replica loads of both pairs, the |
+|          |                           | level-shift followers and the devices of the two regulators            |
++----------+---------------------------+------------------------------------------------------------------------+
+| resistor | the second channel, above | rs, rsr and rz in a block, mpp and the battery set on cqf; cs1, cs2,   |
+|          |                           | cm1 to cm3, crn and crp over them                                      |
++----------+---------------------------+------------------------------------------------------------------------+
 
 The output and input rows sit back to back between the channels. The p-well pieces of the
 battery, output and input rows come first in their rows, at the left end, over one deep n-well.
@@ -54,17 +53,14 @@ the pieces in each row and the MIM units over the battery and resistor rows. A t
 times is drawn as n pieces of equal width, a resistor named n times as n pieces in series, joined
 on a track of their own. Adding or removing a device needs its entry in a list, and the script
 stops on a device that is placed but not in the schematic, or the reverse, and on a p-well piece
-placed after another kind in its row. Fingers are at most 20 um wide in the battery and resistor
-rows and 5 um in the output and input rows, kept on a 10 nm width. A resistor piece is an even
-number of segments of at most 25 um, so both ends face the channel: rs and rsr are two pieces each
-of 54 segments of 25 um, rz 12 segments of 25 um, and every resistor piece is 29.6 um tall, the
-height of a 27 um MIM unit.
+placed after another kind in its row or in the resistor row. Fingers are at most 20 um wide in the
+battery and resistor rows and 5 um in the output and input rows, kept on a 10 nm width. A resistor
+piece is an even number of segments of at most 25 um, so both ends face the channel: rs and rsr are
+two pieces each of 54 segments of 25 um, rz 12 segments of 25 um, and every resistor piece is
+29.6 um tall, the height of a 27 um MIM unit. A transistor whose body is neither its gate nor its
+source (cgp, body on vss) gets a pin of its own on the lower side of its tap ring.
 
-The sizes below are those of ``cells/ccii.spice`` at this revision. ``make layout`` prints the cell
-as 262.88 um by 103.97 um with 15 and 17 tracks, and ``signoff run signoff/ccii.toml`` gives
-27355 um2 (figure ccii.area_um2). The bounding boxes of the pieces, measured with KLayout on
-``build/layout/ccii.gds``, add up to 6958 um2 of transistors, 5659 um2 of resistors and 10337 um2
-of MIM units.
+For the 73 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 284.60 um by 102.57 um with 16 and 14 tracks, and ``signoff run signoff/ccii.toml`` gives 29217 um2 (figure ccii.area_um2). The rows are 282.9 um (battery), 260.5 um (output), 224.7 um (input) and 271.2 um (resistor) long. The bounding boxes of the pieces, measured with KLayout on ``build/layout/ccii.gds``, add up to 8346 um2 of transistors, 5659 um2 of resistors and 10990 um2 of MIM units.
 
 Matching
 --------
@@ -72,21 +68,19 @@ Matching
 +--------------------------------+-------------------------------+----------+
 | group                          | order in the row              | row      |
 +================================+===============================+==========+
-| n pair and its replica         | m1n m2n mrn m2n m1n           | input    |
+| n pair and its replica         | m1n m2n mrn m2n m1n           | battery  |
 +--------------------------------+-------------------------------+----------+
-| p pair and its replica         | m1p m2p mrp m2p m1p           | input    |
+| p pair and its replica         | m1p m2p mrp m2p m1p           | battery  |
 +--------------------------------+-------------------------------+----------+
-| n pair loads                   | m3n m4n m4n m3n               | output   |
+| n pair loads and twin          | m3n m4n m4nz m4nz m4n m3n     | output   |
 +--------------------------------+-------------------------------+----------+
 | n pair replica loads           | m3nr m4nr m4nr m3nr           | input    |
 +--------------------------------+-------------------------------+----------+
-| n pair load mirror             | mk mkm mkm mk                 | output   |
+| n pair load mirror and twin    | mk mkm mkmz mkmz mkm mk       | output   |
 +--------------------------------+-------------------------------+----------+
-| p pair loads                   | m3p m4p m4p m3p               | output   |
+| p pair loads and twin          | m3p m4p m4pz m4pz m4p m3p     | input    |
 +--------------------------------+-------------------------------+----------+
 | p pair replica loads           | m3pr m4pr m4pr m3pr           | input    |
-+--------------------------------+-------------------------------+----------+
-| p pair load mirror             | mh mhm mhm mh                 | output   |
 +--------------------------------+-------------------------------+----------+
 | output sinks and replica       | m6 m8 m6r m8 m6               | output   |
 +--------------------------------+-------------------------------+----------+
@@ -94,9 +88,9 @@ Matching
 +--------------------------------+-------------------------------+----------+
 | battery set on nb              | ipa ipar nb nb ipar ipa       | battery  |
 +--------------------------------+-------------------------------+----------+
-| battery set on qp              | ina inar mqd mqd inar ina     | battery  |
-+--------------------------------+-------------------------------+----------+
 | battery set on vbp             | ipb ipbr ipc ipc ipbr ipb     | battery  |
++--------------------------------+-------------------------------+----------+
+| battery set on qp              | ina inar mqd mqd inar ina     | battery  |
 +--------------------------------+-------------------------------+----------+
 | battery set on cqf             | inb inbr mq mq inbr inb       | resistor |
 +--------------------------------+-------------------------------+----------+
@@ -105,10 +99,12 @@ Matching
 
 Every group is common-centroid along its row. A device named twice is split into two pieces of
 half its width, each DTMOS piece in its own well tied to that device's gate, and the single pieces
-of the replicas mrn, mrp, m6r and m5r sit on their group's centre. In each battery set the main
-battery device, its replica and the return mirror share one centroid, and rs and rsr are each two
-pieces in series on either side of the centre. The level-shift followers mdn and mdnr and the
-sinks isn and isnr sit side by side in their rows.
+of the replicas mrn, mrp, m6r and m5r sit on their group's centre. The twins m4nz, mkmz and m4pz,
+which copy the mirror outputs into z, are split and interleaved with the outputs that they copy.
+In each battery set the main battery device, its replica and the return mirror share one
+centroid, and rs and rsr are each two pieces in series on either side of the centre. The
+level-shift followers mdn and mdnr, the sinks isn and isnr, and the leakage mirror lkd and lkm sit
+side by side in their rows.
 
 Wells
 -----
@@ -116,23 +112,19 @@ Wells
 Every DTMOS NMOS piece sits in its own p-well, a hole in the n-well that covers the deep n-well.
 A hole is the piece's tap ring grown by 0.3 um. Pieces in a row are 1.5 um apart and the output
 and input rows 2 um apart, so neighbouring holes are 0.9 um and 1.4 um apart. The deep n-well is
-one L-shaped area that reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. It is
-129.68 um by 18.29 um under the p-well pieces of the output and input rows, with a part 69.92 um
-by 35.99 um above that, across the first channel and under ipa, ipar and nb in the battery row
-(4888 um2 in all, measured with KLayout on ``build/layout/ccii.gds``). Every piece outside it is at least
-4.6 um from its edge, for the kit's 4.5 um between a deep n-well and another n-well. An n-tap strip
-in the first channel, along the upper edge of the lower part, connects it to vdd. The tap ring of
-each DTMOS piece is joined to its gate bar, so the p-well follows the gate.
+one L-shaped area that reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. It is 127.59 um by 18.29 um under the p-well pieces of the output and input rows, with a part 114.16 um by 36.69 um above that, across the first channel and under the battery sets on nb and the n pair in the battery row (6522 um2 in all, measured with KLayout on ``build/layout/ccii.gds``).
+Every piece outside it is at least 4.6 um from its edge, for the kit's 4.5 um between a deep n-well
+and another n-well. An n-tap strip in the first channel, along the upper edge of the lower part,
+connects it to vdd. The tap ring of each DTMOS piece is joined to its gate bar, so the p-well
+follows the gate.
 
 Every PMOS piece has the n-well of its generator, 1.3 um from the next one, with its tap ring
-joined to its gate. This includes the unit sources on ``vbp``. The six NMOS devices whose body is
-vss (irp, isn, isnr, inb, inbr, mq) have their tap rings joined to their sources, and they are the
-substrate's only ties. The resistors and capacitors have no ring, and the body of each resistor is
-the substrate.
+joined to its gate. This includes the unit sources on ``vbp`` and the leakage devices lkn and lkp,
+whose gate, source and n-well are vdd. The NMOS devices whose body is vss and whose source is vss (irp, isn, isnr, isn_r, lkd, lkm, inb, inbr, mq) have their tap rings joined to their sources, cgp's ring reaches the vss rail through its body pin, and these ten rings are the substrate's only ties. The resistors and capacitors have no ring, and
+the body of each resistor is the substrate.
 
 The drawn size of every well is written by ``make layout`` to ``build/layout/ccii_wells.txt``.
-For the sizes in ``cells/ccii.spice`` at this revision the 70 wells add up as below, by the net
-that each one follows. The card column is the junction capacitance at zero bias of the kit's
+For the netlist above the 75 wells add up as below, by the net that each one follows. The card column is the junction capacitance at zero bias of the kit's
 cards (pw2dn, 0.3824 fF/um2 and 0.3743 fF/um; ps2nw, 0.09 fF/um2 and 0.582 fF/um). The Magic
 column is what the extraction gives for the same wells (0.12 fF/um2 of area to the deep n-well or
 to the substrate, no sidewall and no dependence on bias, from the kit's Magic technology file),
@@ -143,54 +135,54 @@ and the added column is the difference, which ``layout/wells.tcl`` adds.
 +=======+=============+=======+===========+==========+===========+===========+=====================+
 | nb    | p-well, vdd | 6     | 1418.6    | 690.5    | 170.2     | 520.2     | ipa ipar nb         |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| vbp   | n-well, vss | 9     | 1004.8    | 310.1    | 120.6     | 189.6     | ipb ipbr ipc iqs    |
-|       |             |       |           |          |           |           | irn lim             |
+| bp    | p-well, vdd | 6     | 481.1     | 265.9    | 57.7      | 208.2     | m3p m4p m4pz        |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| vbp   | n-well, vss | 10    | 1010.0    | 321.4    | 121.2     | 200.2     | cgn ipb ipbr ipc    |
+|       |             |       |           |          |           |           | iqs irn isp_r       |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| y     | p-well, vdd | 3     | 499.1     | 257.8    | 59.9      | 197.9     | m2n mrn             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | qp    | n-well, vss | 6     | 1305.2    | 339.6    | 156.6     | 183.0     | ina inar mqd        |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| a     | p-well, vdd | 4     | 355.2     | 194.1    | 42.6      | 151.5     | m6 m8               |
+| a     | p-well, vdd | 4     | 358.8     | 195.7    | 43.1      | 152.6     | m6 m8               |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| y     | p-well, vdd | 3     | 253.4     | 139.2    | 30.4      | 108.8     | m2n mrn             |
+| xf    | p-well, vdd | 2     | 390.5     | 195.9    | 46.9      | 149.0     | m1n                 |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| bpr   | p-well, vdd | 4     | 320.7     | 177.3    | 38.5      | 138.8     | m3pr m4pr           |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | ar    | p-well, vdd | 2     | 210.4     | 113.1    | 25.2      | 87.9      | m6r m6s             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| xf    | p-well, vdd | 2     | 202.8     | 109.1    | 24.3      | 84.8      | m1n                 |
+| k     | p-well, vdd | 6     | 133.8     | 93.6     | 16.1      | 77.6      | mk mkm mkmz         |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| g5    | n-well, vss | 4     | 237.0     | 96.0     | 28.4      | 67.6      | m5 m7               |
+| y     | n-well, vss | 3     | 269.8     | 109.2    | 32.4      | 76.8      | m2p mrp             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| y     | n-well, vss | 3     | 222.2     | 81.7     | 26.7      | 55.1      | m2p mrp             |
+| g5    | n-well, vss | 4     | 239.4     | 96.5     | 28.7      | 67.8      | m5 m7               |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| k     | p-well, vdd | 4     | 89.2      | 62.4     | 10.7      | 51.7      | mk mkm              |
+| gbn   | n-well, vss | 6     | 83.7      | 65.5     | 10.0      | 55.5      | m3n m4n m4nz        |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| bp    | p-well, vdd | 4     | 89.2      | 62.4     | 10.7      | 51.7      | m3p m4p             |
+| xf    | n-well, vss | 2     | 205.1     | 74.5     | 24.6      | 49.9      | m1p                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| bpr   | p-well, vdd | 4     | 89.2      | 62.4     | 10.7      | 51.7      | m3pr m4pr           |
+| gbnr  | n-well, vss | 4     | 55.8      | 43.7     | 6.7       | 37.0      | m3nr m4nr           |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| xf    | n-well, vss | 2     | 179.5     | 62.6     | 21.5      | 41.1      | m1p                 |
+| rgfp  | n-well, vss | 1     | 223.9     | 57.5     | 26.9      | 30.6      | mpp                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| h     | n-well, vss | 4     | 49.0      | 37.2     | 5.9       | 31.4      | mh mhm              |
-+-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| gbn   | n-well, vss | 4     | 49.0      | 37.2     | 5.9       | 31.4      | m3n m4n             |
-+-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| gbnr  | n-well, vss | 4     | 49.0      | 37.2     | 5.9       | 31.4      | m3nr m4nr           |
+| rgfn  | p-well, vdd | 1     | 54.9      | 32.1     | 6.6       | 25.5      | mpn                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | g5r   | n-well, vss | 1     | 110.0     | 38.6     | 13.2      | 25.4      | m5r                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| bn    | p-well, vdd | 1     | 33.7      | 21.8     | 4.0       | 17.8      | mdn                 |
+| vdd   | n-well, vss | 2     | 58.1      | 31.1     | 7.0       | 24.1      | lkn lkp             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| bnr   | p-well, vdd | 1     | 33.7      | 21.8     | 4.0       | 17.8      | mdnr                |
+| bn    | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdn                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| rgfp  | n-well, vss | 1     | 24.8      | 14.0     | 3.0       | 11.0      | mpp                 |
+| bnr   | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdnr                |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| rgfn  | p-well, vdd | 1     | 15.6      | 11.9     | 1.9       | 10.1      | mpn                 |
-+-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| total |             | 70    | 6021.3    | 2543.3   | 722.6     | 1820.7    |                     |
+| total |             | 75    | 7481.5    | 3235.9   | 897.8     | 2338.1    |                     |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 
 The table sums ``build/layout/ccii_wells.txt`` and the ``Cwell_*`` lines of
-``build/extracted_own/ccii.spice`` after ``make extracted`` at this revision. The battery devices
-have 20 um fingers in two pieces each, so their wells are taller and narrower than in one piece of
-5 um fingers, with a little more sidewall.
+``build/extracted_own/ccii.spice`` after ``make extracted``. The battery devices and the pairs have
+20 um fingers, so their wells are taller and narrower than with 5 um fingers, with a little more
+sidewall.
 
 The extracted netlist
 ---------------------
@@ -223,17 +215,17 @@ The capacitance of the nodes of the x loop in ``build/extracted_own/ccii.spice``
 +------+-----------+--------------------------------------------------------------------------+
 | node | total, fF | of which                                                                 |
 +======+===========+==========================================================================+
-| a    | 620       | 152 fF added well junction, 130 fF to g5 from metal4 over metal3 inside  |
-|      |           | the two cs units (in parallel with their 1.46 pF), 99 fF to cmz inside   |
-|      |           | the two cm units                                                         |
+| a    | 657       | 153 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
+|      |           | the two cs units (in parallel with their 1.46 pF), 149 fF to cmz inside  |
+|      |           | the three cm units                                                       |
 +------+-----------+--------------------------------------------------------------------------+
-| g5   | 365       | 68 fF added well junction and the same 130 fF to a                       |
+| g5   | 362       | 68 fF added well junction and the same 131 fF to a                       |
 +------+-----------+--------------------------------------------------------------------------+
-| y    | 306       | 164 fF added well junction                                               |
+| y    | 501       | 275 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
-| xf   | 252       | 126 fF added well junction                                               |
+| xf   | 388       | 199 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
-| x    | 65        | wiring, m5 and m6 drains                                                 |
+| x    | 63        | wiring, m5 and m6 drains                                                 |
 +------+-----------+--------------------------------------------------------------------------+
 
 The sums leave out the MIM and transistor devices themselves, whose capacitance is in their
@@ -242,23 +234,26 @@ models.
 Checks
 ------
 
-From ``make extracted`` and ``signoff run signoff/ccii.toml`` at this revision:
+From ``make extracted`` and ``signoff run signoff/ccii.toml`` on the same netlist:
 
 +-----------------------------------------------+------------------------------------------------+
 | item                                          | result                                         |
 +===============================================+================================================+
-| cell size (``make layout``)                   | 262.88 um by 103.97 um, 15 and 17 tracks       |
+| cell size (``make layout``)                   | 284.60 um by 102.57 um, 16 and 14 tracks       |
 +-----------------------------------------------+------------------------------------------------+
-| area (figure ccii.area_um2)                   | 27355 um2, against 40000 um2 at most           |
+| area (figure ccii.area_um2)                   | 29217 um2, against 40000 um2 at most           |
 +-----------------------------------------------+------------------------------------------------+
 | DRC, KLayout deck and Magic full rules        | no violation                                   |
 +-----------------------------------------------+------------------------------------------------+
-| LVS                                           | 64 devices and 14 ports match                  |
+| LVS                                           | 73 devices and 14 ports match                  |
 +-----------------------------------------------+------------------------------------------------+
-| added well junction in ``build/extracted_own``| 1821 fF over 70 wells                          |
+| wiring capacitance (pex)                      | 6765 fF                                        |
 +-----------------------------------------------+------------------------------------------------+
-| ccii_pm, x-loop margin of the output          | 90.2 to 91.0 deg at tt, 93.0 to 97.9 at slow,  |
-| conveyor with its channel loads               | 81.2 to 88.2 at fast (``ccii_pm/schematic``)   |
+| added well junction in                        | 2338 fF over 75 wells                          |
+| ``build/extracted_own``                       |                                                |
++-----------------------------------------------+------------------------------------------------+
+| ccii_pm, x-loop margin of the output conveyor | 79.8 to 81.0 deg at tt, 81.1 to 88.6 at slow,  |
+| with its channel loads                        | 66.4 to 77.3 at fast (``ccii_pm/schematic``)   |
 +-----------------------------------------------+------------------------------------------------+
 | planted fault ``m5_well_on_vdd``              | caught by LVS                                  |
 +-----------------------------------------------+------------------------------------------------+
@@ -279,17 +274,18 @@ conveyor in it is the extracted one, and the row stays on ``signoff/pending``.
 Known limits
 ------------
 
-The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip
-along the top edge holds only MIM. The battery set on cqf stands beside the resistors in a row
-29.6 um tall. Both channels carry 15 to 17 tracks, because most nets reach both the row above and
-the row below their channel and many reach both channels.
+The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip along the top edge holds only MIM. mpp and the battery set on cqf stand beside the resistors in a row 29.6 um tall. The long rows set the width: the battery row is 58 um longer than the input row. Both channels carry 14 to 16 tracks, because most nets reach both the row above and the row below their channel and many reach both channels.
 
 While drawing
 -------------
 
 A first cut joined the two channels by a spine of metal4 verticals at the left end of the cell.
 Every shared net then began its track at the spine, which cost 15.5 um of width and raised the
-channels to 18 and 21 tracks (32401 um2); the feedthroughs replaced it. With the spine gone, the
-rails ended at the first piece while the deep n-well's tap pin lay 0.7 um to its left, and DRC
-reported a metal3 landing below the minimum area (met3.6). The rails now span every vdd and vss
-pin of their channel.
+channels to 18 and 21 tracks (32401 um2 on the netlist before the repair of the input stage); the
+feedthroughs replaced it. With the spine gone, the rails ended at the first piece while the deep
+n-well's tap pin lay 0.7 um to its left, and DRC reported a metal3 landing below the minimum area
+(met3.6). The rails now span every vdd and vss pin of their channel.
+
+When mpp moved to the resistor row, ``build/layout/ccii_wells.txt`` lost its n-well, because the
+table was written from the other three rows only, and the extraction lacked 31 fF on rgfp. The
+table is now written from all four rows.
