@@ -30,6 +30,8 @@ battery, output and input rows come first in their rows, at the left end, over o
 
 .. image:: ../ccii_layout.png
 
+The plot is drawn by ``make layout-png`` from ``build/layout/ccii.gds``.
+
 Every net of a channel has its own metal3 track, and nets whose pins do not overlap share a track
 (left-edge packing). vdd runs along the upper edge of each channel and vss along the lower edge,
 both as 1 um rails across the whole cell. Pins of a row above a channel reach their tracks on
