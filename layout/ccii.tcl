@@ -23,17 +23,17 @@ set output_row {
     m6 m8 m6r m8 m6
     m6s
     mpn
-    m5 m7 m5r m7 m5
-    iqs
     m3n m4n m4nz m4nz m4n m3n
     isn isnr
+    m5 m7 m5r m7 m5
+    iqs
 }
 
 # pair loads and the regulators, back to back with the output row above the second channel
 set input_row {
-    mdn mdnr
     m3p m4p m4pz m4pz m4p m3p
     m3pr m4pr m4pr m3pr
+    mdn mdnr
     m3nr m4nr m4nr m3nr
     irn lkn cgn isn_r
     lkp lkd lkm irp cgp isp_r
@@ -95,9 +95,11 @@ proc draw_piece {name index row} {
                 $segment_max $ends]
         }
         default {
-            # fingers stay on a 10 nm width, so the generator keeps their edges on the 5 nm grid
+            # Fingers stay on a 10 nm width, so the generator keeps their edges on the 5 nm grid.
+            # They may pass the row's maximum by 5%, so that a device a few percent wider than
+            # its mirror partner keeps the partner's finger count.
             set width [expr {[dict get $params w] / $pieces}]
-            set nf [expr {int(ceil($width / [dict get $finger_max $row] - 1e-9))}]
+            set nf [expr {int(ceil($width / [dict get $finger_max $row] / 1.05 - 1e-9))}]
             set w [expr {round($width / $nf * 100.0) / 100.0}]
             if {abs($w * $nf / $width - 1) > 0.005} {error "$name: $nf fingers of $w um miss $width um"}
             set pins [mos_piece $cell [dict get $device model] $w [dict get $params l] $nf $nets]

@@ -119,11 +119,20 @@ proc mos_piece {cell model w l nf nets} {
     set gate_y [expr {($gate_y0 + $gate_y1) / 2.0}]
 
     # gate bar across the fingers
-    rect m1 [lindex $fingers 0] $gate_y0 [lindex $fingers end] $gate_y1
+    # Below a 1.2 um pitch the gate pin would crowd the stripe pins, so it moves a pin pitch
+    # right of the last stripe, and one tie to the ring replaces the tie a finger, whose loops
+    # would enclose less than the minimum metal1 hole.
+    set gate_x [lindex $fingers 0]
+    set ties $fingers
+    if {$pitch < 1.2} {
+        set gate_x [expr {[lindex $stripes end] + 0.65}]
+        set ties [list $gate_x]
+    }
+    rect m1 [lindex $fingers 0] $gate_y0 [expr {max([lindex $fingers end], $gate_x + 0.2)}] $gate_y1
 
     # body tap ring to the gate (dtmos) or to the source stripes
     if {$body eq $gate} {
-        foreach x $fingers {rect m1 [expr {$x - 0.15}] $ring_y0 [expr {$x + 0.15}] $gate_y}
+        foreach x $ties {rect m1 [expr {$x - 0.15}] [expr {$ring_y0 - 0.115}] [expr {$x + 0.15}] $gate_y}
     } elseif {$body eq $source} {
         for {set k 1} {$k <= $nf} {incr k 2} {
             set x [lindex $stripes $k]
@@ -137,7 +146,7 @@ proc mos_piece {cell model w l nf nets} {
         lappend pins [list $x [expr {$stripe_y0 + 0.2}] m1 [expr {$k % 2 ? $source : $drain}]]
         incr k
     }
-    lappend pins [list [lindex $fingers 0] $gate_y m1 $gate]
+    lappend pins [list $gate_x $gate_y m1 $gate]
 
     # a body of its own: a pin on the lower side of the ring, a pin pitch left of the first stripe
     if {$body ne $gate && $body ne $source} {
