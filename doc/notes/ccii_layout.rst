@@ -59,10 +59,11 @@ placed after another kind in its row or in the resistor row. Fingers are at most
 battery and resistor rows and 5 um in the output and input rows, kept on a 10 nm width. A resistor
 piece is an even number of segments of at most 25 um, so both ends face the channel: rs and rsr are
 two pieces each of 54 segments of 25 um, rz 12 segments of 25 um, and every resistor piece is
-29.6 um tall, the height of a 27 um MIM unit. A transistor whose body is neither its gate nor its
+29.6 um tall, the height of a 27 um MIM unit. A finger may pass its row's maximum by 5%, so that
+m4pr (20.4 um) keeps the finger count of its diode m3pr (20 um). A transistor whose body is neither its gate nor its
 source (cgp, body on vss) gets a pin of its own on the lower side of its tap ring.
 
-For the 73 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 284.60 um by 102.57 um with 16 and 14 tracks, and ``signoff run signoff/ccii.toml`` gives 29217 um2 (figure ccii.area_um2). The rows are 282.9 um (battery), 260.5 um (output), 224.7 um (input) and 271.2 um (resistor) long. The bounding boxes of the pieces, measured with KLayout on ``build/layout/ccii.gds``, add up to 8346 um2 of transistors, 5659 um2 of resistors and 10990 um2 of MIM units.
+For the 73 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 273.02 um by 102.62 um with 18 and 12 tracks, and ``signoff run signoff/ccii.toml`` gives 28042 um2 (figure ccii.area_um2). The rows are 271.3 um (battery), 260.6 um (output), 234.7 um (input) and 271.2 um (resistor) long. The bounding boxes of the pieces, measured with KLayout on ``build/layout/ccii.gds``, add up to 8086 um2 of transistors, 5659 um2 of resistors and 10990 um2 of MIM units.
 
 Matching
 --------
@@ -114,7 +115,7 @@ Wells
 Every DTMOS NMOS piece sits in its own p-well, a hole in the n-well that covers the deep n-well.
 A hole is the piece's tap ring grown by 0.3 um. Pieces in a row are 1.5 um apart and the output
 and input rows 2 um apart, so neighbouring holes are 0.9 um and 1.4 um apart. The deep n-well is
-one L-shaped area that reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. It is 127.59 um by 18.29 um under the p-well pieces of the output and input rows, with a part 114.16 um by 36.69 um above that, across the first channel and under the battery sets on nb and the n pair in the battery row (6522 um2 in all, measured with KLayout on ``build/layout/ccii.gds``).
+one L-shaped area that reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. It is 127.59 um by 18.34 um under the p-well pieces of the output and input rows, with a part 96.13 um by 38.09 um above that, across the first channel and under the battery set on nb and the n pair in the battery row (6001 um2 in all, measured with KLayout on ``build/layout/ccii.gds``).
 Every piece outside it is at least 4.6 um from its edge, for the kit's 4.5 um between a deep n-well
 and another n-well. An n-tap strip in the first channel, along the upper edge of the lower part,
 connects it to vdd. The tap ring of each DTMOS piece is joined to its gate bar, so the p-well
@@ -137,32 +138,32 @@ and the added column is the difference, which ``layout/wells.tcl`` adds.
 +=======+=============+=======+===========+==========+===========+===========+=====================+
 | nb    | p-well, vdd | 6     | 1418.6    | 690.5    | 170.2     | 520.2     | ipa ipar nb         |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| bp    | p-well, vdd | 6     | 481.1     | 265.9    | 57.7      | 208.2     | m3p m4p m4pz        |
-+-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| vbp   | n-well, vss | 10    | 1010.0    | 321.4    | 121.2     | 200.2     | cgn ipb ipbr ipc    |
+| vbp   | n-well, vss | 10    | 1029.1    | 331.8    | 123.5     | 208.3     | cgn ipb ipbr ipc    |
 |       |             |       |           |          |           |           | iqs irn isp_r       |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| y     | p-well, vdd | 3     | 499.1     | 257.8    | 59.9      | 197.9     | m2n mrn             |
+| bp    | p-well, vdd | 6     | 481.1     | 265.9    | 57.7      | 208.2     | m3p m4p m4pz        |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | qp    | n-well, vss | 6     | 1305.2    | 339.6    | 156.6     | 183.0     | ina inar mqd        |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | a     | p-well, vdd | 4     | 358.8     | 195.7    | 43.1      | 152.6     | m6 m8               |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| xf    | p-well, vdd | 2     | 390.5     | 195.9    | 46.9      | 149.0     | m1n                 |
+| bpr   | p-well, vdd | 4     | 322.9     | 178.2    | 38.7      | 139.5     | m3pr m4pr           |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| bpr   | p-well, vdd | 4     | 320.7     | 177.3    | 38.5      | 138.8     | m3pr m4pr           |
+| y     | p-well, vdd | 3     | 246.3     | 148.8    | 29.6      | 119.2     | m2n mrn             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | ar    | p-well, vdd | 2     | 210.4     | 113.1    | 25.2      | 87.9      | m6r m6s             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| k     | p-well, vdd | 6     | 133.8     | 93.6     | 16.1      | 77.6      | mk mkm mkmz         |
+| xf    | p-well, vdd | 2     | 177.4     | 103.4    | 21.3      | 82.1      | m1n                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| y     | n-well, vss | 3     | 269.8     | 109.2    | 32.4      | 76.8      | m2p mrp             |
+| y     | n-well, vss | 3     | 352.8     | 120.2    | 42.3      | 77.8      | m2p mrp             |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| k     | p-well, vdd | 6     | 133.8     | 93.6     | 16.1      | 77.6      | mk mkm mkmz         |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | g5    | n-well, vss | 4     | 239.4     | 96.5     | 28.7      | 67.8      | m5 m7               |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | gbn   | n-well, vss | 6     | 83.7      | 65.5     | 10.0      | 55.5      | m3n m4n m4nz        |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| xf    | n-well, vss | 2     | 205.1     | 74.5     | 24.6      | 49.9      | m1p                 |
+| xf    | n-well, vss | 2     | 281.3     | 89.2     | 33.8      | 55.4      | m1p                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | gbnr  | n-well, vss | 4     | 55.8      | 43.7     | 6.7       | 37.0      | m3nr m4nr           |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
@@ -172,13 +173,13 @@ and the added column is the difference, which ``layout/wells.tcl`` adds.
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | g5r   | n-well, vss | 1     | 110.0     | 38.6     | 13.2      | 25.4      | m5r                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| vdd   | n-well, vss | 2     | 58.1      | 31.1     | 7.0       | 24.1      | lkn lkp             |
+| vdd   | n-well, vss | 2     | 51.8      | 28.7     | 6.2       | 22.5      | lkn lkp             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | bn    | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdn                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | bnr   | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdnr                |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| total |             | 75    | 7481.5    | 3235.9   | 897.8     | 2338.1    |                     |
+| total |             | 75    | 7189.7    | 3069.1   | 862.8     | 2206.3    |                     |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 
 The table sums ``build/layout/ccii_wells.txt`` and the ``Cwell_*`` lines of
@@ -217,17 +218,17 @@ The capacitance of the nodes of the x loop in ``build/extracted_own/ccii.spice``
 +------+-----------+--------------------------------------------------------------------------+
 | node | total, fF | of which                                                                 |
 +======+===========+==========================================================================+
-| a    | 657       | 153 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
-|      |           | the two cs units (in parallel with their 1.46 pF), 149 fF to cmz inside  |
-|      |           | the three cm units                                                       |
+| a    | 658       | 153 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
+|      |           | the two cs units (in parallel with their 1.46 pF) and 15 fF more from    |
+|      |           | the tracks, 149 fF to cmz inside the three cm units                      |
 +------+-----------+--------------------------------------------------------------------------+
-| g5   | 362       | 68 fF added well junction and the same 131 fF to a                       |
+| g5   | 389       | 68 fF added well junction and the same 146 fF to a                       |
 +------+-----------+--------------------------------------------------------------------------+
-| y    | 501       | 275 fF added well junction                                               |
+| y    | 382       | 197 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
-| xf   | 388       | 199 fF added well junction                                               |
+| xf   | 291       | 137 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
-| x    | 63        | wiring, m5 and m6 drains                                                 |
+| x    | 76        | wiring, m5 and m6 drains                                                 |
 +------+-----------+--------------------------------------------------------------------------+
 
 The sums leave out the MIM and transistor devices themselves, whose capacitance is in their
@@ -241,21 +242,21 @@ From ``make extracted`` and ``signoff run signoff/ccii.toml`` on the same netlis
 +-----------------------------------------------+------------------------------------------------+
 | item                                          | result                                         |
 +===============================================+================================================+
-| cell size (``make layout``)                   | 284.60 um by 102.57 um, 16 and 14 tracks       |
+| cell size (``make layout``)                   | 273.02 um by 102.62 um, 18 and 12 tracks       |
 +-----------------------------------------------+------------------------------------------------+
-| area (figure ccii.area_um2)                   | 29217 um2, against 40000 um2 at most           |
+| area (figure ccii.area_um2)                   | 28042 um2, against 40000 um2 at most           |
 +-----------------------------------------------+------------------------------------------------+
 | DRC, KLayout deck and Magic full rules        | no violation                                   |
 +-----------------------------------------------+------------------------------------------------+
 | LVS                                           | 73 devices and 14 ports match                  |
 +-----------------------------------------------+------------------------------------------------+
-| wiring capacitance (pex)                      | 6765 fF                                        |
+| wiring capacitance (pex)                      | 6466 fF                                        |
 +-----------------------------------------------+------------------------------------------------+
-| added well junction in                        | 2338 fF over 75 wells                          |
+| added well junction in                        | 2206 fF over 75 wells                          |
 | ``build/extracted_own``                       |                                                |
 +-----------------------------------------------+------------------------------------------------+
-| ccii_pm, x-loop margin of the output conveyor | 79.8 to 81.0 deg at tt, 81.1 to 88.6 at slow,  |
-| with its channel loads                        | 66.4 to 77.3 at fast (``ccii_pm/schematic``)   |
+| ccii_pm, x-loop margin of the output conveyor | 87.5 to 88.9 deg at tt, 88.7 to 96.3 at slow,  |
+| with its channel loads                        | 67.2 to 85.3 at fast (``ccii_pm/schematic``)   |
 +-----------------------------------------------+------------------------------------------------+
 | planted fault ``m5_well_on_vdd``              | caught by LVS                                  |
 +-----------------------------------------------+------------------------------------------------+
@@ -276,7 +277,7 @@ conveyor in it is the extracted one, and the row stays on ``signoff/pending``.
 Known limits
 ------------
 
-The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip along the top edge holds only MIM. mpp and the battery set on cqf stand beside the resistors in a row 29.6 um tall. The long rows set the width: the battery row is 58 um longer than the input row. Both channels carry 14 to 16 tracks, because most nets reach both the row above and the row below their channel and many reach both channels.
+The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip along the top edge holds only MIM. mpp and the battery set on cqf stand beside the resistors in a row 29.6 um tall. The long rows set the width, and the input row is 37 um shorter than they are. The channels carry 18 and 12 tracks, because most nets reach both the row above and the row below their channel and many reach both channels.
 
 While drawing
 -------------
@@ -287,6 +288,13 @@ channels to 18 and 21 tracks (32401 um2 on the netlist before the repair of the 
 feedthroughs replaced it. With the spine gone, the rails ended at the first piece while the deep
 n-well's tap pin lay 0.7 um to its left, and DRC reported a metal3 landing below the minimum area
 (met3.6). The rails now span every vdd and vss pin of their channel.
+
+The pairs of the settled netlist have 0.5 um gates, a finger pitch of 0.79 um. The gate pin
+between two stripe pins then crowded their metal2 straps (met2.2), and the tie a finger from the
+gate bar to the ring closed metal1 holes below the minimum area (m1.7). Below a 1.2 um pitch the
+gate pin now sits a pin pitch right of the last stripe, with one tie to the ring under it. The
+first version of that tie started at the middle of the ring's metal1 and left a 0.115 um step
+where the ring ends (met1.1); it now starts at the ring's lower edge.
 
 When mpp moved to the resistor row, ``build/layout/ccii_wells.txt`` lost its n-well, because the
 table was written from the other three rows only, and the extraction lacked 31 fF on rgfp. The
