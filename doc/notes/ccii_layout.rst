@@ -60,10 +60,16 @@ battery and resistor rows and 5 um in the output and input rows, kept on a 10 nm
 piece is an even number of segments of at most 25 um, so both ends face the channel: rs and rsr are
 two pieces each of 54 segments of 25 um, rz 12 segments of 25 um, and every resistor piece is
 29.6 um tall, the height of a 27 um MIM unit. A finger may pass its row's maximum by 5%, so that
-m4pr (20.4 um) keeps the finger count of its diode m3pr (20 um). A transistor whose body is neither its gate nor its
-source (cgp, body on vss) gets a pin of its own on the lower side of its tap ring.
+m4pr (20.4 um) keeps the finger count of its diode m3pr (20 um). A transistor whose body is
+neither its gate nor its source (cgp, body on vss) gets a pin of its own on the lower side of its
+tap ring.
 
-For the 73 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 273.02 um by 102.62 um with 18 and 12 tracks, and ``signoff run signoff/ccii.toml`` gives 28042 um2 (figure ccii.area_um2). The rows are 271.3 um (battery), 260.6 um (output), 234.7 um (input) and 271.2 um (resistor) long. The bounding boxes of the pieces, measured with KLayout on ``build/layout/ccii.gds``, add up to 8086 um2 of transistors, 5659 um2 of resistors and 10990 um2 of MIM units.
+For the 73 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 273.02
+um by 102.62 um with 18 and 12 tracks, and ``signoff run signoff/ccii.toml`` gives 28042 um2
+(figure ccii.area_um2). The rows are 271.3 um (battery), 260.6 um (output), 234.7 um (input) and
+271.2 um (resistor) long. The bounding boxes of the pieces, measured with KLayout on
+``build/layout/ccii.gds``, add up to 8086 um2 of transistors, 5659 um2 of resistors and 10990 um2
+of MIM units.
 
 Matching
 --------
@@ -112,26 +118,31 @@ side by side in their rows.
 Wells
 -----
 
-Every DTMOS NMOS piece sits in its own p-well, a hole in the n-well that covers the deep n-well.
-A hole is the piece's tap ring grown by 0.3 um. Pieces in a row are 1.5 um apart and the output
-and input rows 2 um apart, so neighbouring holes are 0.9 um and 1.4 um apart. The deep n-well is
-one L-shaped area that reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. It is 127.59 um by 18.34 um under the p-well pieces of the output and input rows, with a part 96.13 um by 38.09 um above that, across the first channel and under the battery set on nb and the n pair in the battery row (6001 um2 in all, measured with KLayout on ``build/layout/ccii.gds``).
-Every piece outside it is at least 4.6 um from its edge, for the kit's 4.5 um between a deep n-well
-and another n-well. An n-tap strip in the first channel, along the upper edge of the lower part,
-connects it to vdd. The tap ring of each DTMOS piece is joined to its gate bar, so the p-well
-follows the gate.
+Every DTMOS NMOS piece sits in its own p-well, a hole in the n-well that covers the deep n-well. A
+hole is the piece's tap ring grown by 0.3 um. Pieces in a row are 1.5 um apart and the output and
+input rows 2 um apart, so neighbouring holes are 0.9 um and 1.4 um apart. The deep n-well is one
+L-shaped area that reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. It is 127.59
+um by 18.34 um under the p-well pieces of the output and input rows, with a part 96.13 um by 38.09
+um above that, across the first channel and under the battery set on nb and the n pair in the
+battery row (6001 um2 in all, measured with KLayout on ``build/layout/ccii.gds``). Every piece
+outside it is at least 4.6 um from its edge, for the kit's 4.5 um between a deep n-well and another
+n-well. An n-tap strip in the first channel, along the upper edge of the lower part, connects it to
+vdd. The tap ring of each DTMOS piece is joined to its gate bar, so the p-well follows the gate.
 
 Every PMOS piece has the n-well of its generator, 1.3 um from the next one, with its tap ring
 joined to its gate. This includes the unit sources on ``vbp`` and the leakage devices lkn and lkp,
-whose gate, source and n-well are vdd. The NMOS devices whose body is vss and whose source is vss (irp, isn, isnr, isn_r, lkd, lkm, inb, inbr, mq) have their tap rings joined to their sources, cgp's ring reaches the vss rail through its body pin, and these ten rings are the substrate's only ties. The resistors and capacitors have no ring, and
-the body of each resistor is the substrate.
+whose gate, source and n-well are vdd. The NMOS devices whose body is vss and whose source is vss
+(irp, isn, isnr, isn_r, lkd, lkm, inb, inbr, mq) have their tap rings joined to their sources,
+cgp's ring reaches the vss rail through its body pin, and these ten rings are the substrate's only
+ties. The resistors and capacitors have no ring, and the body of each resistor is the substrate.
 
-The drawn size of every well is written by ``make layout`` to ``build/layout/ccii_wells.txt``.
-For the netlist above the 75 wells add up as below, by the net that each one follows. The card column is the junction capacitance at zero bias of the kit's
-cards (pw2dn, 0.3824 fF/um2 and 0.3743 fF/um; ps2nw, 0.09 fF/um2 and 0.582 fF/um). The Magic
-column is what the extraction gives for the same wells (0.12 fF/um2 of area to the deep n-well or
-to the substrate, no sidewall and no dependence on bias, from the kit's Magic technology file),
-and the added column is the difference, which ``layout/wells.tcl`` adds.
+The drawn size of every well is written by ``make layout`` to ``build/layout/ccii_wells.txt``. For
+the netlist above the 75 wells add up as below, by the net that each one follows. The card column
+is the junction capacitance at zero bias of the kit's cards (pw2dn, 0.3824 fF/um2 and 0.3743 fF/um;
+ps2nw, 0.09 fF/um2 and 0.582 fF/um). The Magic column is what the extraction gives for the same
+wells (0.12 fF/um2 of area to the deep n-well or to the substrate, no sidewall and no dependence on
+bias, from the kit's Magic technology file), and the added column is the difference, which
+``layout/wells.tcl`` adds.
 
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | net   | well, to    | wells | area, um2 | card, fF | Magic, fF | added, fF | devices             |
@@ -277,7 +288,11 @@ conveyor in it is the extracted one, and the row stays on ``signoff/pending``.
 Known limits
 ------------
 
-The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip along the top edge holds only MIM. mpp and the battery set on cqf stand beside the resistors in a row 29.6 um tall. The long rows set the width, and the input row is 37 um shorter than they are. The channels carry 18 and 12 tracks, because most nets reach both the row above and the row below their channel and many reach both channels.
+The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip
+along the top edge holds only MIM. mpp and the battery set on cqf stand beside the resistors in a
+row 29.6 um tall. The long rows set the width, and the input row is 37 um shorter than they are.
+The channels carry 18 and 12 tracks, because most nets reach both the row above and the row below
+their channel and many reach both channels.
 
 While drawing
 -------------
