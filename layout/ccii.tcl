@@ -17,7 +17,7 @@ set battery_row {
 }
 set battery_caps {cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8}
 
-# output stages and their mirrors, below the first channel
+# output stages and the mirrors into a and z, below the first channel
 set output_row {
     mk mkm mkmz mkmz mkm mk
     m6 m8 m6r m8 m6
@@ -39,7 +39,7 @@ set input_row {
     lkp lkd lkm irp cgp isp_r
 }
 
-# resistors and the last battery set, below the second channel
+# resistors, the p pass device and the last battery set, below the second channel
 set resistor_row {
     rs rsr rsr rs rz
     mpp
