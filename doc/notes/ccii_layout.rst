@@ -65,10 +65,10 @@ neither its gate nor its source (cgp, body on vss) gets a pin of its own on the 
 tap ring.
 
 For the 73 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 273.02
-um by 102.62 um with 18 and 12 tracks, and ``signoff run signoff/ccii.toml`` gives 28042 um2
-(figure ccii.area_um2). The rows are 271.3 um (battery), 260.6 um (output), 234.7 um (input) and
+um by 101.92 um with 17 and 12 tracks, and ``signoff run signoff/ccii.toml`` gives 27851 um2
+(figure ccii.area_um2). The rows are 271.3 um (battery), 260.6 um (output), 233.4 um (input) and
 271.2 um (resistor) long. The bounding boxes of the pieces, measured with KLayout on
-``build/layout/ccii.gds``, add up to 8086 um2 of transistors, 5659 um2 of resistors and 10990 um2
+``build/layout/ccii.gds``, add up to 8083 um2 of transistors, 5659 um2 of resistors and 10221 um2
 of MIM units.
 
 Matching
@@ -122,9 +122,9 @@ Every DTMOS NMOS piece sits in its own p-well, a hole in the n-well that covers 
 hole is the piece's tap ring grown by 0.3 um. Pieces in a row are 1.5 um apart and the output and
 input rows 2 um apart, so neighbouring holes are 0.9 um and 1.4 um apart. The deep n-well is one
 L-shaped area that reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. It is 127.59
-um by 18.34 um under the p-well pieces of the output and input rows, with a part 96.13 um by 38.09
+um by 18.34 um under the p-well pieces of the output and input rows, with a part 96.13 um by 37.39
 um above that, across the first channel and under the battery set on nb and the n pair in the
-battery row (6001 um2 in all, measured with KLayout on ``build/layout/ccii.gds``). Every piece
+battery row (5934 um2 in all, measured with KLayout on ``build/layout/ccii.gds``). Every piece
 outside it is at least 4.6 um from its edge, for the kit's 4.5 um between a deep n-well and another
 n-well. An n-tap strip in the first channel, along the upper edge of the lower part, connects it to
 vdd. The tap ring of each DTMOS piece is joined to its gate bar, so the p-well follows the gate.
@@ -184,13 +184,13 @@ bias, from the kit's Magic technology file), and the added column is the differe
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | g5r   | n-well, vss | 1     | 110.0     | 38.6     | 13.2      | 25.4      | m5r                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| vdd   | n-well, vss | 2     | 51.8      | 28.7     | 6.2       | 22.5      | lkn lkp             |
+| vdd   | n-well, vss | 2     | 49.3      | 28.8     | 5.9       | 22.8      | lkn lkp             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | bn    | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdn                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | bnr   | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdnr                |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| total |             | 75    | 7189.7    | 3069.1   | 862.8     | 2206.3    |                     |
+| total |             | 75    | 7187.3    | 3069.1   | 862.5     | 2206.7    |                     |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 
 The table sums ``build/layout/ccii_wells.txt`` and the ``Cwell_*`` lines of
@@ -229,9 +229,9 @@ The capacitance of the nodes of the x loop in ``build/extracted_own/ccii.spice``
 +------+-----------+--------------------------------------------------------------------------+
 | node | total, fF | of which                                                                 |
 +======+===========+==========================================================================+
-| a    | 658       | 153 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
+| a    | 633       | 153 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
 |      |           | the two cs units (in parallel with their 1.46 pF) and 15 fF more from    |
-|      |           | the tracks, 149 fF to cmz inside the three cm units                      |
+|      |           | the tracks, 125 fF to cmz inside the three cm units                      |
 +------+-----------+--------------------------------------------------------------------------+
 | g5   | 389       | 68 fF added well junction and the same 146 fF to a                       |
 +------+-----------+--------------------------------------------------------------------------+
@@ -239,7 +239,7 @@ The capacitance of the nodes of the x loop in ``build/extracted_own/ccii.spice``
 +------+-----------+--------------------------------------------------------------------------+
 | xf   | 291       | 137 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
-| x    | 76        | wiring, m5 and m6 drains                                                 |
+| x    | 75        | wiring, m5 and m6 drains                                                 |
 +------+-----------+--------------------------------------------------------------------------+
 
 The sums leave out the MIM and transistor devices themselves, whose capacitance is in their
@@ -253,21 +253,21 @@ From ``make extracted`` and ``signoff run signoff/ccii.toml`` on the same netlis
 +-----------------------------------------------+------------------------------------------------+
 | item                                          | result                                         |
 +===============================================+================================================+
-| cell size (``make layout``)                   | 273.02 um by 102.62 um, 18 and 12 tracks       |
+| cell size (``make layout``)                   | 273.02 um by 101.92 um, 17 and 12 tracks       |
 +-----------------------------------------------+------------------------------------------------+
-| area (figure ccii.area_um2)                   | 28042 um2, against 40000 um2 at most           |
+| area (figure ccii.area_um2)                   | 27851 um2, against 40000 um2 at most           |
 +-----------------------------------------------+------------------------------------------------+
 | DRC, KLayout deck and Magic full rules        | no violation                                   |
 +-----------------------------------------------+------------------------------------------------+
 | LVS                                           | 73 devices and 14 ports match                  |
 +-----------------------------------------------+------------------------------------------------+
-| wiring capacitance (pex)                      | 6466 fF                                        |
+| wiring capacitance (pex)                      | 6397 fF                                        |
 +-----------------------------------------------+------------------------------------------------+
-| added well junction in                        | 2206 fF over 75 wells                          |
+| added well junction in                        | 2207 fF over 75 wells                          |
 | ``build/extracted_own``                       |                                                |
 +-----------------------------------------------+------------------------------------------------+
-| ccii_pm, x-loop margin of the output conveyor | 87.5 to 88.9 deg at tt, 88.7 to 96.3 at slow,  |
-| with its channel loads                        | 67.2 to 85.3 at fast (``ccii_pm/schematic``)   |
+| ccii_pm, x-loop margin of the output conveyor | 84.0 to 85.7 deg at tt, 85.9 to 94.3 at slow,  |
+| with its channel loads                        | 65.6 to 81.9 at fast (``ccii_pm/schematic``)   |
 +-----------------------------------------------+------------------------------------------------+
 | planted fault ``m5_well_on_vdd``              | caught by LVS                                  |
 +-----------------------------------------------+------------------------------------------------+
@@ -290,8 +290,8 @@ Known limits
 
 The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip
 along the top edge holds only MIM. mpp and the battery set on cqf stand beside the resistors in a
-row 29.6 um tall. The long rows set the width, and the input row is 37 um shorter than they are.
-The channels carry 18 and 12 tracks, because most nets reach both the row above and the row below
+row 29.6 um tall. The long rows set the width, and the input row is 38 um shorter than they are.
+The channels carry 17 and 12 tracks, because most nets reach both the row above and the row below
 their channel and many reach both channels.
 
 While drawing
