@@ -19,10 +19,10 @@ set battery_caps {cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8}
 
 # output stages and the mirrors into a and z, below the first channel
 set output_row {
+    mpn
     mk mkm mkmz mkmz mkm mk
     m6 m8 m6r m8 m6
     m6s
-    mpn
     m3n m4n m4nz m4nz m4n m3n
     isn isnr
     m5 m7 m5r m7 m5
@@ -36,7 +36,7 @@ set input_row {
     mdn mdnr
     m3nr m4nr m4nr m3nr
     irn lkn cgn isn_r
-    lkp lkd lkm irp cgp isp_r
+    irp cgp isp_r
 }
 
 # resistors, the p pass device and the last battery set, below the second channel
@@ -45,7 +45,7 @@ set resistor_row {
     mpp
     inb inbr mq mq inbr inb
 }
-set resistor_caps {cs1 cs2 cm1 cm2 cm3 crn crp}
+set resistor_caps {cs1 cs2 cm1 cm2 crn crp}
 
 set ports {vdd vss y x xf z vbn vbp rgn rgfn rgp rgfp cq cqf}
 
