@@ -386,7 +386,7 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - ``flow``, no corner
    * - conveyor layout: DRC, LVS, area
      -
-     - no violation, 73 devices and 14 ports match, 27851 um2
+     - no violation, 69 devices and 14 ports match, 28042 um2
      -
      - clean, match
      - drawn

@@ -22,7 +22,7 @@ face two routing channels, and the MIM units lie over the two rows of long devic
 |          |                           | level-shift followers and the devices of the two regulators            |
 +----------+---------------------------+------------------------------------------------------------------------+
 | resistor | the second channel, above | rs, rsr and rz in a block, mpp and the battery set on cqf; cs1, cs2,   |
-|          |                           | cm1 to cm3, crn and crp over them                                      |
+|          |                           | cm1, cm2, crn and crp over them                                        |
 +----------+---------------------------+------------------------------------------------------------------------+
 
 The output and input rows sit back to back between the channels. The p-well pieces of the
@@ -64,12 +64,12 @@ m4pr (20.4 um) keeps the finger count of its diode m3pr (20 um). A transistor wh
 neither its gate nor its source (cgp, body on vss) gets a pin of its own on the lower side of its
 tap ring.
 
-For the 73 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 273.02
-um by 101.92 um with 17 and 12 tracks, and ``signoff run signoff/ccii.toml`` gives 27851 um2
-(figure ccii.area_um2). The rows are 271.3 um (battery), 260.6 um (output), 233.4 um (input) and
+For the 69 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 273.02
+um by 102.62 um with 17 and 13 tracks, and ``signoff run signoff/ccii.toml`` gives 28042 um2
+(figure ccii.area_um2). The rows are 271.3 um (battery), 260.6 um (output), 218.0 um (input) and
 271.2 um (resistor) long. The bounding boxes of the pieces, measured with KLayout on
-``build/layout/ccii.gds``, add up to 8083 um2 of transistors, 5659 um2 of resistors and 10221 um2
-of MIM units.
+``build/layout/ccii.gds``, add up to 8011 um2 of transistors, 5659 um2 of resistors and 9862 um2 of
+MIM units.
 
 Matching
 --------
@@ -112,8 +112,7 @@ of the replicas mrn, mrp, m6r and m5r sit on their group's centre. The twins m4n
 which copy the mirror outputs into z, are split and interleaved with the outputs that they copy.
 In each battery set the main battery device, its replica and the return mirror share one
 centroid, and rs and rsr are each two pieces in series on either side of the centre. The
-level-shift followers mdn and mdnr, the sinks isn and isnr, and the leakage mirror lkd and lkm sit
-side by side in their rows.
+level-shift followers mdn and mdnr and the sinks isn and isnr sit side by side in their rows.
 
 Wells
 -----
@@ -130,14 +129,14 @@ n-well. An n-tap strip in the first channel, along the upper edge of the lower p
 vdd. The tap ring of each DTMOS piece is joined to its gate bar, so the p-well follows the gate.
 
 Every PMOS piece has the n-well of its generator, 1.3 um from the next one, with its tap ring
-joined to its gate. This includes the unit sources on ``vbp`` and the leakage devices lkn and lkp,
-whose gate, source and n-well are vdd. The NMOS devices whose body is vss and whose source is vss
-(irp, isn, isnr, isn_r, lkd, lkm, inb, inbr, mq) have their tap rings joined to their sources,
-cgp's ring reaches the vss rail through its body pin, and these ten rings are the substrate's only
-ties. The resistors and capacitors have no ring, and the body of each resistor is the substrate.
+joined to its gate. This includes the unit sources on ``vbp`` and the leakage device lkn, whose
+gate, source and n-well are vdd. The NMOS devices whose body and source are vss (irp, isn, isnr,
+isn_r, inb, inbr, mq) have their tap rings joined to their sources, cgp's ring reaches the vss rail
+through its body pin, and these eight rings are the substrate's only ties. The resistors and
+capacitors have no ring, and the body of each resistor is the substrate.
 
 The drawn size of every well is written by ``make layout`` to ``build/layout/ccii_wells.txt``. For
-the netlist above the 75 wells add up as below, by the net that each one follows. The card column
+the netlist above the 74 wells add up as below, by the net that each one follows. The card column
 is the junction capacitance at zero bias of the kit's cards (pw2dn, 0.3824 fF/um2 and 0.3743 fF/um;
 ps2nw, 0.09 fF/um2 and 0.582 fF/um). The Magic column is what the extraction gives for the same
 wells (0.12 fF/um2 of area to the deep n-well or to the substrate, no sidewall and no dependence on
@@ -184,13 +183,13 @@ bias, from the kit's Magic technology file), and the added column is the differe
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | g5r   | n-well, vss | 1     | 110.0     | 38.6     | 13.2      | 25.4      | m5r                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| vdd   | n-well, vss | 2     | 49.3      | 28.8     | 5.9       | 22.8      | lkn lkp             |
-+-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | bn    | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdn                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | bnr   | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdnr                |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| total |             | 75    | 7187.3    | 3069.1   | 862.5     | 2206.7    |                     |
+| vdd   | n-well, vss | 1     | 20.2      | 13.2     | 2.4       | 10.8      | lkn                 |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| total |             | 74    | 7158.2    | 3053.6   | 859.0     | 2194.6    |                     |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 
 The table sums ``build/layout/ccii_wells.txt`` and the ``Cwell_*`` lines of
@@ -229,17 +228,17 @@ The capacitance of the nodes of the x loop in ``build/extracted_own/ccii.spice``
 +------+-----------+--------------------------------------------------------------------------+
 | node | total, fF | of which                                                                 |
 +======+===========+==========================================================================+
-| a    | 633       | 153 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
+| a    | 599       | 153 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
 |      |           | the two cs units (in parallel with their 1.46 pF) and 15 fF more from    |
-|      |           | the tracks, 125 fF to cmz inside the three cm units                      |
+|      |           | the tracks, 99 fF to cmz inside the two cm units                         |
 +------+-----------+--------------------------------------------------------------------------+
-| g5   | 389       | 68 fF added well junction and the same 146 fF to a                       |
+| g5   | 381       | 68 fF added well junction and the same 146 fF to a                       |
 +------+-----------+--------------------------------------------------------------------------+
-| y    | 382       | 197 fF added well junction                                               |
+| y    | 383       | 197 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
-| xf   | 291       | 137 fF added well junction                                               |
+| xf   | 290       | 137 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
-| x    | 75        | wiring, m5 and m6 drains                                                 |
+| x    | 71        | wiring, m5 and m6 drains                                                 |
 +------+-----------+--------------------------------------------------------------------------+
 
 The sums leave out the MIM and transistor devices themselves, whose capacitance is in their
@@ -253,21 +252,21 @@ From ``make extracted`` and ``signoff run signoff/ccii.toml`` on the same netlis
 +-----------------------------------------------+------------------------------------------------+
 | item                                          | result                                         |
 +===============================================+================================================+
-| cell size (``make layout``)                   | 273.02 um by 101.92 um, 17 and 12 tracks       |
+| cell size (``make layout``)                   | 273.02 um by 102.62 um, 17 and 13 tracks       |
 +-----------------------------------------------+------------------------------------------------+
-| area (figure ccii.area_um2)                   | 27851 um2, against 40000 um2 at most           |
+| area (figure ccii.area_um2)                   | 28042 um2, against 40000 um2 at most           |
 +-----------------------------------------------+------------------------------------------------+
 | DRC, KLayout deck and Magic full rules        | no violation                                   |
 +-----------------------------------------------+------------------------------------------------+
-| LVS                                           | 73 devices and 14 ports match                  |
+| LVS                                           | 69 devices and 14 ports match                  |
 +-----------------------------------------------+------------------------------------------------+
-| wiring capacitance (pex)                      | 6397 fF                                        |
+| wiring capacitance (pex)                      | 6307 fF                                        |
 +-----------------------------------------------+------------------------------------------------+
-| added well junction in                        | 2207 fF over 75 wells                          |
+| added well junction in                        | 2195 fF over 74 wells                          |
 | ``build/extracted_own``                       |                                                |
 +-----------------------------------------------+------------------------------------------------+
-| ccii_pm, x-loop margin of the output conveyor | 84.0 to 85.7 deg at tt, 85.9 to 94.3 at slow,  |
-| with its channel loads                        | 65.6 to 81.9 at fast (``ccii_pm/schematic``)   |
+| ccii_pm, x-loop margin of the output conveyor | 77.6 to 81.2 deg at tt, 81.8 to 91.1 at slow,  |
+| with its channel loads                        | 67.4 to 76.3 at fast (``ccii_pm/schematic``)   |
 +-----------------------------------------------+------------------------------------------------+
 | planted fault ``m5_well_on_vdd``              | caught by LVS                                  |
 +-----------------------------------------------+------------------------------------------------+
@@ -290,8 +289,8 @@ Known limits
 
 The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip
 along the top edge holds only MIM. mpp and the battery set on cqf stand beside the resistors in a
-row 29.6 um tall. The long rows set the width, and the input row is 38 um shorter than they are.
-The channels carry 17 and 12 tracks, because most nets reach both the row above and the row below
+row 29.6 um tall. The long rows set the width, and the input row is 53 um shorter than they are.
+The channels carry 17 and 13 tracks, because most nets reach both the row above and the row below
 their channel and many reach both channels.
 
 While drawing
