@@ -34,9 +34,10 @@ set input_row {
     m3p m4p m4pz m4pz m4p m3p
     m3pr m4pr m4pr m3pr
     mdn mdnr
+    cln
     m3nr m4nr m4nr m3nr
     irn lkn cgn isn_r
-    irp cgp isp_r
+    irp cgp isp_r clp
 }
 
 # resistors, the p pass device and the last battery set, below the second channel
