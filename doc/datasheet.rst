@@ -386,7 +386,7 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - ``flow``, no corner
    * - conveyor layout: DRC, LVS, area
      -
-     - no violation, 69 devices and 14 ports match, 28042 um2
+     - no violation, 71 devices and 14 ports match, 28233 um2
      -
      - clean, match
      - drawn

@@ -19,7 +19,8 @@ face two routing channels, and the MIM units lie over the two rows of long devic
 |          |                           | mirror with their twins into z, m6s, iqs, mpn, isn and isnr            |
 +----------+---------------------------+------------------------------------------------------------------------+
 | input    | the second channel, below | the p pair loads with their twin, the replica loads of both pairs, the |
-|          |                           | level-shift followers and the devices of the two regulators            |
+|          |                           | level-shift followers and the devices of the two regulators with their |
+|          |                           | wind-up diodes cln and clp                                             |
 +----------+---------------------------+------------------------------------------------------------------------+
 | resistor | the second channel, above | rs, rsr and rz in a block, mpp and the battery set on cqf; cs1, cs2,   |
 |          |                           | cm1, cm2, crn and crp over them                                        |
@@ -64,11 +65,11 @@ m4pr (20.4 um) keeps the finger count of its diode m3pr (20 um). A transistor wh
 neither its gate nor its source (cgp, body on vss) gets a pin of its own on the lower side of its
 tap ring.
 
-For the 69 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 273.02
-um by 102.62 um with 17 and 13 tracks, and ``signoff run signoff/ccii.toml`` gives 28042 um2
-(figure ccii.area_um2). The rows are 271.3 um (battery), 260.6 um (output), 218.0 um (input) and
+For the 71 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 273.02
+um by 103.32 um with 18 and 13 tracks, and ``signoff run signoff/ccii.toml`` gives 28233 um2
+(figure ccii.area_um2). The rows are 271.3 um (battery), 268.0 um (output), 236.8 um (input) and
 271.2 um (resistor) long. The bounding boxes of the pieces, measured with KLayout on
-``build/layout/ccii.gds``, add up to 8011 um2 of transistors, 5659 um2 of resistors and 9862 um2 of
+``build/layout/ccii.gds``, add up to 8045 um2 of transistors, 5659 um2 of resistors and 9647 um2 of
 MIM units.
 
 Matching
@@ -120,10 +121,10 @@ Wells
 Every DTMOS NMOS piece sits in its own p-well, a hole in the n-well that covers the deep n-well. A
 hole is the piece's tap ring grown by 0.3 um. Pieces in a row are 1.5 um apart and the output and
 input rows 2 um apart, so neighbouring holes are 0.9 um and 1.4 um apart. The deep n-well is one
-L-shaped area that reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. It is 127.59
-um by 18.34 um under the p-well pieces of the output and input rows, with a part 96.13 um by 37.39
+L-shaped area that reaches 1.03 um beyond the holes and 0.4 um under the n-well edge. It is 135.05
+um by 18.34 um under the p-well pieces of the output and input rows, with a part 96.13 um by 38.09
 um above that, across the first channel and under the battery set on nb and the n pair in the
-battery row (5934 um2 in all, measured with KLayout on ``build/layout/ccii.gds``). Every piece
+battery row (6138 um2 in all, measured with KLayout on ``build/layout/ccii.gds``). Every piece
 outside it is at least 4.6 um from its edge, for the kit's 4.5 um between a deep n-well and another
 n-well. An n-tap strip in the first channel, along the upper edge of the lower part, connects it to
 vdd. The tap ring of each DTMOS piece is joined to its gate bar, so the p-well follows the gate.
@@ -136,7 +137,7 @@ through its body pin, and these eight rings are the substrate's only ties. The r
 capacitors have no ring, and the body of each resistor is the substrate.
 
 The drawn size of every well is written by ``make layout`` to ``build/layout/ccii_wells.txt``. For
-the netlist above the 74 wells add up as below, by the net that each one follows. The card column
+the netlist above the 76 wells add up as below, by the net that each one follows. The card column
 is the junction capacitance at zero bias of the kit's cards (pw2dn, 0.3824 fF/um2 and 0.3743 fF/um;
 ps2nw, 0.09 fF/um2 and 0.582 fF/um). The Magic column is what the extraction gives for the same
 wells (0.12 fF/um2 of area to the deep n-well or to the substrate, no sidewall and no dependence on
@@ -187,9 +188,13 @@ bias, from the kit's Magic technology file), and the added column is the differe
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | bnr   | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdnr                |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| rgp   | n-well, vss | 1     | 22.5      | 16.3     | 2.7       | 13.6      | clp                 |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| rgn   | p-well, vdd | 1     | 18.4      | 14.1     | 2.2       | 11.9      | cln                 |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | vdd   | n-well, vss | 1     | 20.2      | 13.2     | 2.4       | 10.8      | lkn                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| total |             | 74    | 7158.2    | 3053.6   | 859.0     | 2194.6    |                     |
+| total |             | 76    | 7199.2    | 3083.9   | 863.9     | 2220.0    |                     |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 
 The table sums ``build/layout/ccii_wells.txt`` and the ``Cwell_*`` lines of
@@ -228,17 +233,17 @@ The capacitance of the nodes of the x loop in ``build/extracted_own/ccii.spice``
 +------+-----------+--------------------------------------------------------------------------+
 | node | total, fF | of which                                                                 |
 +======+===========+==========================================================================+
-| a    | 599       | 153 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
-|      |           | the two cs units (in parallel with their 1.46 pF) and 15 fF more from    |
-|      |           | the tracks, 99 fF to cmz inside the two cm units                         |
+| a    | 584       | 153 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
+|      |           | the two cs units (in parallel with their 1.46 pF) and 16 fF more from    |
+|      |           | the tracks, 82 fF to cmz inside the two cm units                         |
 +------+-----------+--------------------------------------------------------------------------+
-| g5   | 381       | 68 fF added well junction and the same 146 fF to a                       |
+| g5   | 384       | 68 fF added well junction and the same 147 fF to a                       |
 +------+-----------+--------------------------------------------------------------------------+
 | y    | 383       | 197 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
 | xf   | 290       | 137 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
-| x    | 71        | wiring, m5 and m6 drains                                                 |
+| x    | 73        | wiring, m5 and m6 drains                                                 |
 +------+-----------+--------------------------------------------------------------------------+
 
 The sums leave out the MIM and transistor devices themselves, whose capacitance is in their
@@ -252,21 +257,21 @@ From ``make extracted`` and ``signoff run signoff/ccii.toml`` on the same netlis
 +-----------------------------------------------+------------------------------------------------+
 | item                                          | result                                         |
 +===============================================+================================================+
-| cell size (``make layout``)                   | 273.02 um by 102.62 um, 17 and 13 tracks       |
+| cell size (``make layout``)                   | 273.02 um by 103.32 um, 18 and 13 tracks       |
 +-----------------------------------------------+------------------------------------------------+
-| area (figure ccii.area_um2)                   | 28042 um2, against 40000 um2 at most           |
+| area (figure ccii.area_um2)                   | 28233 um2, against 40000 um2 at most           |
 +-----------------------------------------------+------------------------------------------------+
 | DRC, KLayout deck and Magic full rules        | no violation                                   |
 +-----------------------------------------------+------------------------------------------------+
-| LVS                                           | 69 devices and 14 ports match                  |
+| LVS                                           | 71 devices and 14 ports match                  |
 +-----------------------------------------------+------------------------------------------------+
-| wiring capacitance (pex)                      | 6307 fF                                        |
+| wiring capacitance (pex)                      | 6374 fF                                        |
 +-----------------------------------------------+------------------------------------------------+
-| added well junction in                        | 2195 fF over 74 wells                          |
+| added well junction in                        | 2220 fF over 76 wells                          |
 | ``build/extracted_own``                       |                                                |
 +-----------------------------------------------+------------------------------------------------+
-| ccii_pm, x-loop margin of the output conveyor | 77.6 to 81.2 deg at tt, 81.8 to 91.1 at slow,  |
-| with its channel loads                        | 67.4 to 76.3 at fast (``ccii_pm/schematic``)   |
+| ccii_pm, x-loop margin of the output conveyor | 71.7 to 76.1 deg at tt, 77.1 to 87.2 at slow,  |
+| with its channel loads                        | 62.7 to 72.7 at fast (``ccii_pm/schematic``)   |
 +-----------------------------------------------+------------------------------------------------+
 | planted fault ``m5_well_on_vdd``              | caught by LVS                                  |
 +-----------------------------------------------+------------------------------------------------+
@@ -289,8 +294,8 @@ Known limits
 
 The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip
 along the top edge holds only MIM. mpp and the battery set on cqf stand beside the resistors in a
-row 29.6 um tall. The long rows set the width, and the input row is 53 um shorter than they are.
-The channels carry 17 and 13 tracks, because most nets reach both the row above and the row below
+row 29.6 um tall. The long rows set the width, and the input row is 34 um shorter than they are.
+The channels carry 18 and 13 tracks, because most nets reach both the row above and the row below
 their channel and many reach both channels.
 
 While drawing

@@ -62,7 +62,7 @@ samples named in the last column; `signoff run` runs the same decks.
 | model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.146 / 0.563 / 2.06 | 0.224 / 0.756 / 4.37 | 0.251 / 0.495 / 2.01 | model, extracted, `model`, 0 |
 | range logic: testbench failures / outputs unknown after reset | 0 | 0 / 0 | | | RTL, `logic` (no corner) |
 | range logic routed: violations / worst setup slack / worst hold slack (ns), slow and fast Liberty, 5% derate | 0 / 0 at least / 0 at least | 0 / 3.937 / 0.154 | | | routed, `flow` (no corner) |
-| conveyor layout: DRC, LVS, area | clean, match | no violation, 69 devices match, 28042 um2 | | | drawn, `signoff run signoff/ccii.toml` |
+| conveyor layout: DRC, LVS, area | clean, match | no violation, 71 devices match, 28233 um2 | | | drawn, `signoff run signoff/ccii.toml` |
 
 The model rows compare the real-number model, with the parameters that the `model` testbench
 characterises at each corner, against the transistors in the same run (`doc/notes/model.rst`).
