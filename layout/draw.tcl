@@ -1,4 +1,4 @@
-# Drawing procedures shared by the block scripts under layout/. Every length is in um.
+# procedures shared by the block scripts in layout/, lengths in um
 
 # schematic
 # Lengths are drawn at their nominal value (tcf = 1), since tcf only restores the temperature
