@@ -53,13 +53,16 @@ xclp rgp rgp vdd rgp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 
 * follower's vgs above a plain diode and m1n keeps its headroom with y at vcm + 105 mV. The
 * narrow, long mirror devices and the wider follower keep the mirror input itself out of its
 * linear region at ff, 70 C. m3n also carries the p half's y-side current from m4pr.
+* The follower's current sets the pole at the mirror gate, which sits inside the x loop: with a
+* 0.42 um sink the extracted cell had a resonance near 60 kHz at slow and kept 44 deg, so the
+* sink and the follower are four times wider, at the same density and level shift.
 xm3n bn gbn vdd gbn sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmdn vdd bn gbn bn sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xisn gbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmdn vdd bn gbn bn sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xisn gbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xm4n a gbn vdd gbn sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xm3nr bnr gbnr vdd gbnr sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmdnr vdd bnr gbnr bnr sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xisnr gbnr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmdnr vdd bnr gbnr bnr sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xisnr gbnr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xm4nr k gbnr vdd gbnr sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmk k k vss k sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xmkm a k vss k sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -119,11 +122,14 @@ xnb nb nb vss nb sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 p
 xmq qp cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xmqd qp qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* quiescent sense: a fifth of the replica against 5 nA from the tree, for about 23 nA
-* cq is held to vdd, so at power-up it starts high and the loop slews down on the replica's
-* large start current instead of charging up from 5 nA.
+* quiescent sense: a fifth of the replica against 7.5 nA from the tree, for about 35 nA
+* The output pole of the input conveyor, whose x is open, follows gm of m5 and m6, and at 25 nA
+* the extracted cell kept too little margin at fast. Twice the current moved node a far enough to
+* unbalance the mirrors into it, and the follower's error at slow rose above 1%. cq is held to
+* vdd, so at power-up it starts high and the loop slews down on the replica's large start
+* current instead of charging up from the tree.
 xm6s cq ar vss ar sky130_fd_pr__nfet_01v8_lvt w=6 l=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xiqs cq vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=4.9 l=8 as=1.421 ad=1.421 ps=10.38 pd=10.38
+xiqs cq vbp vdd vbp sky130_fd_pr__pfet_01v8_lvt w=7.35 l=8 as=2.1315 ad=2.1315 ps=15.28 pd=15.28
 xcq1 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq2 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq3 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
@@ -134,12 +140,13 @@ xcq7 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq8 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * x loop miller compensation with nulling resistor
-* 1.8 pF and about 1.6 Mohm: the input conveyor's x is open, so its output pole is set by the
-* capacitance of a and x. More capacitance costs loop gain at f0 at slow, where the follower's
-* error at the handovers sets the THD, most of all in the bank's 5 kHz channel. Two units, as
-* the kit's MIM is at most 30 um a side.
-xcm1 a cmz sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
-xcm2 a cmz sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+* 2.2 pF and about 1.6 Mohm: the input conveyor's x is open, so its output pole is set by the
+* capacitance of a and x, and the extracted wells and wiring there took 28 deg at fast from the
+* schematic's margin. More capacitance costs loop gain at f0 at slow, where the follower's error
+* at the handovers sets the THD, most of all in the bank's 5 kHz channel. Two units, as the
+* kit's MIM is at most 30 um a side.
+xcm1 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xcm2 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={300*tcf}
 
 .ends ccii

@@ -3,7 +3,9 @@ Design review
 The plan of the channel was reviewed before design work by working concrete cases through it,
 and a second set of cases followed. The first build was then reviewed from its netlists and runs
 (F1 to F6), and the conveyor that replaced its output and input stages was given, with the
-specification and this record, to a reviewer who took no part in it (V1 to V12). Each case below
+specification and this record, to a reviewer who took no part in it (V1 to V12). The review of
+that build (K1 to K10, L1 to L5) led to a new input stage, which was given in the same way to a
+reviewer while it was being tuned (N1 to N12). Each case below
 is judged against the circuit as built, and cases found while designing are added at the end.
 The built channel was then reviewed again from a clean run, its netlists, the model and the
 datasheet; K6 to K10 are the cases of that review on the benches, the model and the datasheet.
@@ -376,6 +378,101 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - Not filtered in the block. The datasheet asks for a request free of such pulses and a
        reset released synchronously to ``clk``.
      - ``logic`` (pulse cases, reset during a change)
+   * - N1
+     - The level shift of the n-pair loads was the difference of a PMOS and an NMOS DTMOS gate
+       voltage, 81 mV at slow but 6 to 9 mV at fast, so the mirror inputs sat in triode, the
+       mirrors gained 6 to 9.5 and the follower read x/y up to 1.113 at fast (first cut).
+     - blocked the follower requirement at fast
+     - Held. Narrow long mirror devices (1/4) with a wider follower keep the mirror input near
+       4kT/q at fast (98 to 120 mV on the reviewer's run of the settled cell against 118 mV).
+       The follower and its sink are now four times wider at the same density (N13).
+     - ccii_follow (``ccii_op`` follow_err_pct, vx_offset_mv at fast)
+   * - N2
+     - At fast the p regulator's integrating node sat at vdd and a 20/1 pass device still passed
+       the p half's whole current at zero gate drive, so the p rail was set by leakage.
+     - blocked K2 on the p side
+     - Held. The p pass device is 40/4 and the 20 nA limiter is gone; the integrating node sits
+       72 to 109 mV from vdd at fast. The p replica itself keeps only about 50 mV there (listed).
+     - ccii_replica (``ccii_op``)
+   * - N3
+     - The p replica's feed was in triode at slow (45 mV), so the p pair ran at a third of its
+       current and the replica current was a near-cancelling difference of two currents.
+     - risked gm and Rx at slow
+     - Held in part. Each replica current is now a ratio of tree currents; the p feed keeps about
+       55 mV at slow against 94 mV. The mismatch rows hold.
+     - mc_f0_a, mc_gain_a, mc_gain_b (``ac_a``, ``ac_b`` with 40 samples at slow)
+   * - N4
+     - The p pair keeps 92.8 mV at slow with y at vcm - 105 mV against 94 mV, because its loads
+       are plain NMOS diodes.
+     - stretch row
+     - Held, not fixed: a level shift under the NMOS loads has no room at fast, where the p
+       threshold is near zero. Listed.
+     - ccii_pair_vds (``ccii_op`` at slow)
+   * - N5
+     - With the first cut, 10 mismatch samples at fast spread the peak gain from -7.68 to
+       -0.46 dB, because mirrors a few mV into triode gained 6 to 10.
+     - production failure at fast
+     - Held, fixed with N1 and N2: sigma 0.14 dB over 10 samples at fast on the reviewer's run.
+     - mismatch at fast is recorded in ``doc/notes/ccii.rst``; the rows judge mismatch at slow
+   * - N6
+     - The twin mirrors that return the Miller current to z add their own offset at z: sigma 1.1
+       to 1.3 nA over 40 samples at slow, so the Z1 offset reached 4.4 nA against the 3 nA budget,
+       and they lower ro at z.
+     - budget; risks mc_gain
+     - Held, not fixed. The twins are the only path found that keeps the compensation current out
+       of what z copies with a full-size z stage; the mismatch gain rows hold with about 0.5 dB
+       left (listed as ccii_mc_margin) and ro at z is listed under ccii_ro.
+     - mc_gain_a, mc_gain_b; ``ccii_op`` (ro_z_mohm)
+   * - N7
+     - THD of the first cut was 3.87% at slow and 3.96% at fast.
+     - risked thd
+     - Superseded by N10 and N12.
+     - ``tran_a``, ``tran_b``
+   * - N8
+     - The pending reasons of the budget rows quoted the figures of the previous conveyor.
+     - a reason that was not true
+     - Held. The reasons of ccii_rx, ccii_ro, ccii_cy and ccii_alpha give the figures of the
+       settled cell.
+     - ``signoff/pending``
+   * - N9
+     - Replica feeds in triode at 14 to 25 mV made each half's current a difference set by a few
+       mV, so mismatch switched a half off: 14 of 40 samples missed mc_f0_a, down to 1610 Hz,
+       and the gain reached -7.89 dB.
+     - blocked binding rows
+     - Held, fixed: feeds kept saturated and replica currents set as ratios of tree currents.
+     - mc_f0_a, mc_f0_b, mc_gain_a, mc_gain_b
+   * - N10
+     - With slow regulators (0.65 to 2.2 kHz unity gain) the follower lost 6% of its gain over
+       each period at f0 and THD at slow reached 10.97% (range A).
+     - blocked thd at slow
+     - Held in part. Smaller integrating capacitors raise the regulators to several kHz; the
+       follower row stays at 10 Hz as specified, and behaviour at f0 is judged by the THD rows.
+     - thd_a, thd_b (``tran_a``, ``tran_b`` at slow); ``stb``
+   * - N11
+     - ``stb`` stopped on a variable it could not expand, so no margin row was measured, and it
+       counted a wound-up integrator as a regulating rail.
+     - no stability row measured
+     - Held, fixed: two named flags, and a rail counts as regulating only above a loop gain of 2
+       at 10 Hz, which a wound-up integrator does not reach.
+     - pm_reg1, pm_reg2, pm_regp1, pm_regp2 (``stb``)
+   * - N12
+     - The rail integrators wound up every period: the n rail fell to ground at P = vcm - 60 mV and
+       its integrating node took 320 us of a 560 us period to return on its 0.21 nA sink, so THD at
+       slow was 6.54% and the 5 kHz channel read 19.2%.
+     - blocked thd at slow and the 5 kHz channel
+     - Held. Diodes of the pass device's own type on each integrating node bound the wind-up, and
+       the integrating capacitors are small. The 5 kHz channel still misses 5% at slow on the
+       extracted conveyor (listed as channel_5k_thd).
+     - thd_a (``tran_a`` at slow); ``make channel-5k``
+   * - N13
+     - Found on the extracted conveyor: the input conveyor's x loop kept 31 deg at fast and 44 deg
+       at slow, against 59.5 and 76 deg on the schematic. At fast the wells and wiring on ``a`` and
+       ``x`` lowered the output pole; at slow the follower of the level-shifted mirror, biased by a
+       0.42 um sink, put a resonance near 60 kHz inside the loop.
+     - blocked pm1 (the x-loop row) at fast and slow
+     - The class-AB quiescent current is doubled (10 nA into the sense), the Miller capacitor is
+       2.2 pF, and the mirror followers and their sinks are four times wider at the same density.
+     - pm1 (``stb``); ``signoff/ccii.toml`` ccii_pm
    * - K6
      - ``step_settle`` could not fail. ``range_step`` ran with no input signal, so ``p`` and ``q``
        moved less than 0.03 mV at a change and the row read 0 ms.

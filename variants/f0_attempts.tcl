@@ -12,7 +12,9 @@ set letters [expr {$argc > 0 ? $argv : [dict keys $attempts]}]
 
 set out [file join $root build variants]
 file mkdir $out
-set log [open [file join $out f0_attempts.log] w]
+# one log per call, so that attempts can run side by side
+set log_name [expr {$argc > 0 ? "f0_attempts_[join $argv _].log" : "f0_attempts.log"}]
+set log [open [file join $out $log_name] w]
 
 proc say {log line} {
     puts $line
