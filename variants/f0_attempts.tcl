@@ -23,8 +23,12 @@ proc say {log line} {
 }
 
 # signoff sim exits non-zero when a row is missed, so a run counts as failed only
-# when signoff did not finish or a run gave no value; returns the figure and row lines
+# when signoff did not finish or a run gave no value; returns the figure and row lines.
+# Runs that gave no value are kept in the record as signoff names them, and the call fails
+# once every record is written.
+set unmeasured {}
 proc simulate {log name command} {
+    global unmeasured
     say $log "$name: [join $command]"
     catch {exec {*}$command 2>@1} output
     set kept {}
@@ -36,9 +40,12 @@ proc simulate {log name command} {
             lappend kept $line
         }
     }
-    if {![string match "*Not a sign-off.*" $output] || [string match "*not measured*" $output] || $kept eq {}} {
+    if {![string match "*Not a sign-off.*" $output] || $kept eq {}} {
         say $log $output
         error "$name: a run failed"
+    }
+    if {[string match "*not measured*" $output]} {
+        lappend unmeasured $name
     }
     return $kept
 }
@@ -88,3 +95,7 @@ foreach letter $letters {
     say $log "$name: record written to [file join variants f0_attempt_$letter.txt]"
 }
 close $log
+if {$unmeasured ne {}} {
+    puts stderr "f0 attempts: runs that gave no value in [lsort -unique $unmeasured], as their records say"
+    exit 1
+}

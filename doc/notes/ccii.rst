@@ -121,10 +121,10 @@ level shift at every frequency, because the current sources' output resistance i
 The battery voltage that gives the quiescent current changes sign over the corners: about
 -0.16 V at slow, where the PMOS needs more gate drive than the NMOS, and +0.26 V at fast. It is
 set by a replica output stage (m5r over the diode m6r) with its own battery. A fifth-size copy of
-m6r is compared at ``cq`` with 5 nA from the tree, and ``cq`` sets In of both batteries, so the
-quiescent current follows iref at every corner. ``cq`` carries 11.8 pF to vdd, which makes it the
-loop's dominant pole and also makes ``cq`` start high at power-up, so the loop slews down on the
-replica's large start current rather than charging from 5 nA.
+m6r is compared at ``cq`` with 7.5 nA from the tree, and ``cq`` sets In of both batteries, so the
+quiescent current (about 35 nA) follows iref at every corner. ``cq`` carries 11.8 pF to vdd, which
+makes it the loop's dominant pole and also makes ``cq`` start high at power-up, so the loop slews
+down on the replica's large start current rather than charging from the tree.
 
 The output devices are sized for the z-to-x match against the load on ``a``. m5 loads ``a`` only
 through the battery capacitor, so it is the larger. Its width-to-length ratio is set by fast,
@@ -133,12 +133,14 @@ where its gate must stay more than 0.1 V below vdd at the quiescent current.
 Compensation and z stage
 ------------------------
 
-The Miller capacitor is 1.8 pF (two 21.3 um units) with a 300 um res_xhigh_po nulling resistor
+The Miller capacitor is 2.2 pF (two 23.5 um units) with a 300 um res_xhigh_po nulling resistor
 (about 1.6 Mohm). The input conveyor's x is left open by its current source, so its output pole is
-set by the capacitance of ``a`` and ``x``, and the pair currents at fast set its crossing: 59.5 deg
-at fast on the schematic. More capacitance lowers the loop gain at f0 at slow, where the
-follower's error in the handovers sets the THD, most of all in the bank's 5 kHz channel (5.40%
-there at slow with 2.2 pF and the wind-up diodes, 4.77% with 1.8 pF).
+set by the capacitance of ``a`` and ``x`` against the transconductance of m5 and m6, which is why
+the class-AB stage idles at about 35 nA. The level-shifted mirrors of the n half sit inside the
+loop too, and the current of their followers (mdn, mdnr, 20/1 over 1.68/2 sinks) sets the pole at
+their gates. More capacitance lowers the loop gain at f0 at slow, where the follower's error in
+the handovers sets the THD, most of all in the bank's 5 kHz channel (on the schematic 5.40% there
+at slow with 2.2 pF and 4.77% with 1.8 pF, before the changes below).
 
 By KCL at ``x``, the x stage carries the current into ``x`` from outside plus the current that
 flows from ``a`` through the Miller capacitor. By KCL at ``a``, the net output current of the input
@@ -399,6 +401,21 @@ and 53.4 deg with both, while 3 Mohm more resistor fell to 23 deg and no resisto
 conveyor took two 23.5 um units (2.2 pF) and a 300 um resistor, 54.4 deg at fast and 59.1 deg at
 tt on the extracted cell (``stb``). The same loss of about 14 deg at fast is to be expected from
 the layout of the present conveyor.
+
+The repaired conveyor as first settled (1.8 pF, 25 nA of quiescent current, 5/1 followers over
+0.42/2 sinks) kept 59.5 deg at fast and 76 deg at slow in the input conveyor's x loop on the
+schematic, but 31.3 deg at fast and 43.6 deg at slow once drawn and extracted (``stb``, and a
+scratch copy of its deck that opens loop 1 alone at vcm in range A). At fast the added well
+junctions alone took 13 deg (44.1 deg without them), the rest the wiring on ``a`` and ``x``. At
+slow the loop gain showed a resonance near 60 kHz, the follower of the level-shifted mirror,
+whose 0.42 um sink left its source too slow to drive the mirror gates. Scratch runs of the same
+deck on extractions of trial netlists gave, at fast and slow: 2.2 pF alone 41.5 deg at fast,
+twice the quiescent current with 2.2 pF 54.7 and 16.4 deg (the higher crossing at slow met the
+resonance), and with the followers and sinks also four times wider 66.8 and 78.6 deg. Twice the
+quiescent current moved node ``a`` far enough to unbalance the mirrors into it, and ``ccii_op``
+read a follower error of 1.2% at slow, so the current is 1.5 times the old one: 62.3 deg at fast
+and 75.1 deg at slow in the scratch deck, and a largest error of 0.69% over the first thirteen
+steps of ``ccii_op`` at slow. Figures of the final cell are in the table above.
 
 The first bias loop charged ``cq`` from 1 nA into 3 pF, so at slow the output stage stayed off for
 2 ms after power-up. Tying the capacitor to vdd makes ``cq`` start high.

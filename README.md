@@ -72,9 +72,11 @@ The range logic's testbench, reset test and flow are described in `doc/notes/ran
 co-simulated module, with 2000 settling cycles. That bench drives a 1768 Hz tone of 100 nA pp
 through both range changes and takes the settling time from the difference between the driven
 channel and copies held in the new range.
-The phase margins are the lowest of both ranges with P at vcm and vcm +- 105 mV. The f0 rows at
-fast miss because the passives alone move f0 by 1.47 times at that corner (three attempts in
-`doc/notes/rnet.rst`). `signoff run signoff/pocalis.toml` simulates the bias tree, the resistor
+The phase margins are the lowest of both ranges over eight levels of P (vcm, vcm +- 105 mV and
+the handover levels vcm - 75, - 60, - 30, + 30 and + 60 mV); a level at which neither rail of a
+conveyor regulates prints 0 deg for its rail rows. The f0 rows at fast miss because the passives
+alone move f0 by 1.47 times at that corner; they name the three attempts recorded by `make
+f0-attempts` in `variants/f0_attempt_a.txt` to `_c.txt` (`doc/notes/rnet.rst`). `signoff run signoff/pocalis.toml` simulates the bias tree, the resistor
 network and the capacitor bank from their netlists, as they are not drawn yet, and says so in a
 note. In `signoff/ccii.toml` the same blocks around the drawn conveyor keep the row `ccii_pm` from
 counting as judged on layout, so it stands in `signoff/pending` with its figures, together with
@@ -91,8 +93,11 @@ The crossed corners are in `doc/notes/crossings.rst`.
     make layout       # draws the conveyor into build/layout from cells/ccii.spice
     make extracted    # the layout, then the netlist that the rows simulate (build/extracted_own)
     make layout-png   # redraws doc/ccii_layout.png
-    make f0-attempts  # the three recorded f0 attempts of doc/notes/rnet.rst, on patched copies
+    make f0-attempts  # the three recorded f0 attempts of doc/notes/rnet.rst, on patched copies,
+                      # written to variants/f0_attempt_a.txt to _c.txt
     make crossings    # ac_a and ac_b with 40 mismatch samples at the crossed corners
+    make channel-5k   # ac_a and tran_a at three corners with half the capacitor units, the load
+                      # of the bank's 5 kHz channel, on a patched copy
     make cosim        # compiles the range logic for the d_cosim instance of range_step
     make plots        # redraws the datasheet plots in doc/ from fresh runs, the THD plot from
                       # records/thd_level.txt (needs gnuplot)
