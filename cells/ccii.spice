@@ -122,7 +122,7 @@ xnb nb nb vss nb sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 p
 xmq qp cqf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xmqd qp qp vdd qp sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* quiescent sense: a fifth of the replica against 7.5 nA from the tree, for about 35 nA
+* quiescent sense: a fifth of the replica against 7.5 nA from the tree, for about 30 nA
 * The output pole of the input conveyor, whose x is open, follows gm of m5 and m6, and at 25 nA
 * the extracted cell kept too little margin at fast. Twice the current moved node a far enough to
 * unbalance the mirrors into it, and the follower's error at slow rose above 1%. cq is held to

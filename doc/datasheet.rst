@@ -69,15 +69,17 @@ by the z stage (m7, m8). The drawn ``ccii`` keeps that core and adds devices aro
    * - conveyor ``ccii`` (``cells/ccii.spice``)
      - transistors
    * - in all
-     - 47
+     - 54
    * - of them, the specified core
      - 8
 
 The added devices are a second, PMOS pair with its loads so that the input is complementary, a
-replica regulator on the source rail of each pair, level-shifted mirror loads on the NMOS pair
-with the mirrors that return the y-side currents to node a, the floating battery that drives m5
-and m7 from a, and a replica of one output stage with a sense loop that sets the class-AB
-quiescent current from ``iref``. Two earlier cells with fewer added functions missed rows of the
+replica regulator on the source rail of each pair (the replica, a folded comparison with its
+common-gate device, feed and sink, the pass device and a diode that bounds its integrator),
+level-shifted mirror loads on the NMOS pair with the mirrors that return the y-side currents to
+node a, twins of the mirror outputs that return the Miller current to z, the floating battery
+that drives m5 and m7 from a, and a replica of one output stage with a sense loop that sets the
+class-AB quiescent current from ``iref``. Two earlier cells with fewer added functions missed rows of the
 specification (``doc/notes/ccii.rst``, ``doc/design_review.rst`` F1 and F2):
 
 .. list-table::
@@ -99,10 +101,11 @@ specification (``doc/notes/ccii.rst``, ``doc/design_review.rst`` F1 and F2):
        its regulator could not hold it (50 mV of ripple at f0)
      - scratch transient runs, not committed
 
-The complementary pair keeps every pair device above 4kT/q at slow over vcm +- 105 mV, and the
-class-AB stage idles at 24.9 to 25.2 nA over the corners and swings 4.7 to 64 nA over the 100 nA
-peak-to-peak signal with no output current in a pair's rail (``signoff sim records/records.toml
-ccii_ab --schematic``).
+With the complementary pair at low density, one of the two rails regulates at every level of P
+over vcm +- 105 mV at every corner, and the p pair keeps 92 mV at slow against 4kT/q = 94 mV
+(``ccii_op``). The class-AB stage idles at 30.1 to 30.6 nA over the corners and swings 7.5 to 69 nA
+over the 100 nA peak-to-peak signal with no output current in a pair's rail (``signoff sim
+records/records.toml ccii_ab --schematic``).
 
 Pins
 ----
@@ -614,7 +617,7 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - ``flow``, no corner
    * - conveyor layout: DRC, LVS, area
      -
-     - no violation, 71 devices and 14 ports match, 28233 um2
+     - no violation, 71 devices and 14 ports match, 29749 um2
      -
      - clean, match
      - drawn

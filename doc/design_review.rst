@@ -473,6 +473,27 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - The class-AB quiescent current is doubled (10 nA into the sense), the Miller capacitor is
        2.2 pF, and the mirror followers and their sinks are four times wider at the same density.
      - pm1 (``stb``); ``signoff/ccii.toml`` ccii_pm
+   * - K5
+     - The drawn conveyor was 1064 by 87 um (92,761 um2) for 22,944 um2 of devices: rows as tall as
+       their tallest piece, empty row and channel space, replicas 33 to 38 um off their pairs'
+       centroids, and the battery sets and rs/rsr as single blocks far apart.
+     - blocks the bank's area
+     - Redrawn in four rows on two channels with the MIM units over the battery and resistor rows,
+       the pairs with their replicas on the centre (m1n m2n mrn m2n m1n), each battery set and
+       rs/rsr interleaved in common centroid, and the resistors in a block of their own:
+       29,749 um2, DRC clean, 71 devices and 14 ports match (``doc/notes/ccii_layout.rst``).
+     - ``signoff run signoff/ccii.toml`` (drc, lvs, figure ccii.area_um2); fault
+       ``m5_well_on_vdd``
+   * - K5, wells
+     - ``layout/wells.tcl`` took the tt cards at every corner and left out the sidewall's corner
+       factor, so the added well capacitance was low at slow (the ss pw2dn area term is 1.189 of
+       nominal against 0.982 at tt).
+     - minor
+     - The cards are taken at ss, where both junctions are largest: the combined models' pw2dn with
+       its sidewall scaled by the same corner factor (0.4631 fF/um2, 0.4533 fF/um), and the ngspice
+       ps2nw card with the ss factors (0.1023 fF/um2, 0.6056 fF/um). 2731 fF over the 76 wells of
+       the redrawn conveyor.
+     - ``make extracted``; every row on the extracted conveyor
    * - K6
      - ``step_settle`` could not fail. ``range_step`` ran with no input signal, so ``p`` and ``q``
        moved less than 0.03 mV at a change and the row read 0 ms.
@@ -569,13 +590,16 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
        which cannot hold in both ranges (-5.52 and -6.01 dB at tt).
      - margin of gain rows
      - z is the size of x, and twins of the mirror outputs into ``a`` return the Miller current to
-       z. -6.06 dB (range A) and -6.14 dB (range B) at tt on the schematic.
+       z. -5.89 dB (range A) and -5.99 dB (range B) at tt on the extracted conveyor
+       (``make f0-attempts``, ``variants/f0_attempt_a.txt``).
      - gain_a, gain_b (``ac_a``, ``ac_b`` peak_db); fault ``z_stage_extra_finger``
    * - L5
      - The bank's 5 kHz channel (15.9 pF) read f0 10.4% above its formula at tt, -4.49 / -4.21 dB
        at tt / fast and 6.78% THD at slow on the previous conveyor.
      - blocks the bank
-     - Run on a variant with half the capacitor units: f0 +1.1% from its formula at tt, -5.94 to
-       -6.23 dB, THD 1.53 / 4.77 / 3.21% at tt / slow / fast (schematic), after small regulator
-       capacitors, diodes that bound the regulators' wind-up and a 1.8 pF Miller capacitor.
-     - ``make channel-5k`` (``variants/channel_5k.tcl``, ``--schematic`` without the layout)
+     - Run on a variant with half the capacitor units, on the extracted conveyor: f0 +0.10% from
+       its formula at tt, -6.05 to -5.74 dB, THD 1.74 / 7.41 / 3.71% at tt / slow / fast. THD at
+       slow misses 5% and is listed (channel_5k_thd). The schematic of the conveyor as first
+       settled read 4.77% there; the x-loop margin of the extracted cell (N13) then took 2.2 pF
+       and a higher class-AB current, which lower the loop gain at 3.5 kHz.
+     - ``make channel-5k`` (``variants/channel_5k.tcl``)

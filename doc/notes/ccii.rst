@@ -122,7 +122,7 @@ The battery voltage that gives the quiescent current changes sign over the corne
 -0.16 V at slow, where the PMOS needs more gate drive than the NMOS, and +0.26 V at fast. It is
 set by a replica output stage (m5r over the diode m6r) with its own battery. A fifth-size copy of
 m6r is compared at ``cq`` with 7.5 nA from the tree, and ``cq`` sets In of both batteries, so the
-quiescent current (about 35 nA) follows iref at every corner. ``cq`` carries 11.8 pF to vdd, which
+quiescent current (30.1 to 30.6 nA) follows iref at every corner. ``cq`` carries 11.8 pF to vdd, which
 makes it the loop's dominant pole and also makes ``cq`` start high at power-up, so the loop slews
 down on the replica's large start current rather than charging from the tree.
 
@@ -136,7 +136,7 @@ Compensation and z stage
 The Miller capacitor is 2.2 pF (two 23.5 um units) with a 300 um res_xhigh_po nulling resistor
 (about 1.6 Mohm). The input conveyor's x is left open by its current source, so its output pole is
 set by the capacitance of ``a`` and ``x`` against the transconductance of m5 and m6, which is why
-the class-AB stage idles at about 35 nA. The level-shifted mirrors of the n half sit inside the
+the class-AB stage idles at about 30 nA. The level-shifted mirrors of the n half sit inside the
 loop too, and the current of their followers (mdn, mdnr, 20/1 over 1.68/2 sinks) sets the pole at
 their gates. More capacitance lowers the loop gain at f0 at slow, where the follower's error in
 the handovers sets the THD, most of all in the bank's 5 kHz channel (on the schematic 5.40% there
@@ -162,40 +162,43 @@ own capacitors, as in ``ac_a``.
 .. list-table::
    :header-rows: 1
 
-   * - figure (``tclsh variants/channel_5k.tcl --schematic``)
+   * - figure (``make channel-5k``, extracted conveyor)
      - tt
      - slow
      - fast
      - limit
    * - f0, Hz (``ac_a``)
-     - 4988
-     - 3559
-     - 7440
+     - 4937
+     - 3527
+     - 7406
      -
    * - f0 against the formula, % (``ac_a``)
-     - +1.14
-     - -0.07
-     - +2.67
+     - +0.10
+     - -0.95
+     - +2.20
      - 10 at tt
    * - peak gain, dB (``ac_a``)
-     - -5.94
-     - -6.23
-     - -6.10
+     - -5.75
+     - -6.05
+     - -5.74
      - -6 +- 1.5
    * - THD at 100 nA pp, % (``tran_a``)
-     - 1.53
-     - 4.77
-     - 3.21
+     - 1.74
+     - **7.41**
+     - 3.71
      - 5
 
 The previous conveyor read f0 10.4% above its formula at tt, -4.49 dB at tt, -4.21 dB at fast and
-6.78% THD at slow on this variant. Every limit of the channel holds on the variant at the three
-corners, with 0.23 points of THD left at slow. Before the wind-up diodes and with 2.2 pF, the
-output conveyor's x2 - P swung by about +-13 mV over a period at slow (a copy of the variant's
-``tran_a`` deck that samples the nodes), mostly the x loop's limited gain at 3.5 kHz, and the n rail
-stayed at ground from
-P = vcm - 45 mV down and back up to vcm, although it regulates from vcm - 30 mV in a static sweep,
-because its integrator wound up from 0.26 to 0.41 V and returned on the 0.21 nA sink.
+6.78% THD at slow on this variant. f0 and the gain now hold at the three corners, but THD at slow
+misses 5% (listed as ``channel_5k_thd``). On the schematic of the conveyor as first settled (1.8 pF,
+25 nA of class-AB current) the variant read 1.53 / 4.77 / 3.21% THD at tt / slow / fast
+(``tclsh variants/channel_5k.tcl --schematic``). The extracted cell needs 2.2 pF and 30 nA for its
+x-loop margin (see the design failures below), which lowers the loop gain at 3.5 kHz. Before the
+wind-up diodes and with 2.2 pF, the output conveyor's x2 - P swung by about +-13 mV over a period at
+slow (a copy of the variant's ``tran_a`` deck that samples the nodes), mostly the x loop's limited
+gain at 3.5 kHz, and the n rail stayed at ground from P = vcm - 45 mV down and back up to vcm,
+although it regulates from vcm - 30 mV in a static sweep, because its integrator wound up from
+0.26 to 0.41 V and returned on the 0.21 nA sink.
 
 Figures
 -------
@@ -250,13 +253,13 @@ range over the steps.
      - 252 to 282
      - 238 to 257
    * - quiescent current of m5 and m6, both conveyors, nA (ccii_ab, records/records.toml)
-     - 24.9
-     - 25.2
-     - 24.9 to 25.0
+     - 30.1
+     - 30.6
+     - 30.2
    * - input / output conveyor's m6 over the 100 nA pp sine at f0, nA (ccii_ab)
-     - 6.6 to 63.4 / 12.4 to 43.3
-     - 4.8 to 64.4 / 12.4 to 42.4
-     - 7.0 to 63.6 / 13.4 to 41.7
+     - 9.9 to 67.7 / 16.8 to 48.4
+     - 7.5 to 69.2 / 16.9 to 47.7
+     - 10.4 to 67.7 / 17.9 to 46.7
    * - smallest pair drain-source voltage, mV (ccii_op)
      - 46.7
      - 92.4
@@ -413,7 +416,8 @@ deck on extractions of trial netlists gave, at fast and slow: 2.2 pF alone 41.5 
 twice the quiescent current with 2.2 pF 54.7 and 16.4 deg (the higher crossing at slow met the
 resonance), and with the followers and sinks also four times wider 66.8 and 78.6 deg. Twice the
 quiescent current moved node ``a`` far enough to unbalance the mirrors into it, and ``ccii_op``
-read a follower error of 1.2% at slow, so the current is 1.5 times the old one: 62.3 deg at fast
+read a follower error of 1.2% at slow, so the sense current is 1.5 times the old one (7.5 nA, for
+30 nA of quiescent current against 25 nA): 62.3 deg at fast
 and 75.1 deg at slow in the scratch deck, and a largest error of 0.69% over the first thirteen
 steps of ``ccii_op`` at slow. Figures of the final cell are in the table above.
 

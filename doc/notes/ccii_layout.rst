@@ -65,11 +65,13 @@ m4pr (20.4 um) keeps the finger count of its diode m3pr (20 um). A transistor wh
 neither its gate nor its source (cgp, body on vss) gets a pin of its own on the lower side of its
 tap ring.
 
-For the 71 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 273.02
-um by 103.32 um with 18 and 13 tracks, and ``signoff run signoff/ccii.toml`` gives 28233 um2
-(figure ccii.area_um2). The rows are 271.3 um (battery), 268.0 um (output), 236.8 um (input) and
-271.2 um (resistor) long. The bounding boxes of the pieces, measured with KLayout on
-``build/layout/ccii.gds``, add up to 8045 um2 of transistors, 5659 um2 of resistors and 9647 um2 of
+For the 71 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 285.75
+um by 104.02 um with 19 and 13 tracks, and ``signoff run signoff/ccii.toml`` gives 29749 um2
+(figure ccii.area_um2). Before the mirror followers mdn and mdnr were widened from 5 um to 20 um,
+the cell was 273.02 um wide (28233 um2), and its rows were 271.3 um (battery), 268.0 um (output),
+236.8 um (input) and 271.2 um (resistor) long; the rows were not measured again after that
+change. On that version the bounding boxes of the pieces, measured with KLayout on
+``build/layout/ccii.gds``, added up to 8045 um2 of transistors, 5659 um2 of resistors and 9647 um2 of
 MIM units.
 
 Matching
@@ -257,21 +259,21 @@ From ``make extracted`` and ``signoff run signoff/ccii.toml`` on the same netlis
 +-----------------------------------------------+------------------------------------------------+
 | item                                          | result                                         |
 +===============================================+================================================+
-| cell size (``make layout``)                   | 273.02 um by 103.32 um, 18 and 13 tracks       |
+| cell size (``make layout``)                   | 285.75 um by 104.02 um, 19 and 13 tracks       |
 +-----------------------------------------------+------------------------------------------------+
-| area (figure ccii.area_um2)                   | 28233 um2, against 40000 um2 at most           |
+| area (figure ccii.area_um2)                   | 29749 um2, against 40000 um2 at most           |
 +-----------------------------------------------+------------------------------------------------+
 | DRC, KLayout deck and Magic full rules        | no violation                                   |
 +-----------------------------------------------+------------------------------------------------+
 | LVS                                           | 71 devices and 14 ports match                  |
 +-----------------------------------------------+------------------------------------------------+
-| wiring capacitance (pex)                      | 6374 fF                                        |
+| wiring capacitance (pex)                      | 6989 fF                                        |
 +-----------------------------------------------+------------------------------------------------+
-| added well junction in                        | 2220 fF over 76 wells                          |
+| added well junction in                        | 2731 fF over 76 wells, cards at ss             |
 | ``build/extracted_own``                       |                                                |
 +-----------------------------------------------+------------------------------------------------+
-| ccii_pm, x-loop margin of the output conveyor | 71.7 to 76.1 deg at tt, 77.1 to 87.2 at slow,  |
-| with its channel loads                        | 62.7 to 72.7 at fast (``ccii_pm/schematic``)   |
+| ccii_pm, x-loop margin of the output conveyor | 81.8 to 84.3 deg at tt, 82.8 to 95.0 at slow,  |
+| with its channel loads                        | 77.6 to 85.3 at fast (``ccii_pm/schematic``)   |
 +-----------------------------------------------+------------------------------------------------+
 | planted fault ``m5_well_on_vdd``              | caught by LVS                                  |
 +-----------------------------------------------+------------------------------------------------+
@@ -295,7 +297,7 @@ Known limits
 The battery row's pieces are 21.7 um tall and the MIM units over them 29.3 um, so a 7.6 um strip
 along the top edge holds only MIM. mpp and the battery set on cqf stand beside the resistors in a
 row 29.6 um tall. The long rows set the width, and the input row is 34 um shorter than they are.
-The channels carry 18 and 13 tracks, because most nets reach both the row above and the row below
+The channels carry 19 and 13 tracks, because most nets reach both the row above and the row below
 their channel and many reach both channels.
 
 While drawing

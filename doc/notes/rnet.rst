@@ -67,15 +67,15 @@ spread by +12.3% and -11.6% from the kit's area term and its edge term on 28 um 
 +-------------------------------------+--------+--------+--------+
 | f0 of the passives, relative to tt  | 1      | 0.7222 | 1.4699 |
 +-------------------------------------+--------+--------+--------+
-| range A f0 of the channel (Hz)      | 2576.7 | 1836.4 | 3782.1 |
+| range A f0 of the channel (Hz)      | 2524.0 | 1816.7 | 3725.6 |
 +-------------------------------------+--------+--------+--------+
 
 The specification's limits of 2.5 kHz +-30% allow a ratio of 3250/1750 = 1.857 between f0 at fast
-and at slow. The passives alone give 2.035, and the channel on the extracted conveyor gives 2.060
-in range A and 2.021 in range B (attempt (a) below), because the conveyors raise f0 above the
-formula of the drawn R and C by 2.1% at slow and 3.4% at fast in range A. A change of the
+and at slow. The passives alone give 2.035, and the channel on the extracted conveyor gives 2.051
+in range A and 2.030 in range B (attempt (a) below), because the conveyors raise f0 above the
+formula of the drawn R and C by 1.0% at slow and 1.8% at fast in range A. A change of the
 capacitors moves both ends by the same factor and leaves this ratio as it is, so no capacitor value
-meets both ends. The best centring leaves each end of range A sqrt(2.060/1.857) - 1 = 5.3%
+meets both ends. The best centring leaves each end of range A sqrt(2.051/1.857) - 1 = 5.1%
 outside, before mismatch.
 
 The kit's ``res_high_po`` body rises with temperature, and ngspice models it: tc1 = 0.514e-3, tc2 = 1.22e-6, tnom = 30 C, which gives 99.2, 100.5 and
@@ -131,43 +131,48 @@ All figures come from ``make f0-attempts``, which runs ``variants/f0_attempts.tc
 attempt it copies the project into ``build/variants/NAME``, together with the drawn conveyor and its
 extraction (``make extracted``), applies the attempt's patch and runs, in the copy,
 ``signoff sim signoff/pocalis.toml ac_a ac_b --corner tt,slow,fast --samples 0 -j 3`` and
-``signoff sim signoff/pocalis.toml ac_a ac_b --corner slow --samples 40 -j 3``. The log is
-``build/variants/f0_attempts.log``. The channel in every attempt holds the extracted conveyor, so
-the figures include the conveyors' share of f0, +2.1% to +3.5% in range A and +0.1% to +1.0% in
-range B above the formula of the drawn R and C. The centring of (b) and (c) was computed with the
-first build's conveyor, whose share was about 2.5%. For the extracted conveyor the centred bank
-would put range A at 1662 and 3422 Hz and range B at 839 and 1695 Hz; (b) as run lies within 0.4%
-(range A) and 0.8% (range B) of that, so it stands for the best centring.
+``signoff sim signoff/pocalis.toml ac_a ac_b --corner slow --samples 40 -j 3``. Each attempt's
+figure and row lines go to its record, ``variants/f0_attempt_a.txt`` to ``_c.txt``, which the f0
+rows at fast name, and the logs to ``build/variants``. The figures below are those records, made on
+the repaired conveyor with its compact layout. The channel in every attempt holds the extracted
+conveyor, so the figures include the conveyors' share of f0, +1.0% to +1.8% in range A and +1.1%
+to +1.4% in range B above the formula of the drawn R and C. The centring of (b) and (c) was computed
+with the first build's conveyor, whose share was about 2.5%, so (b) stands for the best centring
+within about 1%.
 
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
 | attempt | f0_a, tt / slow / fast  | f0_b, tt / slow / fast  | gain_a, tt / slow / fast| gain_b, tt / slow / fast|
 |         | (Hz)                    | (Hz)                    | (dB)                    | (dB)                    |
 +=========+=========================+=========================+=========================+=========================+
-| (a)     | 2576.7 / 1836.4 /       | 1269.3 / 912.7 /        | -5.52 / -5.71 / -5.46   | -6.01 / -6.18 / -6.02   |
-|         | **3782.1**              | **1844.5**              |                         |                         |
+| (a)     | 2524.0 / 1816.7 /       | 1274.8 / 919.9 /        | -5.89 / -6.10 / -6.00   | -5.99 / -6.17 / -6.13   |
+|         | **3725.6**              | **1867.8**              |                         |                         |
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
-| (b)     | 2334.7 / **1668.4** /   | 1158.9 / **834.1** /    | -5.61 / -5.79 / -5.57   | -6.05 / -6.22 / -6.07   |
-|         | **3418.6**              | **1682.4**              |                         |                         |
+| (b)     | 2299.0 / **1656.5** /   | 1165.8 / **841.9** /    | -5.91 / -6.11 / -6.03   | -5.99 / -6.17 / -6.14   |
+|         | **3387.2**              | **1706.8**              |                         |                         |
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
-| (c)     | 2360.8 / 1814.4 /       | 1173.1 / 907.6 /        | -5.60 / -5.77 / -5.58   | -6.05 / -6.22 / -6.06   |
-|         | 3125.0                  | 1543.5                  |                         |                         |
+| (c)     | 2323.3 / 1797.7 /       | 1180.2 / 914.7 /        | -5.90 / -6.10 / -6.05   | -5.99 / -6.18 / -6.15   |
+|         | 3103.2                  | 1566.5                  |                         |                         |
 +---------+-------------------------+-------------------------+-------------------------+-------------------------+
 
 +---------+---------------------+-------------------+---------------------+---------------------+
 | attempt | mc_f0_a (Hz)        | mc_f0_b (Hz)      | mc_gain_a (dB)      | mc_gain_b (dB)      |
 +=========+=====================+===================+=====================+=====================+
-| (a)     | 1811.3 to 1862.3    | 907.3 to 920.6    | -6.59 to -5.16      | -7.08 to -5.64      |
+| (a)     | 1800.0 to 1837.4    | 907.9 to 929.7    | -6.92 to -5.34      | -6.99 to -5.40      |
 +---------+---------------------+-------------------+---------------------+---------------------+
-| (b)     | **1648.5 to 1690.0**| **828.9 to 841.0**| -6.67 to -5.24      | -7.11 to -5.68      |
+| (b)     | **1640.1 to 1674.3**| **830.6 to 851.0**| -6.93 to -5.34      | -7.00 to -5.40      |
 +---------+---------------------+-------------------+---------------------+---------------------+
-| (c)     | 1794.9 to 1838.9    | 899.7 to 916.7    | -6.63 to -5.20      | -7.09 to -5.72      |
+| (c)     | not measured        | not measured      | not measured        | not measured        |
 +---------+---------------------+-------------------+---------------------+---------------------+
 
 Figures in bold miss the specification's limits (f0_a 1750 to 3250 Hz, f0_b 875 to 1625 Hz, gain
--7.5 to -4.5 dB). Attempt (a) misses f0 at fast by 16.4% in range A and 13.5% in range B. Attempt
-(b) misses both ends, and every mismatch sample misses. Attempt (c) meets every f0 and gain row,
-with 3.8% to spare at fast and 3.7% at slow in range A, 5.0% and 3.7% in range B, and 2.6% in the
-worst mismatch sample at slow.
+-7.5 to -4.5 dB). Attempt (a) misses f0 at fast by 14.6% in range A and 14.9% in range B. Attempt
+(b) misses both ends, and every mismatch sample misses. Attempt (c) meets every f0 and gain row at
+the three corners, with 4.5% to spare at fast and 2.7% at slow in range A. Its mismatch run at slow
+was not completed: sample 13 stopped in both benches on the body expression's overflow
+(``2 out of range for ^``, see "Operating point of the testbenches" below), because the variant's
+network has joints that the benches' nodesets do not name, so signoff gives the mismatch rows no
+value and ``make f0-attempts`` ends with an error after writing the record. With the previous
+conveyor the same variant met every mismatch row (1794.9 to 1838.9 Hz, -6.63 to -5.20 dB).
 
 The product keeps attempt (a). Attempt (c) is outside the specified network. Between (a) and (b),
 no capacitor value meets the f0 rows at both ends, and (b) would trade one missed corner for two and

@@ -59,11 +59,11 @@ samples named in the last column; `signoff run` runs the same decks.
 | peak gain over 40 mismatch samples, A / B (dB) | as gain | | -6.59 to -5.16 / -7.08 to -5.64 | | extracted, `ac_a`, `ac_b`, 40 |
 | noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.058 | 0.061 | 0.094 | extracted, `noise`, 0 |
 | f0 at 0.4 V, A / B (Hz) | as f0 (stretch, tt) | 2569 / 1262 | | | extracted, `ac_a`, `ac_b`, 0 |
-| quiescent current of m5 and m6, both conveyors (nA) | well below 50 | 24.9 | 25.2 | 24.9 to 25.0 | schematic, `records/records.toml ccii_ab --schematic`, 0 |
+| quiescent current of m5 and m6, both conveyors (nA) | well below 50 | 30.1 | 30.6 | 30.2 | schematic, `records/records.toml ccii_ab --schematic`, 0 |
 | model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.217 / 0.493 / 0.773 | 0.332 / 0.623 / 4.31 | 0.288 / 0.460 / 1.38 | model, extracted, `model`, 0 |
 | range logic: testbench failures / outputs unknown after reset | 0 | 0 / 0 | | | RTL, `logic` (no corner) |
 | range logic routed: violations / worst setup slack / worst hold slack (ns), slow and fast Liberty, 5% derate | 0 / 0 at least / 0 at least | 0 / 3.937 / 0.154 | | | routed, `flow` (no corner) |
-| conveyor layout: DRC, LVS, area | clean, match | no violation, 71 devices match, 28233 um2 | | | drawn, `signoff run signoff/ccii.toml` |
+| conveyor layout: DRC, LVS, area | clean, match | no violation, 71 devices match, 29749 um2 | | | drawn, `signoff run signoff/ccii.toml` |
 
 The model rows compare the real-number model, with the parameters that the `model` testbench
 characterises at each corner, against the transistors in the same run (`doc/notes/model.rst`).
