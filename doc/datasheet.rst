@@ -234,6 +234,13 @@ input range is interpolated between the two levels around 5%, with THD taken as 
 level. Where 300 nA peak to peak stays below 5% the range is given as above 300 nA and is not
 extrapolated.
 
+The table and ``records/thd_level.txt`` were recorded on the conveyor of the previous revision,
+before its input stage, regulators and compensation were repaired. A rerun on the present conveyor
+was stopped after range A at tt, which read 0.60, 0.93, 2.08 and 11.4% at 100, 150, 200 and
+300 nA peak to peak (about 246 nA peak to peak at 5%, interpolated). The THD rows at 100 nA peak to
+peak of the present conveyor are in the results table. The rerun is listed in ``signoff/pending``
+(thd_level_record).
+
 .. list-table::
    :header-rows: 1
 
@@ -398,58 +405,58 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - source
      - testbench, samples
    * - centre frequency, range A (Hz)
-     - 1836
-     - 2577
-     - 3782
+     - 1817
+     - 2524
+     - 3726
      - 1750 to 3250
      - extracted
      - ``ac_a``, 0
    * - centre frequency, range B (Hz)
-     - 913
-     - 1269
-     - 1844
+     - 920
+     - 1275
+     - 1868
      - 875 to 1625
      - extracted
      - ``ac_b``, 0
    * - centre frequency against the formula of the drawn R and C, A / B (%)
      -
-     - 3.5 / 1.0
      -
-     - 10 at most, tt
+     - 1.4 / 1.4
+     -
      - extracted
      - ``ac_a``, ``ac_b``, 0
    * - peak current gain, range A (dB)
-     - -5.71
-     - -5.52
-     - -5.46
+     - -6.10
+     - -5.89
+     - -5.89
      - -7.5 to -4.5
      - extracted
      - ``ac_a``, 0
    * - peak current gain, range B (dB)
-     - -6.18
-     - -6.01
-     - -6.01
+     - -6.17
+     - -5.99
+     - -5.99
      - -7.5 to -4.5
      - extracted
      - ``ac_b``, 0
    * - THD at 100 nA peak-to-peak at f0, range A (%)
-     - 0.63
-     - 0.63
-     - 3.30
+     - 0.60
+     - 0.60
+     - 2.97
      - 5 at most
      - extracted
      - ``tran_a``, 0
    * - THD at 100 nA peak-to-peak at f0, range B (%)
-     - 0.22
-     - 0.22
-     - 1.84
+     - 0.26
+     - 0.26
+     - 1.43
      - 5 at most
      - extracted
      - ``tran_b``, 0
    * - gain at f0 in the transient, A / B (dB)
-     - -5.81 / -6.29
-     - -5.55 / -6.03
-     - -5.44 / -5.99
+     - -6.13 / -6.18
+     - -5.90 / -5.99
+     - -5.90 / -5.99
      - -7.5 to -4.5
      - extracted
      - ``tran_a``, ``tran_b``, 0
@@ -482,9 +489,9 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - extracted
      - ``stb``, 0
    * - x-loop phase margin of one conveyor with the output conveyor's loads (deg)
-     - 79.9
-     - 89.9
-     - 98.3
+     - 77.6
+     - 81.8
+     - 95.0
      - 45 at least
      - extracted
      - ``signoff/ccii.toml ccii_loop``, 0
@@ -510,9 +517,9 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - extracted
      - ``stb``, 0
    * - settling after power-up (ms)
-     - 0.87
-     - 0.87
-     - 1.18
+     - 0.78
+     - 0.84
+     - 1.16
      - 2 at most
      - extracted
      - ``startup``, 0
@@ -539,51 +546,51 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - extracted
      - ``range_step``, 0
    * - centre frequency over 40 mismatch samples at slow, A / B (Hz)
-     - 1811 / 907
+     - 1800 / 908
      -
-     - 1862 / 921
+     - 1837 / 930
      - as the centre frequency
      - extracted
      - ``ac_a``, ``ac_b``, 40 (slow only)
    * - peak gain over 40 mismatch samples at slow, A / B (dB)
-     - -6.59 / -7.08
+     - -6.92 / -6.99
      -
-     - -5.16 / -5.64
+     - -5.34 / -5.40
      - -7.5 to -4.5
      - extracted
      - ``ac_a``, ``ac_b``, 40 (slow only)
    * - noise referred to the input, 300 Hz to 8 kHz (nA rms)
-     - 0.058
-     - 0.058
-     - 0.094
+     - 0.099
+     - 0.110
+     - 0.110
      - 0.5 at most (stretch)
      - extracted
      - ``noise``, 0
    * - centre frequency at 0.4 V, A / B (Hz)
      -
-     - 2569 / 1262
      -
-     - as the centre frequency (stretch, tt)
+     - 2526 / 1271
+     -
      - extracted
      - ``ac_a``, ``ac_b``, 0, ``--at vdd=0.4``
    * - model against transistors: centre frequency, worse range (%)
-     - 0.217
-     - 0.217
-     - 0.332
+     - 0.154
+     - 0.154
+     - 0.384
      - 5 at most
      - model, extracted
      - ``model``, 0
    * - model against transistors: peak gain, worse range (%)
-     - 0.460
-     - 0.493
-     - 0.623
+     - 0.060
+     - 0.060
+     - 0.133
      - 5 at most
      - model, extracted
      - ``model``, 0
    * - model against transistors: RMS error on the multi-tone input, worse range (%)
-     - 0.773
-     - 0.773
-     - 4.31
+     - 1.11
+     - 1.11
+     - 4.15
      - 5 at most
      - model, extracted
      - ``model``, 0
@@ -624,13 +631,13 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - ``signoff run signoff/ccii.toml``
 
 The model rows come from the present, linear model. The previous model ended the follower in a
-tanh at vdd/2 and read 2.06 / 4.37 / 2.01% RMS at tt / slow / fast, against 0.773 / 4.31 / 1.38%
-now.
+tanh at vdd/2 and read 2.06 / 4.37 / 2.01% RMS at tt / slow / fast on the previous conveyor,
+against 1.11 / 4.15 / 1.22% now.
 
 The centre frequency is the geometric mean of the two frequencies 0.5 dB below the peak. The peak
 gain is the largest magnitude of Iout/Iin, and the output current is in antiphase with the input at f0
-(positive into ``iin`` and out of ``iout``). The phase margins are the lowest of both ranges with
-p at ``vcm`` and ``vcm`` +- 105 mV. The centre frequency misses its limits at fast in both ranges,
+(positive into ``iin`` and out of ``iout``). The phase margins are the lowest of both ranges over
+eight levels of p (``vcm``, ``vcm`` +- 105 mV and the handover levels -75, -60, -30, +30 and +60 mV). The centre frequency misses its limits at fast in both ranges,
 because the passives alone move it by 1.47 times at that corner against 0.72 times at slow, a
 spread that no single capacitor value fits within +-30% (``doc/notes/rnet.rst`` records the three
 attempts). Power in range B at fast is dominated by the forward gate-to-body junctions of the DTMOS

@@ -277,7 +277,8 @@ range over the steps.
      - 84.1 to 95.1
      - 78.3 to 85.6
 
-The channel on the same netlist (schematic):
+The channel on the extracted conveyor (``signoff run signoff/pocalis.toml`` of the CI run named in
+the README; the mismatch figures from ``make f0-attempts``, ``variants/f0_attempt_a.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -288,40 +289,37 @@ The channel on the same netlist (schematic):
      - fast
    * - range A f0, Hz / against the formula, % (ac_a)
      - 2524 / 1.39
-     - 1814 / 0.87
-     - 3713 / 1.48
+     - 1817 / 1.04
+     - 3726 / 1.82
    * - range B f0, Hz / against the formula, % (ac_b)
-     - 1269 / 1.01
-     - 914 / 0.74
-     - 1855 / 0.43
+     - 1275 / 1.45
+     - 920 / 1.35
+     - 1868 / 1.12
    * - peak gain, range A / B, dB (ac_a, ac_b)
-     - -6.06 / -6.14
-     - -6.27 / -6.33
-     - -6.33 / -6.43
+     - -5.89 / -5.99
+     - -6.10 / -6.17
+     - -6.00 / -6.13
    * - THD at 100 nA pp, range A / B, % (tran_a, tran_b)
-     - 0.56 / 0.27
-     - 2.24 / 1.27
-     - 1.13 / 0.42
-   * - idle power, range A / B, uW (power)
-     - 0.335 / 0.345
-     - 0.313 / 0.313
-     - 0.370 / 0.934
+     - 0.60 / 0.26
+     - 2.97 / 1.43
+     - 1.20 / 0.40
    * - start-up settling, ms (startup)
-     - 0.85
-     - 1.17
-     - 1.19
+     - 0.84
+     - 1.16
+     - 0.78
    * - output noise over the passband gain, nA rms (noise)
+     - 0.110
      - 0.106
-     - 0.102
-     - 0.094
+     - 0.099
 
-With 40 mismatch samples at slow (``--samples 40``, schematic) range A reads 1802 to 1831 Hz and
--6.99 to -5.68 dB, range B 909 to 922 Hz and -7.01 to -5.77 dB. Reruns of sample decks with probes
-(on the netlist before the wind-up diodes) showed the output conveyor's x2/P at 1.8 kHz between
+With 40 mismatch samples at slow on the extracted conveyor range A reads 1800 to 1837 Hz and
+-6.92 to -5.34 dB, range B 908 to 930 Hz and -6.99 to -5.40 dB. The schematic of the conveyor as
+first settled read -6.99 to -5.68 dB (A) and -7.01 to -5.77 dB (B) (``--samples 40 --schematic``).
+Reruns of sample decks with probes (on the netlist before the wind-up diodes) showed the output conveyor's x2/P at 1.8 kHz between
 0.992 and 0.999 in every sample examined, so the follower no longer spreads the gain. In the lowest
 sample the input conveyor gave 3.6% less P and the output conveyor 5.6% less current than nominal.
 At fast, 40 samples (outside the specification's mismatch rows) read -6.79 to -5.72 dB (range A)
-and -6.86 to -5.86 dB (range B), sigma 0.23 dB. The spread comes from the current gain of both
+and -6.86 to -5.86 dB (range B), sigma 0.23 dB, on the schematic of the conveyor as first settled. The spread comes from the current gain of both
 conveyors: m7 against m5 and m8 against m6 (64 and 90 um2) in subthreshold, about 3% of current per
 mV of threshold mismatch.
 

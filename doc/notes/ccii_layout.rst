@@ -140,8 +140,8 @@ capacitors have no ring, and the body of each resistor is the substrate.
 
 The drawn size of every well is written by ``make layout`` to ``build/layout/ccii_wells.txt``. For
 the netlist above the 76 wells add up as below, by the net that each one follows. The card column
-is the junction capacitance at zero bias of the kit's cards (pw2dn, 0.3824 fF/um2 and 0.3743 fF/um;
-ps2nw, 0.09 fF/um2 and 0.582 fF/um). The Magic column is what the extraction gives for the same
+is the junction capacitance at zero bias of the kit's cards at ss, where it is largest (pw2dn of the
+combined models, 0.4631 fF/um2 and 0.4533 fF/um; ps2nw, 0.1023 fF/um2 and 0.6056 fF/um). The Magic column is what the extraction gives for the same
 wells (0.12 fF/um2 of area to the deep n-well or to the substrate, no sidewall and no dependence on
 bias, from the kit's Magic technology file), and the added column is the difference, which
 ``layout/wells.tcl`` adds.
@@ -149,54 +149,54 @@ bias, from the kit's Magic technology file), and the added column is the differe
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 | net   | well, to    | wells | area, um2 | card, fF | Magic, fF | added, fF | devices             |
 +=======+=============+=======+===========+==========+===========+===========+=====================+
-| nb    | p-well, vdd | 6     | 1418.6    | 690.5    | 170.2     | 520.2     | ipa ipar nb         |
+| nb    | p-well, vdd | 6     | 1418.6    | 836.2    | 170.2     | 666.0     | ipa ipar nb         |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| vbp   | n-well, vss | 10    | 1029.1    | 331.8    | 123.5     | 208.3     | cgn ipb ipbr ipc    |
+| bp    | p-well, vdd | 6     | 481.1     | 322.0    | 57.7      | 264.3     | m3p m4p m4pz        |
++-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
+| vbp   | n-well, vss | 10    | 1062.7    | 366.1    | 127.5     | 238.6     | cgn ipb ipbr ipc    |
 |       |             |       |           |          |           |           | iqs irn isp_r       |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| bp    | p-well, vdd | 6     | 481.1     | 265.9    | 57.7      | 208.2     | m3p m4p m4pz        |
+| qp    | n-well, vss | 6     | 1305.2    | 364.6    | 156.6     | 208.0     | ina inar mqd        |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| qp    | n-well, vss | 6     | 1305.2    | 339.6    | 156.6     | 183.0     | ina inar mqd        |
+| a     | p-well, vdd | 4     | 358.8     | 237.0    | 43.1      | 193.9     | m6 m8               |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| a     | p-well, vdd | 4     | 358.8     | 195.7    | 43.1      | 152.6     | m6 m8               |
+| bpr   | p-well, vdd | 4     | 322.9     | 215.9    | 38.7      | 177.1     | m3pr m4pr           |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| bpr   | p-well, vdd | 4     | 322.9     | 178.2    | 38.7      | 139.5     | m3pr m4pr           |
+| y     | p-well, vdd | 3     | 246.3     | 180.1    | 29.6      | 150.6     | m2n mrn             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| y     | p-well, vdd | 3     | 246.3     | 148.8    | 29.6      | 119.2     | m2n mrn             |
+| ar    | p-well, vdd | 2     | 210.4     | 137.0    | 25.2      | 111.7     | m6r m6s             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| ar    | p-well, vdd | 2     | 210.4     | 113.1    | 25.2      | 87.9      | m6r m6s             |
+| xf    | p-well, vdd | 2     | 177.4     | 125.2    | 21.3      | 103.9     | m1n                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| xf    | p-well, vdd | 2     | 177.4     | 103.4    | 21.3      | 82.1      | m1n                 |
+| k     | p-well, vdd | 6     | 133.8     | 113.4    | 16.1      | 97.3      | mk mkm mkmz         |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| y     | n-well, vss | 3     | 352.8     | 120.2    | 42.3      | 77.8      | m2p mrp             |
+| y     | n-well, vss | 3     | 352.8     | 128.1    | 42.3      | 85.7      | m2p mrp             |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| k     | p-well, vdd | 6     | 133.8     | 93.6     | 16.1      | 77.6      | mk mkm mkmz         |
+| g5    | n-well, vss | 4     | 239.4     | 102.4    | 28.7      | 73.7      | m5 m7               |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| g5    | n-well, vss | 4     | 239.4     | 96.5     | 28.7      | 67.8      | m5 m7               |
+| xf    | n-well, vss | 2     | 281.3     | 95.2     | 33.8      | 61.4      | m1p                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| gbn   | n-well, vss | 6     | 83.7      | 65.5     | 10.0      | 55.5      | m3n m4n m4nz        |
+| gbn   | n-well, vss | 6     | 83.7      | 68.9     | 10.0      | 58.8      | m3n m4n m4nz        |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| xf    | n-well, vss | 2     | 281.3     | 89.2     | 33.8      | 55.4      | m1p                 |
+| gbnr  | n-well, vss | 4     | 55.8      | 45.9     | 6.7       | 39.2      | m3nr m4nr           |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| gbnr  | n-well, vss | 4     | 55.8      | 43.7     | 6.7       | 37.0      | m3nr m4nr           |
+| rgfp  | n-well, vss | 1     | 223.9     | 61.8     | 26.9      | 34.9      | mpp                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| rgfp  | n-well, vss | 1     | 223.9     | 57.5     | 26.9      | 30.6      | mpp                 |
+| rgfn  | p-well, vdd | 1     | 54.9      | 38.9     | 6.6       | 32.3      | mpn                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| rgfn  | p-well, vdd | 1     | 54.9      | 32.1     | 6.6       | 25.5      | mpn                 |
+| bn    | p-well, vdd | 1     | 54.9      | 38.9     | 6.6       | 32.3      | mdn                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| g5r   | n-well, vss | 1     | 110.0     | 38.6     | 13.2      | 25.4      | m5r                 |
+| bnr   | p-well, vdd | 1     | 54.9      | 38.9     | 6.6       | 32.3      | mdnr                |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| bn    | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdn                 |
+| g5r   | n-well, vss | 1     | 110.0     | 41.1     | 13.2      | 27.9      | m5r                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| bnr   | p-well, vdd | 1     | 26.3      | 18.3     | 3.2       | 15.1      | mdnr                |
+| rgn   | p-well, vdd | 1     | 18.4      | 17.0     | 2.2       | 14.8      | cln                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| rgp   | n-well, vss | 1     | 22.5      | 16.3     | 2.7       | 13.6      | clp                 |
+| rgp   | n-well, vss | 1     | 22.5      | 17.1     | 2.7       | 14.4      | clp                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| rgn   | p-well, vdd | 1     | 18.4      | 14.1     | 2.2       | 11.9      | cln                 |
+| vdd   | n-well, vss | 1     | 20.2      | 13.9     | 2.4       | 11.5      | lkn                 |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| vdd   | n-well, vss | 1     | 20.2      | 13.2     | 2.4       | 10.8      | lkn                 |
-+-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
-| total |             | 76    | 7199.2    | 3083.9   | 863.9     | 2220.0    |                     |
+| total |             | 76    | 7290.0    | 3605.5   | 874.8     | 2730.7    |                     |
 +-------+-------------+-------+-----------+----------+-----------+-----------+---------------------+
 
 The table sums ``build/layout/ccii_wells.txt`` and the ``Cwell_*`` lines of

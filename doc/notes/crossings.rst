@@ -7,6 +7,10 @@ slow, fast). The crossings of the specification's ranges are run outside sign-of
 carries the res_xhigh_po factor ``xhigh_tcf`` of its own temperature and sheet resistance, because
 ``--at temp=`` alone would keep the corner's own factor.
 
+The figures below were made on the conveyor of the previous revision, before its input stage,
+regulators, compensation and layout were changed. The crossings have not been run on the present
+conveyor; ``signoff/pending`` lists that.
+
 +-----------------------+---------+---------+------+--------------+------------+
 | corner                | process | vdd (V) | T    | R and C      | xhigh_tcf  |
 +=======================+=========+=========+======+==============+============+

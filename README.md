@@ -39,28 +39,28 @@ samples named in the last column; `signoff run` runs the same decks.
 
 | figure | limit | tt | slow | fast | source, command |
 |---|---|---|---|---|---|
-| range A f0 (Hz) | 1750 to 3250 | 2577 | 1836 | 3782 (missed) | extracted, `signoff/pocalis.toml ac_a`, 0 |
-| range B f0 (Hz) | 875 to 1625 | 1269 | 913 | 1844 (missed) | extracted, `signoff/pocalis.toml ac_b`, 0 |
-| f0 against the formula of the drawn R and C, A / B (%) | 10 at most, tt | 3.5 / 1.0 | 2.1 / 0.6 | 3.4 / 0.1 | extracted, `ac_a`, `ac_b`, 0 |
-| peak gain, A / B (dB) | -7.5 to -4.5 | -5.52 / -6.01 | -5.71 / -6.18 | -5.46 / -6.02 | extracted, `ac_a`, `ac_b`, 0 |
-| THD at 100 nA pp, A / B (%) | 5 at most | 0.63 / 0.22 | 3.30 / 1.84 | 1.32 / 0.57 | extracted, `tran_a`, `tran_b`, 0 |
-| input range, largest input at f0 for 5% THD, A / B (nA pp) | | 246 / above 300 | 169 / 264 | 279 / above 300 | extracted, `make thd-level` (`records/thd_level.txt`), interpolated between 100, 150, 200 and 300 nA pp |
-| transient gain at f0, A / B (dB) | -7.5 to -4.5 | -5.55 / -6.03 | -5.81 / -6.29 | -5.44 / -5.99 | extracted, `tran_a`, `tran_b`, 0 |
+| range A f0 (Hz) | 1750 to 3250 | 2524 | 1817 | 3726 (missed) | extracted, `signoff/pocalis.toml ac_a`, 0 |
+| range B f0 (Hz) | 875 to 1625 | 1275 | 920 | 1868 (missed) | extracted, `signoff/pocalis.toml ac_b`, 0 |
+| f0 against the formula of the drawn R and C, A / B (%) | 10 at most, tt | 1.4 / 1.4 | 1.0 / 1.4 | 1.8 / 1.1 | extracted, `ac_a`, `ac_b`, 0 |
+| peak gain, A / B (dB) | -7.5 to -4.5 | -5.89 / -5.99 | -6.10 / -6.17 | -6.00 / -6.13 | extracted, `ac_a`, `ac_b`, 0 |
+| THD at 100 nA pp, A / B (%) | 5 at most | 0.60 / 0.26 | 2.97 / 1.43 | 1.20 / 0.40 | extracted, `tran_a`, `tran_b`, 0 |
+| input range, largest input at f0 for 5% THD, A / B (nA pp) | | 246 / above 300 | 169 / 264 | 279 / above 300 | extracted conveyor of the previous revision, `make thd-level` (`records/thd_level.txt`), interpolated between 100, 150, 200 and 300 nA pp; not rerun on this conveyor (listed) |
+| transient gain at f0, A / B (dB) | -7.5 to -4.5 | -5.90 / -5.99 | -6.13 / -6.18 | -6.01 / -6.13 | extracted, `tran_a`, `tran_b`, 0 |
 | supply power, A / B (uW) | 1.5 at most, tt | 0.390 / 0.401 | 0.326 / 0.326 | 0.501 / 1.065 | extracted, `power`, 0 |
 | x-loop margin, input / output conveyor (deg) | 45 at least | 59.2 / 89.8 | 77.3 / 93.0 | 54.6 / 79.8 | extracted, `stb`, 0 |
 | n rail regulator margin, input / output conveyor (deg) | 45 at least | 87.7 / 87.6 | 95.1 / 87.6 | 93.3 / 93.4 | extracted, `stb`, 0 |
 | p rail regulator margin, input / output conveyor (deg) | 45 at least where it regulates | 96.9 / 96.9 | no loop / 94.1 | no loop | extracted, `stb`, 0 |
 | class-AB bias loop margin, input / output conveyor (deg) | 45 at least | 75.7 / 75.7 | 69.1 / 69.1 | 87.7 / 87.7 | extracted, `stb`, 0 |
-| output conveyor's x-loop margin with its channel loads (deg) | 45 at least | 89.9 to 90.5 | 93.1 to 98.3 | 79.9 to 87.1 | extracted, `signoff/ccii.toml ccii_loop`, 0 |
-| power-up settling (ms) | 2 at most | 0.87 | 1.18 | 1.01 | extracted, `startup`, 0 |
+| output conveyor's x-loop margin with its channel loads (deg) | 45 at least | 81.8 to 84.3 | 82.8 to 95.0 | 77.6 to 85.3 | extracted, `signoff/ccii.toml ccii_loop`, 0 |
+| power-up settling (ms) | 2 at most | 0.84 | 1.16 | 0.78 | extracted, `startup`, 0 |
 | switch gate after power-up, A / B (mV from its rail) | 20 at most | 0.002 / 0.73 | 0.002 / 0.33 | 0.082 / 8.9 | extracted, `startup`, 0 |
 | output settled after a range change under a 1768 Hz tone, range logic at 1 MHz (ms) | 2 at most | 0.418 | 0.649 | 0.332 | extracted, `range_step`, 0 |
-| f0 over 40 mismatch samples, A / B (Hz) | as f0 | | 1811 to 1862 / 907 to 921 | | extracted, `ac_a`, `ac_b`, 40 |
-| peak gain over 40 mismatch samples, A / B (dB) | as gain | | -6.59 to -5.16 / -7.08 to -5.64 | | extracted, `ac_a`, `ac_b`, 40 |
-| noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.058 | 0.061 | 0.094 | extracted, `noise`, 0 |
-| f0 at 0.4 V, A / B (Hz) | as f0 (stretch, tt) | 2569 / 1262 | | | extracted, `ac_a`, `ac_b`, 0 |
+| f0 over 40 mismatch samples, A / B (Hz) | as f0 | | 1800 to 1837 / 908 to 930 | | extracted, `ac_a`, `ac_b`, 40 |
+| peak gain over 40 mismatch samples, A / B (dB) | as gain | | -6.92 to -5.34 / -6.99 to -5.40 | | extracted, `ac_a`, `ac_b`, 40 |
+| noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.110 | 0.106 | 0.099 | extracted, `noise`, 0 |
+| f0 at 0.4 V, A / B (Hz) | as f0 (stretch, tt) | 2526 / 1271 | | | extracted, `ac_a`, `ac_b`, 0 |
 | quiescent current of m5 and m6, both conveyors (nA) | well below 50 | 30.1 | 30.6 | 30.2 | schematic, `records/records.toml ccii_ab --schematic`, 0 |
-| model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.217 / 0.493 / 0.773 | 0.332 / 0.623 / 4.31 | 0.288 / 0.460 / 1.38 | model, extracted, `model`, 0 |
+| model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.154 / 0.060 / 1.11 | 0.384 / 0.133 / 4.15 | 0.242 / 0.127 / 1.22 | model, extracted, `model`, 0 |
 | range logic: testbench failures / outputs unknown after reset | 0 | 0 / 0 | | | RTL, `logic` (no corner) |
 | range logic routed: violations / worst setup slack / worst hold slack (ns), slow and fast Liberty, 5% derate | 0 / 0 at least / 0 at least | 0 / 3.937 / 0.154 | | | routed, `flow` (no corner) |
 | conveyor layout: DRC, LVS, area | clean, match | no violation, 71 devices match, 29749 um2 | | | drawn, `signoff run signoff/ccii.toml` |
