@@ -73,24 +73,27 @@ save vdd iout q p vcm sl1 dl1 sl2 dl2 slr1 dlr1 slr2 dlr2 slp1 dlp1 slp2 dlp2 sl
 + vl1#branch vl2#branch vlr1#branch vlr2#branch vlp1#branch vlp2#branch vlab1#branch vlab2#branch
 
 foreach level 0 1
-  foreach offset 0 0.105 -0.105 -0.075 -0.06 -0.03 0.03 0.06
-    alterparam range_level=$level
+  alterparam range_level=$level
 
-    * p offset: r1 from two operating points, then the current that moves p by the offset
-    alterparam p_current=0
-    reset
-    op
-    let p_zero = v(p) - v(vcm)
-    set p_zero_value = "$&p_zero"
-    alterparam p_current=20n
-    reset
-    op
-    let r1_meas = (v(p) - v(vcm) - $p_zero_value)/20n
-    if r1_meas le 0
-      echo "error: r1 measured zero or negative"
-      quit 1
-    end
-    let p_set = ($offset - $p_zero_value)/r1_meas
+  * p offset: r1 from two operating points once a range, then the current that moves p by each
+  * offset; every operating point starts with gmin stepping, so these two are not repeated
+  alterparam p_current=0
+  reset
+  op
+  let p_zero = v(p) - v(vcm)
+  set p_zero_value = "$&p_zero"
+  alterparam p_current=20n
+  reset
+  op
+  let r1_meas = (v(p) - v(vcm) - $p_zero_value)/20n
+  if r1_meas le 0
+    echo "error: r1 measured zero or negative"
+    quit 1
+  end
+  set r1_value = "$&r1_meas"
+
+  foreach offset 0 0.105 -0.105 -0.075 -0.06 -0.03 0.03 0.06
+    let p_set = ($offset - $p_zero_value)/$r1_value
     set p_set_value = "$&p_set"
     alterparam p_current=$p_set_value
     reset

@@ -326,16 +326,16 @@ mV of threshold mismatch.
 Known limits
 ------------
 
-The p replica does not keep 4kT/q at fast in the lower half of the range: 50.4 mV at y = vcm -
-105 mV against 118 mV. At ff, 70 C the p DTMOS leaks so much that its source settles below ``y``,
+The p replica does not keep 4kT/q at fast in the lower half of the range: 49 mV at y = vcm -
+105 mV against 118 mV on the extracted conveyor (50.4 mV on the schematic). At ff, 70 C the p DTMOS leaks so much that its source settles below ``y``,
 and the feed sink under ``rdp`` needs about 2.5 Ut. Mirroring the leakage of a zero-biased p DTMOS
 into ``rdp`` raised it to 85.5 mV (10 um), 103 mV (20 um) and 114 mV (30 um), but took the input
 conveyor's x-loop margin at fast to 60, 37 and 24 deg on the schematic, and with 10 um the THD of
 range A at slow needed 2.75 pF of Miller capacitance and read 4.5%. The boost was dropped. The n
 half regulates over the whole range at fast, so the follower error there is 0.33% at most.
 
-The mismatch rows at slow hold, but the lowest sample sits 0.49 dB (range B) and 0.51 dB (range A)
-from -7.5 dB, not 1 dB. The spread is that of the z-to-x current match in subthreshold. Output
+The mismatch rows at slow hold, but the lowest sample sits 0.51 dB (range B) and 0.58 dB (range A)
+from -7.5 dB on the extracted conveyor, not 1 dB. The spread is that of the z-to-x current match in subthreshold. Output
 devices of twice the area gave 53 deg and of four times the area 40 deg of x-loop margin at fast on
 the schematic, so they were not adopted.
 
