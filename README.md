@@ -33,9 +33,15 @@ Iout/Iin = -s R1 C2 / ((1 + s R1 C1)(1 + s R2 C2)), with R1 = R2 = 2 Mohm and C1
 The corners are tt (0.5 V, 27 C), slow (ss, 0.45 V, 0 C, R and C high) and fast (ff, 0.55 V,
 70 C, R and C low). Every figure below except the class-AB record comes from the extracted
 conveyor of `make extracted` (the drawn `ccii`, Magic's capacitance and the drawn wells'
-junctions) with the schematic bias tree, resistor network and capacitor bank. Each was made by
-`signoff sim CONFIG BENCH --corner CORNER --samples N`, with the configuration, testbench and
-samples named in the last column; `signoff run` runs the same decks.
+junctions) with the schematic bias tree, resistor network and capacitor bank. The figures of
+this revision come from the `signoff run` of `.ci/run` on a clean clone of commit 5e4f221 (conveyor
+of commit c7632d9), except the f0 and mismatch rows, which are the same runs recorded by `make
+f0-attempts` in `variants/f0_attempt_a.txt`, and the stability rows at tt and slow: there `stb`
+outran signoff's 30-minute time-out after 11 and 10 of its 16 cases, so those two columns give the
+cases that ran (every case at fast ran). `stb` now measures R1 once a range and has 60 minutes a
+corner; it was not run whole again before the stop. `signoff sim CONFIG BENCH --corner CORNER
+--samples N` runs any single row, with the configuration, testbench and samples named in the last
+column.
 
 | figure | limit | tt | slow | fast | source, command |
 |---|---|---|---|---|---|
@@ -46,15 +52,17 @@ samples named in the last column; `signoff run` runs the same decks.
 | THD at 100 nA pp, A / B (%) | 5 at most | 0.60 / 0.26 | 2.97 / 1.43 | 1.20 / 0.40 | extracted, `tran_a`, `tran_b`, 0 |
 | input range, largest input at f0 for 5% THD, A / B (nA pp) | | 246 / above 300 | 169 / 264 | 279 / above 300 | extracted conveyor of the previous revision, `make thd-level` (`records/thd_level.txt`), interpolated between 100, 150, 200 and 300 nA pp; not rerun on this conveyor (listed) |
 | transient gain at f0, A / B (dB) | -7.5 to -4.5 | -5.90 / -5.99 | -6.13 / -6.18 | -6.01 / -6.13 | extracted, `tran_a`, `tran_b`, 0 |
-| supply power, A / B (uW) | 1.5 at most, tt | 0.390 / 0.401 | 0.326 / 0.326 | 0.501 / 1.065 | extracted, `power`, 0 |
-| x-loop margin, input / output conveyor (deg) | 45 at least | 59.2 / 89.8 | 77.3 / 93.0 | 54.6 / 79.8 | extracted, `stb`, 0 |
-| n rail regulator margin, input / output conveyor (deg) | 45 at least | 87.7 / 87.6 | 95.1 / 87.6 | 93.3 / 93.4 | extracted, `stb`, 0 |
-| p rail regulator margin, input / output conveyor (deg) | 45 at least where it regulates | 96.9 / 96.9 | no loop / 94.1 | no loop | extracted, `stb`, 0 |
-| class-AB bias loop margin, input / output conveyor (deg) | 45 at least | 75.7 / 75.7 | 69.1 / 69.1 | 87.7 / 87.7 | extracted, `stb`, 0 |
+| supply power, A / B (uW) | 1.5 at most, tt | 0.389 / 0.399 | 0.354 / 0.354 | 0.441 / 1.005 | extracted, `power`, 0 |
+| x-loop margin, input / output conveyor (deg) | 45 at least | 71.4 / 81.8 | 75.0 / 82.8 | 62.3 / 77.6 | extracted, `stb`, 0 |
+| n rail regulator margin, input / output conveyor (deg) | 45 at least | 68.7 / 67.1 | 76.3 / 65.2 | 73.4 / 72.5 | extracted, `stb`, 0 |
+| p rail regulator margin, input / output conveyor (deg) | 45 at least | 88.4 / 80.7 | 98.9 / 84.3 | 96.8 / 89.7 | extracted, `stb`, 0 |
+| class-AB bias loop margin, input / output conveyor (deg) | 45 at least | 74.3 / 74.3 | 66.5 / 66.6 | 88.6 / 88.6 | extracted, `stb`, 0 |
+| output conveyor's follower error at 10 Hz, largest over y = vcm +- 105 mV in 15 mV steps (%) | 1 at most | 0.38 | 0.69 | 0.29 | extracted, `ccii_op`, 0 |
+| rail replica drain-source voltage less 4kT/q, smallest over the same steps (mV) | 0 at least | 51.7 | 98.2 | -69.2 (missed, listed) | extracted, `ccii_op`, 0 |
 | output conveyor's x-loop margin with its channel loads (deg) | 45 at least | 81.8 to 84.3 | 82.8 to 95.0 | 77.6 to 85.3 | extracted, `signoff/ccii.toml ccii_loop`, 0 |
 | power-up settling (ms) | 2 at most | 0.84 | 1.16 | 0.78 | extracted, `startup`, 0 |
 | switch gate after power-up, A / B (mV from its rail) | 20 at most | 0.002 / 0.73 | 0.002 / 0.33 | 0.082 / 8.9 | extracted, `startup`, 0 |
-| output settled after a range change under a 1768 Hz tone, range logic at 1 MHz (ms) | 2 at most | 0.418 | 0.649 | 0.332 | extracted, `range_step`, 0 |
+| output settled after a range change under a 1768 Hz tone, range logic at 1 MHz (ms) | 2 at most | 0.431 | 0.659 | 0.320 | extracted, `range_step`, 0 |
 | f0 over 40 mismatch samples, A / B (Hz) | as f0 | | 1800 to 1837 / 908 to 930 | | extracted, `ac_a`, `ac_b`, 40 |
 | peak gain over 40 mismatch samples, A / B (dB) | as gain | | -6.92 to -5.34 / -6.99 to -5.40 | | extracted, `ac_a`, `ac_b`, 40 |
 | noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.110 | 0.106 | 0.099 | extracted, `noise`, 0 |
