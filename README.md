@@ -38,7 +38,7 @@ this revision come from the `signoff run` of `.ci/run` on a clean clone of commi
 of commit c7632d9), except the f0 and mismatch rows, which are the same runs recorded by `make
 f0-attempts` in `variants/f0_attempt_a.txt`, and the stability rows at tt and slow: there `stb`
 outran signoff's 30-minute time-out after 11 and 10 of its 16 cases, so those two columns give the
-cases that ran (every case at fast ran). `stb` now measures R1 once a range and has 60 minutes a
+cases that ran (every case at fast ran). `stb` now measures R1 once a range and has 90 minutes a
 corner; it was not run whole again before the stop. `signoff sim CONFIG BENCH --corner CORNER
 --samples N` runs any single row, with the configuration, testbench and samples named in the last
 column.
