@@ -1,6 +1,7 @@
 # usage: tclsh variants/channel_5k.tcl ?--schematic?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root variants project_copy.tcl]
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 set schematic [expr {"--schematic" in $argv}]
 
@@ -14,22 +15,9 @@ proc say {log line} {
     flush $log
 }
 
-# copy of the tracked and new files, then the half bank
+# copy of the project, then the half bank
 set copy [file join $out channel_5k]
-file delete -force $copy
-file mkdir $copy
-cd $root
-foreach file [exec git ls-files --cached --others --exclude-standard] {
-    file mkdir [file join $copy [file dirname $file]]
-    file copy -force $file [file join $copy $file]
-}
-if {!$schematic} {
-    foreach built {build/layout build/extracted_own} {
-        if {![file isdirectory $built]} { error "$built is missing: run make extracted first, or pass --schematic" }
-        file mkdir [file join $copy build]
-        file copy -force $built [file join $copy $built]
-    }
-}
+project_copy $root $copy [expr {!$schematic}]
 exec patch -p1 -s -d $copy -i [file join $root variants capbank_half_units.patch]
 
 # signoff sim exits non-zero when a row is missed, so a run counts as failed only

@@ -1,8 +1,10 @@
 # usage: tclsh variants/f0_attempts.tcl ?attempt ...?
 # Writes one record per attempt, variants/f0_attempt_a.txt to _c.txt, which the f0 rows at fast
-# name as their attempts; the log of every run goes to build/variants/f0_attempts.log.
+# name as their attempts; the logs go to build/variants (f0_attempts.log, or one named after the
+# attempts given).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root variants project_copy.tcl]
 set attempts [dict create \
     a {drawn {} {the drawn bank: C1 = C2 = C1b = C2b = 31.81 pF (20 units of 28.05 um) with the drawn res_xhigh_po network; this is the product}} \
     b {capacitor_centred variants/capacitor_centred.patch {the bank centred in log f0 so that slow and fast miss their limits by the same ratio: C1 = C2 = 34.98 pF, C1b = C2b = 34.60 pF, with the drawn network}} \
@@ -53,22 +55,9 @@ proc simulate {log name command} {
 foreach letter $letters {
     if {![dict exists $attempts $letter]} { error "unknown attempt $letter" }
     lassign [dict get $attempts $letter] name patch what
+    # copy with the extracted conveyor, which no variant changes, then the variant's patch
     set copy [file join $out $name]
-    file delete -force $copy
-    file mkdir $copy
-
-    # copy of the tracked and new files, then the variant's patch
-    cd $root
-    foreach file [exec git ls-files --cached --others --exclude-standard] {
-        file mkdir [file join $copy [file dirname $file]]
-        file copy -force $file [file join $copy $file]
-    }
-    # the drawn conveyor and its extraction (make extracted), which no variant changes
-    foreach built {build/layout build/extracted_own} {
-        if {![file isdirectory $built]} { error "$built is missing: run make extracted first" }
-        file mkdir [file join $copy build]
-        file copy -force $built [file join $copy $built]
-    }
+    project_copy $root $copy 1
     if {$patch ne ""} {
         exec patch -p1 -s -d $copy -i [file join $root $patch]
     }
