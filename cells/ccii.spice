@@ -140,13 +140,15 @@ xcq7 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq8 cq vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * x loop miller compensation with nulling resistor
-* 2.2 pF and about 1.6 Mohm: the input conveyor's x is open, so its output pole is set by the
-* capacitance of a and x, and the extracted wells and wiring there took 28 deg at fast from the
-* schematic's margin. More capacitance costs loop gain at f0 at slow, where the follower's error
-* at the handovers sets the THD, most of all in the bank's 5 kHz channel. Two units, as the
-* kit's MIM is at most 30 um a side.
-xcm1 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-xcm2 a cmz sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={300*tcf}
+* 2.5 pF and about 1 Mohm. With the input conveyor's x open, rz, the capacitance of a and x and
+* gm of m5 and m6 form a pole pair near 100 kHz whose damping falls as rz times that gm rises,
+* and that gm is highest with the input's +50 nA in m6 at ff, 70 C. rz is short enough to keep
+* about 7 dB of gain margin there with the high sheet, and the capacitor large enough to keep
+* 55 deg where the input current flows out of x at fast. More capacitance costs loop gain at f0
+* at slow, where the follower's error at the handovers sets the THD. Two units, as the kit's MIM
+* is at most 30 um a side.
+xcm1 a cmz sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcm2 a cmz sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrz cmz x vss sky130_fd_pr__res_xhigh_po w=0.35 l={180*tcf}
 
 .ends ccii

@@ -471,8 +471,14 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
        0.42 um sink, put a resonance near 60 kHz inside the loop.
      - blocked pm1 (the x-loop row) at fast and slow
      - The class-AB quiescent current is doubled (10 nA into the sense), the Miller capacitor is
-       2.2 pF, and the mirror followers and their sinks are four times wider at the same density.
+       larger, and the mirror followers and their sinks are four times wider at the same density.
      - pm1 (``stb``); ``signoff/ccii.toml`` ccii_pm
+   * - N14
+     - With +50 nA in ``iin`` at ff, 0.55 V, 70 C, high passives, the input conveyor's x loop
+       kept 34.6 deg, 2.1 dB gain margin.
+     - blocked pm_iin1
+     - Nulling resistor about 1 Mohm, Miller capacitor 2.5 pF.
+     - ``stb_iin``; ``signoff/crossed.toml``
    * - K5
      - The drawn conveyor was 1064 by 87 um (92,761 um2) for 22,944 um2 of devices: rows as tall as
        their tallest piece, empty row and channel space, replicas 33 to 38 um off their pairs'
@@ -590,16 +596,16 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
        which cannot hold in both ranges (-5.52 and -6.01 dB at tt).
      - margin of gain rows
      - z is the size of x, and twins of the mirror outputs into ``a`` return the Miller current to
-       z. -5.89 dB (range A) and -5.99 dB (range B) at tt on the extracted conveyor
+       z. -5.86 dB (range A) and -5.98 dB (range B) at tt on the extracted conveyor
        (``make f0-attempts``, ``variants/f0_attempt_a.txt``).
      - gain_a, gain_b (``ac_a``, ``ac_b`` peak_db); fault ``z_stage_extra_finger``
    * - L5
      - The bank's 5 kHz channel (15.9 pF) read f0 10.4% above its formula at tt, -4.49 / -4.21 dB
        at tt / fast and 6.78% THD at slow on the previous conveyor.
      - blocks the bank
-     - Run on a variant with half the capacitor units, on the extracted conveyor: f0 +0.10% from
-       its formula at tt, -6.05 to -5.74 dB, THD 1.74 / 7.41 / 3.71% at tt / slow / fast. THD at
+     - Run on a variant with half the capacitor units, on the extracted conveyor: f0 +1.90% from
+       its formula at tt, -5.98 to -5.61 dB, THD 2.07 / 8.45 / 4.64% at tt / slow / fast. THD at
        slow misses 5% and is listed (channel_5k_thd). The schematic of the conveyor as first
-       settled read 4.77% there; the x-loop margin of the extracted cell (N13) then took 2.2 pF
-       and a higher class-AB current, which lower the loop gain at 3.5 kHz.
+       settled read 4.77% there; the x-loop margins of the extracted cell (N13, N14) then took
+       2.5 pF and a higher class-AB current, which lower the loop gain at 3.5 kHz.
      - ``make channel-5k`` (``variants/channel_5k.tcl``)

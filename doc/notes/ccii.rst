@@ -133,14 +133,23 @@ where its gate must stay more than 0.1 V below vdd at the quiescent current.
 Compensation and z stage
 ------------------------
 
-The Miller capacitor is 2.2 pF (two 23.5 um units) with a 300 um res_xhigh_po nulling resistor
-(about 1.6 Mohm). The input conveyor's x is left open by its current source, so its output pole is
+The Miller capacitor is 2.5 pF (two 25 um units) with a 180 um res_xhigh_po nulling resistor
+(about 1 Mohm). The input conveyor's x is left open by its current source, so its output pole is
 set by the capacitance of ``a`` and ``x`` against the transconductance of m5 and m6, which is why
 the class-AB stage idles at about 30 nA. The level-shifted mirrors of the n half sit inside the
 loop too, and the current of their followers (mdn, mdnr, 20/1 over 1.68/2 sinks) sets the pole at
-their gates. More capacitance lowers the loop gain at f0 at slow, where the follower's error in
-the handovers sets the THD, most of all in the bank's 5 kHz channel (on the schematic 5.40% there
-at slow with 2.2 pF and 4.77% with 1.8 pF, before the changes below).
+their gates.
+
+The nulling resistor, the capacitance of ``a`` and ``x`` and the transconductance of m5 and m6
+form a pole pair near 100 kHz, above the loop's unity gain, whose damping falls as the product of
+the resistor and that transconductance rises. The product is largest at ff, 70 C with the high
+resistor sheet and the input's +50 nA in m6, which raises the transconductance by half. The
+resistor is short enough to keep about 7 dB of gain margin there (``stb_iin`` at fast_rc_high,
+``signoff/crossed.toml``), and the capacitor large enough to keep about 55 deg where the phase
+margin is lowest, at fast and at slow with low passives, with the input current flowing out of
+``x``. A longer resistor gains phase there and loses gain margin where the transconductance is
+high. More capacitance lowers the loop gain at f0 at slow, where the follower's error in the
+handovers sets the THD, most of all in the bank's 5 kHz channel.
 
 By KCL at ``x``, the x stage carries the current into ``x`` from outside plus the current that
 flows from ``a`` through the Miller capacitor. By KCL at ``a``, the net output current of the input
@@ -168,37 +177,37 @@ own capacitors, as in ``ac_a``.
      - fast
      - limit
    * - f0, Hz (``ac_a``)
-     - 4937
-     - 3527
-     - 7406
+     - 5025
+     - 3579
+     - 7592
      -
    * - f0 against the formula, % (``ac_a``)
-     - +0.10
-     - -0.95
-     - +2.20
+     - +1.90
+     - +0.49
+     - +4.77
      - 10 at tt
    * - peak gain, dB (``ac_a``)
-     - -5.75
-     - -6.05
-     - -5.74
+     - -5.66
+     - -5.98
+     - -5.61
      - -6 +- 1.5
    * - THD at 100 nA pp, % (``tran_a``)
-     - 1.74
-     - **7.41**
-     - 3.71
+     - 2.07
+     - **8.45**
+     - 4.64
      - 5
 
 The previous conveyor read f0 10.4% above its formula at tt, -4.49 dB at tt, -4.21 dB at fast and
 6.78% THD at slow on this variant. f0 and the gain now hold at the three corners, but THD at slow
 misses 5% (listed as ``channel_5k_thd``). On the schematic of the conveyor as first settled (1.8 pF,
 25 nA of class-AB current) the variant read 1.53 / 4.77 / 3.21% THD at tt / slow / fast
-(``tclsh variants/channel_5k.tcl --schematic``). The extracted cell needs 2.2 pF and 30 nA for its
-x-loop margin (see the design failures below), which lowers the loop gain at 3.5 kHz. Before the
-wind-up diodes and with 2.2 pF, the output conveyor's x2 - P swung by about +-13 mV over a period at
-slow (a copy of the variant's ``tran_a`` deck that samples the nodes), mostly the x loop's limited
-gain at 3.5 kHz, and the n rail stayed at ground from P = vcm - 45 mV down and back up to vcm,
-although it regulates from vcm - 30 mV in a static sweep, because its integrator wound up from
-0.26 to 0.41 V and returned on the 0.21 nA sink.
+(``tclsh variants/channel_5k.tcl --schematic``). The extracted cell needs 2.5 pF and 30 nA for its
+x-loop margins (see the design failures below and the compensation above), which lowers the loop
+gain at 3.5 kHz. Before the wind-up diodes and with 2.2 pF, the output conveyor's x2 - P swung
+by about +-13 mV over a period at slow (a copy of the variant's ``tran_a`` deck that samples the
+nodes), mostly the x loop's limited gain at 3.5 kHz, and the n rail stayed at ground from
+P = vcm - 45 mV down and back up to vcm, although it regulates from vcm - 30 mV in a static sweep,
+because its integrator wound up from 0.26 to 0.41 V and returned on the 0.21 nA sink.
 
 Figures
 -------
