@@ -30,7 +30,7 @@ cload load vcm 1p
 
 .control
 set num_threads=1
-save vdd#branch xdut.p xdut.q xdut.xcap.sw vdd
+save vdd#branch xdut.p xdut.q xdut.x2 iin iout xdut.xcap.sw vdd
 set worst = 0
 
 * the run starts from zero volts everywhere, so no operating point is computed
@@ -40,13 +40,24 @@ foreach level 0 1
   * gear integration: trapezoidal rings on the supply current of the capacitors tied to vdd,
   * which reads as an unsettled supply current to the end of the run
   option method=gear
-  tran 2u 5m 0 2u uic
+  * steps of at most 1 us: with 2 us, a Newton step at tt, vdd = 0.28 V, put the segments of a
+  * battery resistor at some 30 kV, where the res_xhigh_po body expression folds back to a
+  * negative resistance, and the run stayed in that false state, feeding 58 uA into vdd
+  tran 1u 5m 0 1u uic
 
   * settled once the supply current is within 1% and p, q within 2 mV of their end values
   let n = length(time)
   let isupply = -vdd#branch
   if isupply[n-1] le 0
     echo "error: no supply current at the end of the run"
+    quit 1
+  end
+  let half = v(vdd)[n-1]/2
+  let outside = (abs(v(xdut.p)[n-1]-half) gt half) + (abs(v(xdut.q)[n-1]-half) gt half)
+  let outside = outside + (abs(v(xdut.x2)[n-1]-half) gt half) + (abs(v(iin)[n-1]-half) gt half)
+  let outside = outside + (abs(v(iout)[n-1]-half) gt half)
+  if outside > 0
+    echo "error: the run ends with a net of the signal path outside the rails"
     quit 1
   end
   let ierror = abs(isupply/isupply[n-1] - 1)

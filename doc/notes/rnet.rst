@@ -229,6 +229,17 @@ The extracted conveyor changed the order of the mismatch draws, and one sample a
 ran away in the body of R1's third segment. A scratch rerun of that sample's deck with nodesets on
 the joints converged without an error, so every testbench that holds ``rnet`` now sets them.
 
+``startup`` has no operating point: it ramps the supply from zero with ``uic``. With steps of up
+to 2 us, signoff's run at tt (range A) on the conveyor with the 180 um nulling resistor took one
+Newton step at 5.53 us, with vdd at 0.28 V, that put the segments of the output conveyor's battery
+resistors at some 30 kV. There the body expression has folded back to a negative resistance, and
+the run stayed in that false state to its end: ``q`` and ``x2`` at -0.13 V, a nulling resistor
+segment at 2.5 MV and 58 uA fed into vdd, which the bench reported as no supply current. The same
+deck without signoff's HSPICE compatibility mode, or with the stop time cut to 30 us, did not take
+that step. The bench now takes steps of at most 1 us, which ran at tt, slow and fast in both ranges
+(``signoff sim signoff/pocalis.toml startup``), and stops with an error if ``p``, ``q``, ``x2``,
+``iin`` or ``iout`` ends outside the rails.
+
 The crossed corners are in ``crossings/crossings.toml``, which includes ``signoff/pocalis.toml`` and
 adds three corners with their own ``xhigh_tcf`` from the card above.
 

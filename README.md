@@ -119,9 +119,10 @@ missing and calls `make test`.
 
 ## Required tools
 
-- `signoff`, the sign-off command of this machine, run as `signoff run signoff/pocalis.toml` and
-  `signoff run signoff/ccii.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed
-  off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+- `signoff`, the sign-off command of this machine, run as `signoff run signoff/pocalis.toml`,
+  `signoff run signoff/ccii.toml` and `signoff run signoff/crossed.toml`. Its last line is the
+  verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+  is on `signoff/pending`.
 - ngspice 45, with the sky130A kit under `$PDK_ROOT`.
 - Magic 8.3 with the kit's sky130A technology files, for `make layout` and `make extracted`.
 - Tcl 8.6 with tcltest, for the measurement code, its tests and `layout/wells.tcl`.
@@ -141,7 +142,7 @@ missing and calls `make test`.
 | `layout/` | the Magic script of the conveyor, the well junction script of its extraction and the plot script |
 | `model/` | the real-number model, its characterisation bench and the long model records |
 | `rtl/`, `tb/`, `flow/` | the range logic, its testbench and reset test, its OpenROAD flow script |
-| `signoff/` | `pocalis.toml`, `ccii.toml` for the drawn conveyor, the locked limits and `pending` |
+| `signoff/` | `pocalis.toml`, `ccii.toml` for the drawn conveyor, `crossed.toml` for the x loops at fast transistors with high passives, the locked limits and `pending` |
 | `tests/` | tests of the measurement code and the model, their generated cases, the multi-tone generator and the planted faults |
 | `crossings/`, `records/`, `variants/` | configurations, records and patches of the runs outside CI: crossed corners, the class-AB record, the pin levels, the THD-against-level record of `make thd-level`, the f0 attempts |
 | `doc/` | the datasheet and its plots (`doc/plots/` draws them), design notes of each block and the design review |
