@@ -52,7 +52,7 @@ The transfer function and its figures are:
 
 R1 = R2 = 2 MOhm and C1 = C2 = 31.8 pF give range A. Each conveyor has a complementary
 pseudo-differential DTMOS input on replica-regulated rails and a class-AB DTMOS output whose
-quiescent current (25 nA) is set from ``iref`` by a replica loop. The blocks are described in
+quiescent current (30 nA) is set from ``iref`` by a replica loop. The blocks are described in
 ``doc/notes/``: ``ccii.rst``, ``bias_tree.rst``, ``rnet.rst``, ``capbank.rst`` and
 ``range_ctl.rst``. The model is described in ``doc/notes/model.rst``.
 
@@ -384,10 +384,11 @@ moves by less than 1 nA, which is set by the z stage's output resistance.
 Electrical characteristics
 --------------------------
 
-Every figure comes from one ``signoff sim`` run of the testbench named in the last column, at
-the corners tt, slow and fast with no mismatch unless a sample count is given, in the form
-``signoff sim CONFIG BENCH --corner tt,slow,fast --samples N``. The configuration is
-``signoff/pocalis.toml`` unless another is named. The source says what was simulated: *extracted*
+Every figure comes from the sign-off runs of one ``.ci/run`` on a clean clone of commit 749f503,
+the same run as the table of the README, at the corners tt, slow and fast with no mismatch unless
+a sample count is given. ``signoff sim CONFIG BENCH --corner tt,slow,fast --samples N`` runs the
+testbench named in the last column again. The configuration is ``signoff/pocalis.toml`` unless
+another is named. The source says what was simulated: *extracted*
 is the drawn conveyor of ``make extracted`` (Magic's capacitance and the drawn wells' junctions)
 with the schematic bias tree, resistor network and capacitor bank, *schematic* is the netlist of
 ``cells/``, and *model* is the real-number model. The typical column is tt. The minimum and maximum
@@ -405,114 +406,135 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - source
      - testbench, samples
    * - centre frequency, range A (Hz)
-     - 1817
-     - 2524
-     - 3726
+     - 1825
+     - 2539
+     - 3754
      - 1750 to 3250
      - extracted
      - ``ac_a``, 0
    * - centre frequency, range B (Hz)
-     - 920
-     - 1275
-     - 1868
+     - 921
+     - 1277
+     - 1872
      - 875 to 1625
      - extracted
      - ``ac_b``, 0
    * - centre frequency against the formula of the drawn R and C, A / B (%)
-     -
-     -
-     - 1.4 / 1.4
-     -
+     - 1.5 / 1.4
+     - 2.0 / 1.6
+     - 2.6 / 1.6
+     - 10 at most, tt
      - extracted
      - ``ac_a``, ``ac_b``, 0
    * - peak current gain, range A (dB)
-     - -6.10
-     - -5.89
-     - -5.89
+     - -6.08
+     - -5.86
+     - -5.86
      - -7.5 to -4.5
      - extracted
      - ``ac_a``, 0
    * - peak current gain, range B (dB)
-     - -6.17
-     - -5.99
-     - -5.99
+     - -6.16
+     - -5.98
+     - -5.98
      - -7.5 to -4.5
      - extracted
      - ``ac_b``, 0
    * - THD at 100 nA peak-to-peak at f0, range A (%)
-     - 0.60
-     - 0.60
-     - 2.97
+     - 0.67
+     - 0.67
+     - 3.33
      - 5 at most
      - extracted
      - ``tran_a``, 0
    * - THD at 100 nA peak-to-peak at f0, range B (%)
-     - 0.26
-     - 0.26
-     - 1.43
+     - 0.27
+     - 0.27
+     - 1.58
      - 5 at most
      - extracted
      - ``tran_b``, 0
    * - gain at f0 in the transient, A / B (dB)
-     - -6.13 / -6.18
-     - -5.90 / -5.99
-     - -5.90 / -5.99
+     - -6.11 / -6.17
+     - -5.87 / -5.98
+     - -5.87 / -5.98
      - -7.5 to -4.5
      - extracted
      - ``tran_a``, ``tran_b``, 0
    * - supply power with ``iref``, range A (uW)
-     - 0.326
-     - 0.390
-     - 0.501
+     - 0.354
+     - 0.389
+     - 0.441
      - 1.5 at most, tt
      - extracted
      - ``power``, 0
    * - supply power with ``iref``, range B (uW)
-     - 0.326
-     - 0.401
-     - 1.065
+     - 0.355
+     - 0.399
+     - 1.005
      - 1.5 at most, tt
      - extracted
      - ``power``, 0
    * - x-loop phase margin, input conveyor (deg)
-     - 54.6
-     - 59.2
-     - 77.3
+     - 58.4
+     - 67.3
+     - 73.6
      - 45 at least
      - extracted
      - ``stb``, 0
    * - x-loop phase margin, output conveyor (deg)
-     - 79.8
-     - 89.8
-     - 93.0
+     - 70.3
+     - 74.7
+     - 78.0
      - 45 at least
      - extracted
      - ``stb``, 0
+   * - x-loop phase margin with -50 to +50 nA into ``iin``, input / output conveyor (deg)
+     - 55.6 / 70.6
+     - 64.8 / 74.8
+     - 68.8 / 78.0
+     - 45 at least
+     - extracted
+     - ``stb_iin``, 0
+   * - the same at ff, 0.55 V, 70 C with high passives, input / output conveyor (deg)
+     - 71.0 / 81.4
+     -
+     -
+     - 45 at least
+     - extracted
+     - ``signoff/crossed.toml stb_iin``, 0
+   * - x-loop gain margin with -50 to +50 nA into ``iin``, input conveyor (dB)
+     - 8.5
+     - 9.8
+     - 9.8
+     -
+     - extracted
+     - ``stb_iin``, 0
    * - x-loop phase margin of one conveyor with the output conveyor's loads (deg)
-     - 77.6
-     - 81.8
-     - 95.0
+     - 70.3
+     - 74.7
+     - 78.0
      - 45 at least
      - extracted
      - ``signoff/ccii.toml ccii_loop``, 0
    * - n rail regulator margin, both conveyors (deg)
-     - 87.6
-     - 87.6
-     - 95.1
+     - 65.7
+     - 67.5
+     - 73.0
      - 45 at least
      - extracted
      - ``stb``, 0
    * - p rail regulator margin where it regulates (deg)
-     - 94.1
-     - 96.9
-     - 96.9
+     - 80.6
+     - 80.6
+     - 89.5
      - 45 at least
      - extracted
      - ``stb``, 0
    * - class-AB bias loop margin, both conveyors (deg)
-     - 69.1
-     - 75.7
-     - 87.7
+     - 66.3
+     - 74.0
+     - 88.5
      - 45 at least
      - extracted
      - ``stb``, 0
@@ -532,9 +554,9 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - ``startup``, 0
    * - output settled after a range change under a 1768 Hz sine of 100 nA pp, logic at 1 MHz
        (ms)
-     - 0.332
-     - 0.418
-     - 0.649
+     - 0.320
+     - 0.431
+     - 0.659
      - 2 at most
      - extracted
      - ``range_step``, 0
@@ -546,51 +568,51 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - extracted
      - ``range_step``, 0
    * - centre frequency over 40 mismatch samples at slow, A / B (Hz)
-     - 1800 / 908
+     - 1805 / 912
      -
-     - 1837 / 930
+     - 1845 / 931
      - as the centre frequency
      - extracted
      - ``ac_a``, ``ac_b``, 40 (slow only)
    * - peak gain over 40 mismatch samples at slow, A / B (dB)
-     - -6.92 / -6.99
+     - -6.58 / -6.62
      -
-     - -5.34 / -5.40
+     - -5.37 / -5.51
      - -7.5 to -4.5
      - extracted
      - ``ac_a``, ``ac_b``, 40 (slow only)
    * - noise referred to the input, 300 Hz to 8 kHz (nA rms)
      - 0.099
-     - 0.110
-     - 0.110
+     - 0.111
+     - 0.111
      - 0.5 at most (stretch)
      - extracted
      - ``noise``, 0
    * - centre frequency at 0.4 V, A / B (Hz)
      -
+     - 2541 / 1274
      -
-     - 2526 / 1271
      -
      - extracted
      - ``ac_a``, ``ac_b``, 0, ``--at vdd=0.4``
    * - model against transistors: centre frequency, worse range (%)
-     - 0.154
-     - 0.154
-     - 0.384
+     - 0.177
+     - 0.177
+     - 0.407
      - 5 at most
      - model, extracted
      - ``model``, 0
    * - model against transistors: peak gain, worse range (%)
-     - 0.060
-     - 0.060
-     - 0.133
+     - 0.419
+     - 0.484
+     - 0.484
      - 5 at most
      - model, extracted
      - ``model``, 0
    * - model against transistors: RMS error on the multi-tone input, worse range (%)
-     - 1.11
-     - 1.11
-     - 4.15
+     - 1.08
+     - 1.08
+     - 4.20
      - 5 at most
      - model, extracted
      - ``model``, 0
@@ -624,20 +646,22 @@ are taken over the three corners, and a limit marked tt applies at typical only.
      - ``flow``, no corner
    * - conveyor layout: DRC, LVS, area
      -
-     - no violation, 71 devices and 14 ports match, 29749 um2
+     - no violation, 71 devices and 14 ports match, 29949 um2
      -
      - clean, match
      - drawn
      - ``signoff run signoff/ccii.toml``
 
-The model rows come from the present, linear model. The previous model ended the follower in a
-tanh at vdd/2 and read 2.06 / 4.37 / 2.01% RMS at tt / slow / fast on the previous conveyor,
-against 1.11 / 4.15 / 1.22% now.
+The model rows come from the present, linear model. An earlier model that ended the follower in
+a tanh at vdd/2 read 2.06 / 4.37 / 2.01% RMS at tt / slow / fast on an earlier conveyor.
 
 The centre frequency is the geometric mean of the two frequencies 0.5 dB below the peak. The peak
 gain is the largest magnitude of Iout/Iin, and the output current is in antiphase with the input at f0
 (positive into ``iin`` and out of ``iout``). The phase margins are the lowest of both ranges over
-eight levels of p (``vcm``, ``vcm`` +- 105 mV and the handover levels -75, -60, -30, +30 and +60 mV). The centre frequency misses its limits at fast in both ranges,
+eight levels of p (``vcm``, ``vcm`` +- 105 mV and the handover levels -75, -60, -30, +30 and +60
+mV). ``stb_iin`` sets the level by a DC current into ``iin`` instead (+-50, +-40, +-30 nA and
+none), so that the input conveyor's x stage carries the input current, and takes the smallest
+margin over every unity-gain crossing. The centre frequency misses its limits at fast in both ranges,
 because the passives alone move it by 1.47 times at that corner against 0.72 times at slow, a
 spread that no single capacitor value fits within +-30% (``doc/notes/rnet.rst`` records the three
 attempts). Power in range B at fast is dominated by the forward gate-to-body junctions of the DTMOS

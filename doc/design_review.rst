@@ -487,7 +487,7 @@ extracted conveyor of ``make extracted``, or from the configuration named, unles
      - Redrawn in four rows on two channels with the MIM units over the battery and resistor rows,
        the pairs with their replicas on the centre (m1n m2n mrn m2n m1n), each battery set and
        rs/rsr interleaved in common centroid, and the resistors in a block of their own:
-       29,749 um2, DRC clean, 71 devices and 14 ports match (``doc/notes/ccii_layout.rst``).
+       29,949 um2, DRC clean, 71 devices and 14 ports match (``doc/notes/ccii_layout.rst``).
      - ``signoff run signoff/ccii.toml`` (drc, lvs, figure ccii.area_um2); fault
        ``m5_well_on_vdd``
    * - K5, wells

@@ -213,8 +213,9 @@ Figures
 -------
 
 The figures below come from ``signoff sim signoff/pocalis.toml BENCH --corner CORNER --samples 0
---schematic`` on the netlist of this note; the redrawn layout was not available, so none is from
-the extracted conveyor. ``ccii_ab`` is run as ``signoff sim records/records.toml ccii_ab --corner
+--schematic`` on the netlist of this note as it stood with 2.2 pF of Miller capacitance and 300 um
+of nulling resistor; they were not rerun on the schematic after the change to 2.5 pF and 180 um,
+and none is from the extracted conveyor, whose figures follow in the second table. ``ccii_ab`` is run as ``signoff sim records/records.toml ccii_ab --corner
 CORNER --schematic``. ``ccii_op`` steps ``y`` over vcm +- 105 mV in 15 mV steps and gives the
 range over the steps.
 
@@ -287,7 +288,7 @@ range over the steps.
      - 78.3 to 85.6
 
 The channel on the extracted conveyor (``signoff run signoff/pocalis.toml`` of the CI run named in
-the README; the mismatch figures from ``make f0-attempts``, ``variants/f0_attempt_a.txt``):
+the README, on a clean clone of commit 749f503):
 
 .. list-table::
    :header-rows: 1
@@ -297,32 +298,44 @@ the README; the mismatch figures from ``make f0-attempts``, ``variants/f0_attemp
      - slow
      - fast
    * - range A f0, Hz / against the formula, % (ac_a)
-     - 2524 / 1.39
-     - 1817 / 1.04
-     - 3726 / 1.82
+     - 2539 / 1.98
+     - 1825 / 1.49
+     - 3754 / 2.59
    * - range B f0, Hz / against the formula, % (ac_b)
-     - 1275 / 1.45
-     - 920 / 1.35
-     - 1868 / 1.12
+     - 1277 / 1.63
+     - 921 / 1.49
+     - 1872 / 1.35
    * - peak gain, range A / B, dB (ac_a, ac_b)
-     - -5.89 / -5.99
-     - -6.10 / -6.17
-     - -6.00 / -6.13
+     - -5.86 / -5.98
+     - -6.08 / -6.16
+     - -5.97 / -6.12
    * - THD at 100 nA pp, range A / B, % (tran_a, tran_b)
-     - 0.60 / 0.26
-     - 2.97 / 1.43
-     - 1.20 / 0.40
+     - 0.67 / 0.27
+     - 3.33 / 1.58
+     - 1.39 / 0.46
+   * - x-loop margin, input / output conveyor, levels of P, deg (stb)
+     - 67.3 / 74.7
+     - 73.6 / 78.0
+     - 58.4 / 70.3
+   * - x-loop margin, input / output conveyor, -50 to +50 nA into iin, deg (stb_iin)
+     - 64.8 / 74.8
+     - 68.8 / 78.0
+     - 55.6 / 70.6
+   * - follower error, largest over the steps, % (ccii_op)
+     - 0.38
+     - 0.69
+     - 0.29
    * - start-up settling, ms (startup)
      - 0.84
      - 1.16
      - 0.78
    * - output noise over the passband gain, nA rms (noise)
-     - 0.110
+     - 0.111
      - 0.106
      - 0.099
 
-With 40 mismatch samples at slow on the extracted conveyor range A reads 1800 to 1837 Hz and
--6.92 to -5.34 dB, range B 908 to 930 Hz and -6.99 to -5.40 dB. The schematic of the conveyor as
+With 40 mismatch samples at slow on the extracted conveyor range A reads 1805 to 1845 Hz and
+-6.58 to -5.37 dB, range B 912 to 931 Hz and -6.62 to -5.51 dB (same run). The schematic of the conveyor as
 first settled read -6.99 to -5.68 dB (A) and -7.01 to -5.77 dB (B) (``--samples 40 --schematic``).
 Reruns of sample decks with probes (on the netlist before the wind-up diodes) showed the output conveyor's x2/P at 1.8 kHz between
 0.992 and 0.999 in every sample examined, so the follower no longer spreads the gain. In the lowest

@@ -59,15 +59,15 @@ stops on a device that is placed but not in the schematic, or the reverse, and o
 placed after another kind in its row or in the resistor row. Fingers are at most 20 um wide in the
 battery and resistor rows and 5 um in the output and input rows, kept on a 10 nm width. A resistor
 piece is an even number of segments of at most 25 um, so both ends face the channel: rs and rsr are
-two pieces each of 54 segments of 25 um, rz 12 segments of 25 um, and every resistor piece is
+two pieces each of 54 segments of 25 um, rz 8 segments of 22.5 um, and every resistor piece is
 29.6 um tall, the height of a 27 um MIM unit. A finger may pass its row's maximum by 5%, so that
 m4pr (20.4 um) keeps the finger count of its diode m3pr (20 um). A transistor whose body is
 neither its gate nor its source (cgp, body on vss) gets a pin of its own on the lower side of its
 tap ring.
 
-For the 71 devices of the repaired ``cells/ccii.spice``, ``make layout`` prints the cell as 285.75
-um by 104.02 um with 19 and 13 tracks, and ``signoff run signoff/ccii.toml`` gives 29749 um2
-(figure ccii.area_um2). Before the mirror followers mdn and mdnr were widened from 5 um to 20 um,
+For the 71 devices of ``cells/ccii.spice``, ``make layout`` prints the cell as 285.75 um by
+104.72 um with 19 and 14 tracks, and ``signoff run signoff/ccii.toml`` gives 29949 um2 (figure
+ccii.area_um2). Before the mirror followers mdn and mdnr were widened from 5 um to 20 um,
 the cell was 273.02 um wide (28233 um2), and its rows were 271.3 um (battery), 268.0 um (output),
 236.8 um (input) and 271.2 um (resistor) long; the rows were not measured again after that
 change. On that version the bounding boxes of the pieces, measured with KLayout on
@@ -235,17 +235,17 @@ The capacitance of the nodes of the x loop in ``build/extracted_own/ccii.spice``
 +------+-----------+--------------------------------------------------------------------------+
 | node | total, fF | of which                                                                 |
 +======+===========+==========================================================================+
-| a    | 584       | 153 fF added well junction, 131 fF to g5 from metal4 over metal3 inside  |
-|      |           | the two cs units (in parallel with their 1.46 pF) and 16 fF more from    |
-|      |           | the tracks, 82 fF to cmz inside the two cm units                         |
+| a    | 656       | 194 fF added well junction, 148 fF to g5 from metal4 over metal3 inside  |
+|      |           | the two cs units (in parallel with their 1.46 pF) and from the tracks,   |
+|      |           | 112 fF to cmz inside the two cm units                                    |
 +------+-----------+--------------------------------------------------------------------------+
-| g5   | 384       | 68 fF added well junction and the same 147 fF to a                       |
+| g5   | 396       | 74 fF added well junction and the same 148 fF to a                       |
 +------+-----------+--------------------------------------------------------------------------+
-| y    | 383       | 197 fF added well junction                                               |
+| y    | 423       | 236 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
-| xf   | 290       | 137 fF added well junction                                               |
+| xf   | 318       | 165 fF added well junction                                               |
 +------+-----------+--------------------------------------------------------------------------+
-| x    | 73        | wiring, m5 and m6 drains                                                 |
+| x    | 75        | wiring, m5 and m6 drains                                                 |
 +------+-----------+--------------------------------------------------------------------------+
 
 The sums leave out the MIM and transistor devices themselves, whose capacitance is in their
@@ -259,21 +259,21 @@ From ``make extracted`` and ``signoff run signoff/ccii.toml`` on the same netlis
 +-----------------------------------------------+------------------------------------------------+
 | item                                          | result                                         |
 +===============================================+================================================+
-| cell size (``make layout``)                   | 285.75 um by 104.02 um, 19 and 13 tracks       |
+| cell size (``make layout``)                   | 285.75 um by 104.72 um, 19 and 14 tracks       |
 +-----------------------------------------------+------------------------------------------------+
-| area (figure ccii.area_um2)                   | 29749 um2, against 40000 um2 at most           |
+| area (figure ccii.area_um2)                   | 29949 um2, against 40000 um2 at most           |
 +-----------------------------------------------+------------------------------------------------+
 | DRC, KLayout deck and Magic full rules        | no violation                                   |
 +-----------------------------------------------+------------------------------------------------+
 | LVS                                           | 71 devices and 14 ports match                  |
 +-----------------------------------------------+------------------------------------------------+
-| wiring capacitance (pex)                      | 6989 fF                                        |
+| wiring capacitance (pex)                      | 7004 fF                                        |
 +-----------------------------------------------+------------------------------------------------+
 | added well junction in                        | 2731 fF over 76 wells, cards at ss             |
 | ``build/extracted_own``                       |                                                |
 +-----------------------------------------------+------------------------------------------------+
-| ccii_pm, x-loop margin of the output conveyor | 81.8 to 84.3 deg at tt, 82.8 to 95.0 at slow,  |
-| with its channel loads                        | 77.6 to 85.3 at fast (``ccii_pm/schematic``)   |
+| ccii_pm, x-loop margin of the output conveyor | 74.7 to 77.9 deg at tt, 78.0 to 87.6 at slow,  |
+| with its channel loads                        | 70.3 to 78.8 at fast (``ccii_pm/schematic``)   |
 +-----------------------------------------------+------------------------------------------------+
 | planted fault ``m5_well_on_vdd``              | caught by LVS                                  |
 +-----------------------------------------------+------------------------------------------------+

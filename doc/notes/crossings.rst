@@ -35,6 +35,9 @@ Every block's shortest bench was run once at each crossed corner, on the extract
         fast_cold_rc_low --samples 0 -j 3
     signoff sim signoff/crossed.toml stb_iin --corner fast_rc_high --samples 0
 
+``startup`` was run again at the four corners after its steps were limited to 1 us
+(``doc/notes/rnet.rst``), with the same settling times to two decimals.
+
 +---------------------------------------+-------------+---------------------+------------------+--------------+
 | figure                                | slow_rc_low | fast_hot_supply_low | fast_cold_rc_low | fast_rc_high |
 +=======================================+=============+=====================+==================+==============+

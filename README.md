@@ -33,45 +33,45 @@ Iout/Iin = -s R1 C2 / ((1 + s R1 C1)(1 + s R2 C2)), with R1 = R2 = 2 Mohm and C1
 The corners are tt (0.5 V, 27 C), slow (ss, 0.45 V, 0 C, R and C high) and fast (ff, 0.55 V,
 70 C, R and C low). Every figure below except the class-AB record comes from the extracted
 conveyor of `make extracted` (the drawn `ccii`, Magic's capacitance and the drawn wells'
-junctions) with the schematic bias tree, resistor network and capacitor bank. The figures of
-this revision come from the `signoff run` of `.ci/run` on a clean clone of commit 5e4f221 (conveyor
-of commit c7632d9), except the f0 and mismatch rows, which are the same runs recorded by `make
-f0-attempts` in `variants/f0_attempt_a.txt`, and the stability rows at tt and slow: there `stb`
-outran signoff's 30-minute time-out after 11 and 10 of its 16 cases, so those two columns give the
-cases that ran (every case at fast ran). `stb` now measures R1 once a range and has 90 minutes a
-corner; it was not run whole again before the stop. `signoff sim CONFIG BENCH --corner CORNER
---samples N` runs any single row, with the configuration, testbench and samples named in the last
-column.
+junctions) with the schematic bias tree, resistor network and capacitor bank. Every figure of
+this revision comes from one `.ci/run` on a clean clone of commit 749f503 (137 passed, 0 failed:
+`signoff/ccii.toml` OPEN, `signoff/crossed.toml` PASS, `signoff/pocalis.toml` OPEN, with every
+failed row on `signoff/pending`), except the input range and the class-AB record, which name
+their records. `signoff sim CONFIG BENCH --corner
+CORNER --samples N` runs any single row, with the configuration, testbench and samples named in
+the last column.
 
 | figure | limit | tt | slow | fast | source, command |
 |---|---|---|---|---|---|
-| range A f0 (Hz) | 1750 to 3250 | 2524 | 1817 | 3726 (missed) | extracted, `signoff/pocalis.toml ac_a`, 0 |
-| range B f0 (Hz) | 875 to 1625 | 1275 | 920 | 1868 (missed) | extracted, `signoff/pocalis.toml ac_b`, 0 |
-| f0 against the formula of the drawn R and C, A / B (%) | 10 at most, tt | 1.4 / 1.4 | 1.0 / 1.4 | 1.8 / 1.1 | extracted, `ac_a`, `ac_b`, 0 |
-| peak gain, A / B (dB) | -7.5 to -4.5 | -5.89 / -5.99 | -6.10 / -6.17 | -6.00 / -6.13 | extracted, `ac_a`, `ac_b`, 0 |
-| THD at 100 nA pp, A / B (%) | 5 at most | 0.60 / 0.26 | 2.97 / 1.43 | 1.20 / 0.40 | extracted, `tran_a`, `tran_b`, 0 |
-| input range, largest input at f0 for 5% THD, A / B (nA pp) | | 246 / above 300 | 169 / 264 | 279 / above 300 | extracted conveyor of the previous revision, `make thd-level` (`records/thd_level.txt`), interpolated between 100, 150, 200 and 300 nA pp; not rerun on this conveyor (listed) |
-| transient gain at f0, A / B (dB) | -7.5 to -4.5 | -5.90 / -5.99 | -6.13 / -6.18 | -6.01 / -6.13 | extracted, `tran_a`, `tran_b`, 0 |
-| supply power, A / B (uW) | 1.5 at most, tt | 0.389 / 0.399 | 0.354 / 0.354 | 0.441 / 1.005 | extracted, `power`, 0 |
-| x-loop margin, input / output conveyor (deg) | 45 at least | 71.4 / 81.8 | 75.0 / 82.8 | 62.3 / 77.6 | extracted, `stb`, 0 |
-| n rail regulator margin, input / output conveyor (deg) | 45 at least | 68.7 / 67.1 | 76.3 / 65.2 | 73.4 / 72.5 | extracted, `stb`, 0 |
-| p rail regulator margin, input / output conveyor (deg) | 45 at least | 88.4 / 80.7 | 98.9 / 84.3 | 96.8 / 89.7 | extracted, `stb`, 0 |
-| class-AB bias loop margin, input / output conveyor (deg) | 45 at least | 74.3 / 74.3 | 66.5 / 66.6 | 88.6 / 88.6 | extracted, `stb`, 0 |
+| range A f0 (Hz) | 1750 to 3250 | 2539 | 1825 | 3754 (missed) | extracted, `signoff/pocalis.toml ac_a`, 0 |
+| range B f0 (Hz) | 875 to 1625 | 1277 | 921 | 1872 (missed) | extracted, `signoff/pocalis.toml ac_b`, 0 |
+| f0 against the formula of the drawn R and C, A / B (%) | 10 at most, tt | 2.0 / 1.6 | 1.5 / 1.5 | 2.6 / 1.4 | extracted, `ac_a`, `ac_b`, 0 |
+| peak gain, A / B (dB) | -7.5 to -4.5 | -5.86 / -5.98 | -6.08 / -6.16 | -5.97 / -6.12 | extracted, `ac_a`, `ac_b`, 0 |
+| THD at 100 nA pp, A / B (%) | 5 at most | 0.67 / 0.27 | 3.33 / 1.58 | 1.39 / 0.46 | extracted, `tran_a`, `tran_b`, 0 |
+| input range, largest input at f0 for 5% THD, A / B (nA pp) | | 246 / above 300 | 169 / 264 | 279 / above 300 | extracted conveyor of an earlier revision, `make thd-level` (`records/thd_level.txt`), interpolated between 100, 150, 200 and 300 nA pp; not rerun on this conveyor (listed) |
+| transient gain at f0, A / B (dB) | -7.5 to -4.5 | -5.87 / -5.98 | -6.11 / -6.17 | -5.97 / -6.12 | extracted, `tran_a`, `tran_b`, 0 |
+| supply power, A / B (uW) | 1.5 at most, tt | 0.389 / 0.399 | 0.354 / 0.355 | 0.441 / 1.005 | extracted, `power`, 0 |
+| x-loop margin, input / output conveyor, levels of P (deg) | 45 at least | 67.3 / 74.7 | 73.6 / 78.0 | 58.4 / 70.3 | extracted, `stb`, 0 |
+| x-loop margin, input / output conveyor, input current -50 to +50 nA (deg) | 45 at least | 64.8 / 74.8 | 68.8 / 78.0 | 55.6 / 70.6 | extracted, `stb_iin`, 0 |
+| the same at ff, 0.55 V, 70 C with high passives (deg) | 45 at least | | | 71.0 / 81.4 | extracted, `signoff/crossed.toml stb_iin`, 0 |
+| n rail regulator margin, input / output conveyor (deg) | 45 at least | 69.2 / 67.5 | 76.8 / 65.7 | 74.0 / 73.0 | extracted, `stb`, 0 |
+| p rail regulator margin, input / output conveyor (deg) | 45 at least | 88.3 / 80.6 | 98.8 / 83.9 | 96.6 / 89.5 | extracted, `stb`, 0 |
+| class-AB bias loop margin, input / output conveyor (deg) | 45 at least | 74.0 / 74.0 | 66.3 / 66.3 | 88.5 / 88.6 | extracted, `stb`, 0 |
 | output conveyor's follower error at 10 Hz, largest over y = vcm +- 105 mV in 15 mV steps (%) | 1 at most | 0.38 | 0.69 | 0.29 | extracted, `ccii_op`, 0 |
 | rail replica drain-source voltage less 4kT/q, smallest over the same steps (mV) | 0 at least | 51.7 | 98.2 | -69.2 (missed, listed) | extracted, `ccii_op`, 0 |
-| output conveyor's x-loop margin with its channel loads (deg) | 45 at least | 81.8 to 84.3 | 82.8 to 95.0 | 77.6 to 85.3 | extracted, `signoff/ccii.toml ccii_loop`, 0 |
+| output conveyor's x-loop margin with its channel loads (deg) | 45 at least | 74.7 to 77.9 | 78.0 to 87.6 | 70.3 to 78.8 | extracted, `signoff/ccii.toml ccii_loop`, 0 |
 | power-up settling (ms) | 2 at most | 0.84 | 1.16 | 0.78 | extracted, `startup`, 0 |
 | switch gate after power-up, A / B (mV from its rail) | 20 at most | 0.002 / 0.73 | 0.002 / 0.33 | 0.082 / 8.9 | extracted, `startup`, 0 |
 | output settled after a range change under a 1768 Hz tone, range logic at 1 MHz (ms) | 2 at most | 0.431 | 0.659 | 0.320 | extracted, `range_step`, 0 |
-| f0 over 40 mismatch samples, A / B (Hz) | as f0 | | 1800 to 1837 / 908 to 930 | | extracted, `ac_a`, `ac_b`, 40 |
-| peak gain over 40 mismatch samples, A / B (dB) | as gain | | -6.92 to -5.34 / -6.99 to -5.40 | | extracted, `ac_a`, `ac_b`, 40 |
-| noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.110 | 0.106 | 0.099 | extracted, `noise`, 0 |
-| f0 at 0.4 V, A / B (Hz) | as f0 (stretch, tt) | 2526 / 1271 | | | extracted, `ac_a`, `ac_b`, 0 |
+| f0 over 40 mismatch samples, A / B (Hz) | as f0 | | 1805 to 1845 / 912 to 931 | | extracted, `ac_a`, `ac_b`, 40 |
+| peak gain over 40 mismatch samples, A / B (dB) | as gain | | -6.58 to -5.37 / -6.62 to -5.51 | | extracted, `ac_a`, `ac_b`, 40 |
+| noise referred to the input, 300 Hz to 8 kHz (nA rms) | 0.5 at most (stretch) | 0.111 | 0.106 | 0.099 | extracted, `noise`, 0 |
+| f0 at 0.4 V, A / B (Hz) | as f0 (stretch, tt) | 2541 / 1274 | | | extracted, `ac_a`, `ac_b`, 0 |
 | quiescent current of m5 and m6, both conveyors (nA) | well below 50 | 30.1 | 30.6 | 30.2 | schematic, `records/records.toml ccii_ab --schematic`, 0 |
-| model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.154 / 0.060 / 1.11 | 0.384 / 0.133 / 4.15 | 0.242 / 0.127 / 1.22 | model, extracted, `model`, 0 |
+| model against transistors, worse range: f0 / peak gain / multi-tone RMS (%) | 5 at most | 0.177 / 0.484 / 1.08 | 0.407 / 0.481 / 4.20 | 0.252 / 0.419 / 1.39 | model, extracted, `model`, 0 |
 | range logic: testbench failures / outputs unknown after reset | 0 | 0 / 0 | | | RTL, `logic` (no corner) |
 | range logic routed: violations / worst setup slack / worst hold slack (ns), slow and fast Liberty, 5% derate | 0 / 0 at least / 0 at least | 0 / 3.937 / 0.154 | | | routed, `flow` (no corner) |
-| conveyor layout: DRC, LVS, area | clean, match | no violation, 71 devices match, 29749 um2 | | | drawn, `signoff run signoff/ccii.toml` |
+| conveyor layout: DRC, LVS, area | clean, match | no violation, 71 devices match, 29949 um2 | | | drawn, `signoff run signoff/ccii.toml` |
 
 The model rows compare the real-number model, with the parameters that the `model` testbench
 characterises at each corner, against the transistors in the same run (`doc/notes/model.rst`).
@@ -82,11 +82,15 @@ through both range changes and takes the settling time from the difference betwe
 channel and copies held in the new range.
 The phase margins are the lowest of both ranges over eight levels of P (vcm, vcm +- 105 mV and
 the handover levels vcm - 75, - 60, - 30, + 30 and + 60 mV); a level at which neither rail of a
-conveyor regulates prints 0 deg for its rail rows. The f0 rows at fast miss because the passives
-alone move f0 by 1.47 times at that corner; they name the three attempts recorded by `make
-f0-attempts` in `variants/f0_attempt_a.txt` to `_c.txt` (`doc/notes/rnet.rst`). `signoff run signoff/pocalis.toml` simulates the bias tree, the resistor
-network and the capacitor bank from their netlists, as they are not drawn yet, and says so in a
-note. In `signoff/ccii.toml` the same blocks around the drawn conveyor keep the row `ccii_pm` from
+conveyor regulates prints 0 deg for its rail rows. The `stb_iin` rows set the level instead by a
+DC current into `iin` (+-50, +-40, +-30 nA and none), so that the input conveyor's x stage carries
+the input current, and take the smallest margin over every unity-gain crossing; its gain margin
+is at least 9.8, 8.5 and 9.6 dB at tt, slow and fast, and 7.5 dB at ff, 0.55 V, 70 C with high
+passives. The f0 rows at fast miss because the passives alone move f0 by 1.47 times at that
+corner; they name the three attempts recorded by `make f0-attempts` in `variants/f0_attempt_a.txt`
+to `_c.txt` (`doc/notes/rnet.rst`). `signoff run signoff/pocalis.toml` simulates the bias tree,
+the resistor network and the capacitor bank from their netlists, as they are not drawn yet, and
+says so in a note. In `signoff/ccii.toml` the same blocks around the drawn conveyor keep the row `ccii_pm` from
 counting as judged on layout, so it stands in `signoff/pending` with its figures, together with
 the f0 rows at fast and the four-channel bank, which is not built yet. The four planted faults
 (`[[fault]]` in both configurations) are a single-inverter range driver, a z stage one finger too
